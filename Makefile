@@ -1,0 +1,36 @@
+# ============================================================================
+# Makefile  Odrac cell library: views, tests and sign-off
+# ============================================================================
+
+PYTHON   := .venv/bin/python
+STAGE    := scripts/stage.sh
+CELLS    := tap_1 fill_1 dly2_1 cms_rx_1
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup views test signoff clean
+
+all: signoff
+
+setup:
+	@$(STAGE) setup scripts/setup.sh
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+views: setup
+	@$(STAGE) "layout and lef" $(PYTHON) -m odrac.build gds lef --cells $(CELLS)
+	@$(STAGE) "pin access" $(PYTHON) -m odrac.views.access build/lef/*.lef
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+test: setup
+	@$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests
+
+signoff: views
+	@$(STAGE) "signoff run" signoff run signoff/odrac.toml
+
+clean:
+	rm -rf build

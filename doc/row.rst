@@ -1,0 +1,174 @@
+Row template
+============
+
+Every Odrac cell is built on one row template of NMOS below and PMOS above,
+with shared power rails at the cell top and bottom. All edges of the template
+are derived from the SG13G2 layout rules by row.derive() in odrac/row.py. The
+rule source read for the values below is PDKMaster c4m-pdk-ihpsg13g2 0.1.3
+(PDKMaster 0.12.1), with the kit's KLayout rule deck for the rules PDKMaster
+lacks. Coordinates are in micrometres from the cell's lower left corner.
+
+1 Site and rails
+----------------
+
+The site odrac_site is one Metal2 pitch wide and eight Metal1 tracks high, so
+every site edge lies on a vertical track and both rails lie on horizontal
+tracks. Its LEF gives CLASS CORE and SYMMETRY Y, as for the kit's own core
+site.
+
+The rails are Metal1, centred on y = 0 for VSS and on the cell top for VDD,
+and abutting rows share them. Their width is kept under M1.e_w, the width
+above which M1.e asks 0.22 um of space beside a run longer than 1 um. A rail is
+therefore never wide metal, and a minimum wire on the first track keeps only
+M1.b from it. The derivation fails if the rail is wider than M1.e_w or if the
+first track comes closer than M1.b.
+
+2 Device bands
+--------------
+
+The NMOS band starts one Metal1 space above the VSS rail, counted from the
+strap over its contacts. The PMOS band ends the same distance below the VDD
+rail or NW.c below the top of the cell's NWell, whichever is lower. The gap
+between the bands is the greatest of the well, implant, contact and gate-pad
+spacings. A fixed share of the remaining device height is given to NMOS,
+rounded down to 10 nm.
+
+3 Gate-contact band
+-------------------
+
+Gate contacts are centred in the band gap. The gap holds a contact pad of
+Cnt.a with M1.c1 on each side, and leaves M1.b to the Metal1 strap of each
+device band.
+
+4 NWell and pSD edges
+---------------------
+
+The NWell runs from NW.d above the NMOS band to the cell top, which keeps the
+PMOS band NW.c inside it. The pSD edge lies pSD.j above the NMOS band, rounded
+up to the 5 nm grid, and the derivation fails if that leaves less than pSD.i
+to the PMOS band. With rule values on the grid this cannot happen, because the
+band gap already holds pSD.i plus pSD.j. The same holds for the NW.c check on
+the NWell edge.
+
+5 Side edges
+------------
+
+Activ is kept pSD.c from each cell side, so pSD stops at the cell sides and
+still encloses every PMOS Activ. NWell extends past each side by NW.c less
+the side inset. A cell standing alone therefore still meets NW.c, and the
+NWell of abutted cells overlaps.
+
+6 Ties of tap_1
+---------------
+
+tap_1 holds a P+ tie to VSS at the bottom of the NMOS band and an N+ tie to
+VDD at the top of the PMOS band. Each tie is one contact row high and spans
+the cell between the side insets. Two sites are the fewest whose tie Activ
+holds a contact with Cnt.c on both sides. The derivation fails if the P+ tie
+comes closer than NW.f to the NWell edge or the N+ tie closer than NW.e.
+
+7 Tie distance
+--------------
+
+The block places tap_1 with the tapcell command of OpenROAD. Its -distance is
+the greatest distance from a device to a tie, and its checkerboard puts the
+taps of one row twice that distance apart. The rules LU.a and LU.b limit the
+distance from device Activ to the nearest tie, and the smaller of the two is
+used. The tie distance is
+
+   distance = floor( sqrt(LU^2 - dy^2) - tap width - one site )
+
+where dy is the greatest vertical offset between a device band and the tie in
+its row. The tap width is taken off because the tie may lie anywhere in the
+tap, and one site because tap positions round to whole sites. The result is
+floored to a whole micrometre, and the derivation fails if it comes out below
+1 um.
+
+8 Derived values
+----------------
+
+Table 1 lists every derived value with its rules and arithmetic for the rule
+source named above. All values are in micrometres.
+
+.. list-table:: Table 1. Row template derived by row.derive() in odrac/row.py
+   :header-rows: 1
+   :widths: 16 8 20 56
+
+   * - value
+     - um
+     - rules
+     - arithmetic
+   * - height
+     - 3.36
+     - Metal1 pitch
+     - 8 tracks of 0.42
+   * - site width
+     - 0.48
+     - Metal2 pitch
+     - one pitch of 0.48
+   * - rail width
+     - 0.28
+     - M1.e_w, M1.b
+     - under M1.e_w 0.30, first track wire 0.42 − 0.14 − 0.08 = 0.20 from the
+       rail, not less than M1.b 0.18
+   * - NMOS bottom
+     - 0.30
+     - M1.b, M1.c1, Cnt.c
+     - rail half + M1.b + M1.c1 − Cnt.c = 0.14 + 0.18 + 0.05 − 0.07
+   * - PMOS top
+     - 3.05
+     - M1.b, M1.c1, Cnt.c, NW.c
+     - lesser of 3.36 − 0.14 − 0.18 − 0.05 + 0.07 = 3.06 and
+       3.36 − NW.c 0.31 = 3.05
+   * - band gap
+     - 0.62
+     - NW.c, NW.d, pSD.i, pSD.j, Cnt.e, Cnt.a, M1.b
+     - greatest of NW.c + NW.d = 0.62, pSD.i + pSD.j = 0.60,
+       2 Cnt.e + Cnt.a = 0.44 and gate pad with M1.b to both straps
+       2 × (0.18 − 0.07 + 0.05) + 0.16 + 2 × 0.05 = 0.58
+   * - NMOS top
+     - 1.10
+     -
+     - 0.30 + 0.376 × (3.05 − 0.30 − 0.62) = 1.1009, down to 10 nm
+   * - PMOS bottom
+     - 1.72
+     -
+     - NMOS top + band gap = 1.10 + 0.62
+   * - NWell bottom
+     - 1.41
+     - NW.d
+     - 1.10 + 0.31
+   * - pSD bottom
+     - 1.40
+     - pSD.j
+     - 1.10 + 0.30, up to the 5 nm grid
+   * - gate centre
+     - 1.41
+     -
+     - middle of 1.10 and 1.72, down to the 5 nm grid
+   * - side inset
+     - 0.18
+     - pSD.c, Act.b
+     - greater of pSD.c 0.18 and half of Act.b 0.21
+   * - NWell overhang
+     - 0.13
+     - NW.c
+     - NW.c − side inset = 0.31 − 0.18
+   * - P+ tie
+     - 0.30 to 0.64
+     - NW.f
+     - NMOS bottom + 0.34, under NWell bottom − NW.f = 1.41 − 0.24
+   * - N+ tie
+     - 2.71 to 3.05
+     - NW.e
+     - PMOS top − 0.34, over NWell bottom + NW.e = 1.41 + 0.24
+   * - tap width
+     - 0.96
+     - Cnt.a, Cnt.c, pSD.c
+     - two sites, tie Activ 0.96 − 2 × 0.18 = 0.60 holds one contact of
+       Cnt.a + 2 Cnt.c = 0.30, where one site would leave 0.12
+   * - tie distance
+     - 18
+     - LU.a, LU.b
+     - dy = 2.71 − 1.72 = 0.99 (NMOS side 1.10 − 0.64 = 0.46),
+       sqrt(20² − 0.99²) − 0.96 − 0.48 = 18.54, down to 18

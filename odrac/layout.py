@@ -1,0 +1,65 @@
+# ============================================================================
+# layout.py  Drawing helpers on klayout.db for the Odrac generators
+# ============================================================================
+
+import klayout.db as db
+
+from odrac import rules as rule_table
+from odrac import row as row_template
+
+DBU = 0.001
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2",
+         "Via1", "pSD", "NWell", "prBoundary")
+
+_context = {}
+
+
+def context():
+    """Rule table and row template, read once per process."""
+    if not _context:
+        table = rule_table.load()
+        _context["rules"] = table
+        _context["row"] = row_template.derive(table)
+    return _context["rules"], _context["row"]
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+class Builder:
+    """One cell of a layout, drawn in um."""
+
+    def __init__(self, name, layout=None, cell=None):
+        self.rules, self.row = context()
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = DBU
+        self.layout = layout
+        self.cell = cell if cell is not None else self.layout.create_cell(name)
+        self.name = name
+        self.index = {}
+        for layer in DRAWN:
+            number, datatype = self.rules.layer(layer)
+            self.index[layer] = self.layout.layer(number, datatype)
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+        return (left, bottom, right, top)
+
+    def label(self, text, x, y, layer="Metal1.text"):
+        self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(x, y)))
+
+    def pin(self, text, box):
+        self.box("Metal1.pin", *box)
+        self.label(text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer])).merged()
+
+    def write(self, path):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)

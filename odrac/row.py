@@ -1,0 +1,161 @@
+# ============================================================================
+# row.py  Row template of odrac_site derived from the rule table
+# ============================================================================
+
+import math
+from dataclasses import dataclass, field
+from decimal import Decimal, ROUND_CEILING, ROUND_FLOOR
+
+# ----------------------------------------------------------------------------
+# Choices of the template
+# ----------------------------------------------------------------------------
+
+SITE_NAME         = "odrac_site"
+METAL1_PITCH      = 0.42     # kit technology LEF, Metal1 horizontal
+METAL2_PITCH      = 0.48     # kit technology LEF, Metal2 vertical
+TRACKS            = 8
+RAIL_WIDTH        = 0.28     # below M1.e_w, so a rail is never wide metal
+NMOS_SHARE        = 0.376    # share of the device height given to NMOS
+TIE_HEIGHT        = 0.34     # one row of tie contacts
+
+
+class RowError(ValueError):
+    pass
+
+
+def _snap_up(value, grid):
+    steps = (Decimal(str(round(value, 6))) / Decimal(str(grid))).to_integral_value(ROUND_CEILING)
+    return float(steps * Decimal(str(grid)))
+
+
+def _snap_down(value, grid):
+    steps = (Decimal(str(round(value, 6))) / Decimal(str(grid))).to_integral_value(ROUND_FLOOR)
+    return float(steps * Decimal(str(grid)))
+
+
+@dataclass
+class Row:
+    source: str
+    site_width: float
+    height: float
+    rail_width: float
+    nmos_bottom: float
+    nmos_top: float
+    pmos_bottom: float
+    pmos_top: float
+    nwell_bottom: float
+    psd_bottom: float
+    gate_center: float
+    side_inset: float
+    nwell_overhang: float
+    tie_inset: float
+    ptie: tuple
+    ntie: tuple
+    tap_width: float
+    tie_distance: float
+    arithmetic: list = field(default_factory=list)
+
+    @property
+    def nmos_width_max(self):
+        return round(self.nmos_top - self.nmos_bottom, 4)
+
+    @property
+    def pmos_width_max(self):
+        return round(self.pmos_top - self.pmos_bottom, 4)
+
+    def track_x(self, index):
+        return round(index * METAL2_PITCH, 4)
+
+
+class _Checked:
+    """Rule values as positive numbers, or a RowError naming the rule."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def __getitem__(self, name):
+        value = self.table[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RowError(f"rule {name} = {value!r} from {self.table.source}: not a number")
+        if not math.isfinite(value) or value <= 0:
+            raise RowError(f"rule {name} = {value!r} from {self.table.source}: must be above zero")
+        return float(value)
+
+
+def derive(table):
+    """Work out every edge of the row from the rule table."""
+    r = _Checked(table)
+    grid = r["grid"]
+    notes = []
+
+    def note(name, value, text):
+        notes.append((name, round(value, 4), text))
+        return round(value, 4)
+
+    # site and rails
+    height = note("height", TRACKS * METAL1_PITCH, f"{TRACKS} Metal1 tracks of {METAL1_PITCH}")
+    site = note("site_width", METAL2_PITCH, "one Metal2 pitch, so every site edge is on a track")
+    if RAIL_WIDTH > r["M1.e_w"]:
+        raise RowError(f"rail width {RAIL_WIDTH} is wide metal under M1.e (from {r['M1.e_w']})")
+    first_track_space = METAL1_PITCH - RAIL_WIDTH / 2 - r["M1.a"] / 2
+    if first_track_space < r["M1.b"] - 1e-9:
+        raise RowError(f"a wire on the first track is {first_track_space:.3f} from the rail, M1.b needs {r['M1.b']}")
+    note("rail_width", RAIL_WIDTH,
+         f"under M1.e_w {r['M1.e_w']}, first track wire {first_track_space:.3f} from it >= M1.b {r['M1.b']}")
+
+    # device bands
+    strap_gap = r["M1.b"] + r["M1.c1"] - r["Cnt.c"]
+    nmos_bottom = note("nmos_bottom", RAIL_WIDTH / 2 + strap_gap,
+                       "rail half + M1.b + M1.c1 - Cnt.c")
+    pmos_top = note("pmos_top", min(height - RAIL_WIDTH / 2 - strap_gap, height - r["NW.c"]),
+                    "least of (height - rail half - M1.b - M1.c1 + Cnt.c) and (height - NW.c)")
+    band_gap = max(r["NW.c"] + r["NW.d"], r["pSD.i"] + r["pSD.j"],
+                   2 * r["Cnt.e"] + r["Cnt.a"],
+                   2 * (r["M1.b"] - r["Cnt.c"] + r["M1.c1"]) + r["Cnt.a"] + 2 * r["M1.c1"])
+    note("band_gap", band_gap, "greatest of NW.c + NW.d, pSD.i + pSD.j, 2 Cnt.e + Cnt.a, gate pad and M1.b to both straps")
+    device_height = pmos_top - nmos_bottom - band_gap
+    nmos_top = note("nmos_top", _snap_down(nmos_bottom + NMOS_SHARE * device_height, 0.01),
+                    f"nmos_bottom + {NMOS_SHARE} of the device height, on 10 nm")
+    pmos_bottom = note("pmos_bottom", nmos_top + band_gap, "nmos_top + band_gap")
+    nwell = note("nwell_bottom", nmos_top + r["NW.d"], "nmos_top + NW.d")
+    if pmos_bottom - nwell < r["NW.c"] - 1e-9:
+        raise RowError(f"NWell edge {nwell} is {pmos_bottom - nwell:.3f} from PMOS Activ, NW.c needs {r['NW.c']}")
+    psd = note("psd_bottom", _snap_up(nmos_top + r["pSD.j"], grid), "nmos_top + pSD.j")
+    if pmos_bottom - psd < r["pSD.i"] - 1e-9:
+        raise RowError(f"pSD edge {psd} is {pmos_bottom - psd:.3f} inside PMOS Activ, pSD.i needs {r['pSD.i']}")
+    gate = note("gate_center", _snap_down((nmos_top + pmos_bottom) / 2, grid), "middle of the band gap")
+
+    # side edges
+    inset = note("side_inset", max(r["pSD.c"], r["Act.b"] / 2), "pSD.c, so pSD can stop on the cell side")
+    overhang = note("nwell_overhang", max(r["NW.c"] - inset, 0.0), "NW.c - side_inset")
+
+    # ties in tap_1
+    ptie = (nmos_bottom, nmos_bottom + TIE_HEIGHT)
+    ntie = (pmos_top - TIE_HEIGHT, pmos_top)
+    if ptie[1] > nwell - r["NW.f"] + 1e-9:
+        raise RowError(f"P+ tie top {ptie[1]} is closer than NW.f {r['NW.f']} to the NWell edge {nwell}")
+    if ntie[0] < nwell + r["NW.e"] - 1e-9:
+        raise RowError(f"N+ tie bottom {ntie[0]} is closer than NW.e {r['NW.e']} to the NWell edge {nwell}")
+    note("ptie_top", ptie[1], f"nmos_bottom + {TIE_HEIGHT}, below nwell_bottom - NW.f")
+    note("ntie_bottom", ntie[0], f"pmos_top - {TIE_HEIGHT}, above nwell_bottom + NW.e")
+    tie_least = 2 * inset + r["Cnt.a"] + 2 * r["Cnt.c"]
+    tap_width = note("tap_width", math.ceil(tie_least / site - 1e-9) * site,
+                     "whole sites holding one tie contact with Cnt.c inside side_inset on both sides")
+
+    # tie distance
+    vertical = max(ntie[0] - pmos_bottom, nmos_top - ptie[1])
+    reach = min(r["LU.a"], r["LU.b"])
+    rule = "LU.a" if r["LU.a"] <= r["LU.b"] else "LU.b"
+    if reach <= vertical:
+        raise RowError(f"{rule} {reach} is no more than the tie's height offset {vertical:.3f}")
+    horizontal = math.sqrt(reach ** 2 - vertical ** 2) - tap_width - site
+    distance = _snap_down(horizontal, 1.0)
+    if distance < 1.0:
+        raise RowError(f"{rule} {reach} leaves a tie distance of {distance:.0f} um, below one")
+    note("tie_distance", distance,
+         "sqrt(LU^2 - tie height offset^2), less tap_width (the tie may lie anywhere in the tap) and "
+         "one site (taps land on whole sites), down to a whole um")
+
+    return Row(table.source, site, height, RAIL_WIDTH, nmos_bottom, nmos_top, pmos_bottom,
+               pmos_top, nwell, psd, gate, inset, overhang, inset, ptie, ntie, tap_width,
+               distance, notes)

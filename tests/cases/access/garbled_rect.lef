@@ -1,0 +1,22 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO garbled_rect
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN garbled_rect 0 0 ;
+  SIZE 0.96 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE odrac_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1 0.585 ;
+    END
+  END A
+END garbled_rect
+
+END LIBRARY

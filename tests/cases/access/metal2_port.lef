@@ -1,0 +1,22 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO metal2_port
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN metal2_port 0 0 ;
+  SIZE 0.96 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE odrac_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.375 1 0.585 1.29 ;
+    END
+  END A
+END metal2_port
+
+END LIBRARY

@@ -1,0 +1,22 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO reach_limit
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN reach_limit 0 0 ;
+  SIZE 0.96 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE odrac_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1 0.585 1000 ;
+    END
+  END A
+END reach_limit
+
+END LIBRARY

@@ -1,0 +1,131 @@
+# ============================================================================
+# test_row.py  Row template values and limits
+# ============================================================================
+import re
+
+import pytest
+
+from odrac import row, rules
+from odrac.row import RowError
+from odrac.rules import RuleError
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load()
+
+
+def changed(table, values):
+    base = {rule: table[rule] for rule in rules.RuleTable.USED}
+    base.update(values)
+    return rules.RuleTable(base, "test table", (), {}, None)
+
+
+class Recording:
+    def __init__(self, table):
+        self.table = table
+        self.source = table.source
+        self.read = []
+
+    def __getitem__(self, rule):
+        self.read.append(rule)
+        return self.table[rule]
+
+
+# ============================================================================
+# Kit table
+# ============================================================================
+def test_kit_values(table):
+    template = row.derive(table)
+    expected = {
+        "height": 3.36, "site_width": 0.48, "rail_width": 0.28,
+        "nmos_bottom": 0.30, "nmos_top": 1.10, "pmos_bottom": 1.72, "pmos_top": 3.05,
+        "nwell_bottom": 1.41, "psd_bottom": 1.40, "gate_center": 1.41,
+        "side_inset": 0.18, "nwell_overhang": 0.13, "tie_inset": 0.18,
+        "ptie": (0.30, 0.64), "ntie": (2.71, 3.05),
+        "tap_width": 0.96, "tie_distance": 18.0,
+    }
+    for name, value in expected.items():
+        assert getattr(template, name) == pytest.approx(value), name
+    assert template.source == table.source
+
+
+# ============================================================================
+# One step either side of each limit
+# ============================================================================
+LIMITS = [
+    ("M1.e_w", 0.28, 0.275, "M1.e"),
+    ("M1.b", 0.20, 0.205, "M1.b"),
+    ("NW.c", 1.015, 1.02, "NW.f"),
+    ("NW.d", 2.02, 2.025, "NW.e"),
+    ("pSD.i", 1.73, 1.735, "NW.f"),
+    # off the 5 nm grid, so psd_bottom rounds up into the pSD.i space
+    ("pSD.j", 0.32, 0.321, "pSD.i"),
+    ("NW.f", 0.77, 0.775, "NW.f"),
+    ("NW.e", 1.30, 1.305, "NW.e"),
+]
+
+
+@pytest.mark.parametrize("rule, passing, failing, named", LIMITS,
+                         ids=[limit[0] for limit in LIMITS])
+def test_limit(table, rule, passing, failing, named):
+    # at the limit
+    row.derive(changed(table, {rule: passing}))
+
+    # one step past
+    with pytest.raises(RowError, match=re.escape(named)):
+        row.derive(changed(table, {rule: failing}))
+
+
+def test_nwell_edge_check_unreachable(table):
+    # band_gap already holds NW.c + NW.d, so only a tie check can fire
+    for step in range(40, 400):
+        for rule in ("NW.c", "NW.d"):
+            values = changed(table, {rule: round(step * 0.005, 3)})
+            try:
+                template = row.derive(values)
+            except RowError as error:
+                assert "NW.c needs" not in str(error)
+                continue
+            assert template.pmos_bottom - template.nwell_bottom >= values["NW.c"] - 1e-9
+
+
+# ============================================================================
+# Tie distance
+# ============================================================================
+@pytest.mark.parametrize("reach, distance", [
+    ({"LU.b": 19.0}, 17.0),
+    ({"LU.a": 19.0, "LU.b": 20.0}, 17.0),
+    ({"LU.a": 20.0, "LU.b": 19.0}, 17.0),
+    ({"LU.b": 2.635}, 1.0),
+])
+def test_tie_distance(table, reach, distance):
+    assert row.derive(changed(table, reach)).tie_distance == distance
+
+
+@pytest.mark.parametrize("reach", [2.63, 0.9])
+def test_tie_distance_below_one_micrometre_fails(table, reach):
+    with pytest.raises(RowError, match=r"LU\.b"):
+        row.derive(changed(table, {"LU.b": reach}))
+
+
+# ============================================================================
+# Missing and garbled rules
+# ============================================================================
+def test_missing_rule_fails(table):
+    recording = Recording(table)
+    row.derive(recording)
+    assert recording.read
+
+    # each rule derive reads
+    for rule in sorted(set(recording.read)):
+        values = {name: table[name] for name in rules.RuleTable.USED if name != rule}
+        short = rules.RuleTable(values, "test table", (), {}, None)
+        with pytest.raises(RuleError, match=f"rule '{rule}' not found"):
+            row.derive(short)
+
+
+@pytest.mark.parametrize("rule, value", [("grid", 0.0), ("M1.b", "0.18")])
+def test_garbled_rule_fails(table, rule, value):
+    with pytest.raises((RowError, RuleError), match=re.escape(rule)):
+        row.derive(changed(table, {rule: value}))

@@ -1,0 +1,88 @@
+# Odrac
+
+Odrac is a cell library for a repeaterless current-mode link on IHP SG13G2. A
+weak and a strong driver push a small current into a long on-chip line, a
+shorted-inverter termination at the far end holds the line near its switching
+point, and an amplifier inverter restores full CMOS levels. The cells are drawn
+by the project's own Python generators on klayout.db, from primitive PCells
+registered in the KLayout library `OdracPrimitives`.
+
+## 1 Row template
+
+Every row cell sits on `odrac_site`, 0.48 um by 3.36 um (8 Metal1 tracks of
+0.42 um). VSS and VDD are 0.28 um Metal1 rails centred on the cell's bottom and
+top edges, and every pin is on Metal1 with a Via1 landing on a Metal2 track.
+The cells carry no well or substrate ties and sit between tap_1 cells, placed
+at most 18 um apart. The edges and their rules are derived in `odrac/row.py`
+and explained in doc/row.rst.
+
+## 2 Cells
+
+The cells built so far are listed below. The rest of the set is on the pending
+list (section 6).
+
+| cell     | pins      | function                                            | sites |
+|----------|-----------|-----------------------------------------------------|-------|
+| tap_1    | VDD, VSS  | N+ tie in the NWell to VDD, P+ tie to VSS           | 2     |
+| fill_1   | VDD, VSS  | filler that carries the rails and wells             | 1     |
+| dly2_1   | A, X      | X = A, cascaded-inverter delay                      | 6     |
+| cms_rx_1 | A, Y      | Y = A, shorted-inverter termination and amplifier   | 8     |
+
+Each cell has a generator under `odrac/cells/`, a schematic written by hand in
+`cells/CELL.cdl` and a LEF abstract in `lef/CELL.lef` read back from the layout
+by `odrac/views/lef.py`. The LEF files and `lef/odrac_site.lef` are generated
+and committed, and the sign-off holds them equal to a fresh build. GDS files are
+built under `build/gds/` and never committed.
+
+## 3 Primitive PCells
+
+The primitives are `finger_stack` (type, w, l, fingers, stack), `contact_column`
+(layers, height), `rail_pair` (width in sites) and `tap_strip` (width in sites),
+each with a `cell_name`. Parameters are strings such as `"0.84u"`, as for the
+kit's SG13_dev PCells. A value that is off the 5 nm grid, has an unknown unit
+or does not fit the row is refused with a message naming the parameter.
+
+```
+klayout -e -r scripts/load_library.py     # GUI session with OdracPrimitives
+klayout -zz -r scripts/load_library.py    # batch check that the library loads
+```
+
+## 4 Tools
+
+The project needs these tools on the machine:
+
+| tool | used for |
+|------|----------|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, models, benches, faults) |
+| KLayout 0.30 | the Python module `klayout` for the generators, from PyPI |
+| ngspice, Magic, Netgen | called by `signoff` |
+| the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, layers, models and the kit's DRC deck |
+
+The rule values are read from the `c4m-pdk-ihpsg13g2` technology object of
+PDKMaster (pdkmaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3, both from PyPI).
+Rules that PDKMaster does not carry, and every rule when it cannot be imported,
+come from the kit's DRC deck defaults. Every build prints which source was read.
+
+## 5 Build and test
+
+Both commands set themselves up on a fresh machine. They install the Debian
+packages in `debian-packages.txt` where missing and a venv under `.venv` from
+`requirements.txt`.
+
+```
+make          # every view, then signoff run signoff/odrac.toml
+make test     # unit tests
+```
+
+`.ci/run` runs `make test` and then `make` with an empty HOME, and prints the
+pending list and `build/ci_times.txt`.
+
+## 6 Sign-off
+
+`signoff run signoff/odrac.toml` judges what `make` has just built. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` passed every check that is not on the pending list
+`signoff/pending`, which holds every cell, check, specification row and planted
+fault not built or not met yet, each with its reason. No release is cut while
+the list holds a row. The specification's limits are in
+`signoff/odrac.limits.toml`, a locked file that is never edited here.
