@@ -9,6 +9,8 @@ import sys
 from odrac import cells
 from odrac.layout import context
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m odrac.build")
@@ -31,7 +33,8 @@ def main(argv=None):
             from odrac.views import lef
             lef_dir = pathlib.Path(args.lef_dir)
             lef_dir.mkdir(parents=True, exist_ok=True)
-            lef.write_cell(path, name, lef_dir / f"{name}.lef", row)
+            schematic = ROOT / "cells" / f"{name}.cdl"
+            lef.write_cell(path, name, lef_dir / f"{name}.lef", row, schematic)
             print(f"lef: {lef_dir / (name + '.lef')}")
     if "lef" in args.views:
         from odrac.views import lef
