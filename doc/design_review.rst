@@ -2,12 +2,13 @@ Design review
 =============
 
 The Odrac plan covers the row template, the cells, their characterisation, the
-link benches and the 16-bit block. It was reviewed once before any design work.
-The reviewers had only the specification and the plan, and each worked concrete
-cases in one area: ordinary operation (O), limits, errors and mode changes (L),
-and budgets (B). One finding (R) came from checking the plan against the kit's
-layout rules, and a later case list came from a second reading of the plan. The
-plan was changed for each finding, and no requirement was eased.
+link benches and the 16-bit block. It went through one design review before any
+design work. The reviewers had only the specification and the plan, and each
+worked concrete cases in one area: ordinary operation (O), limits, errors and
+mode changes (L), and budgets (B). One finding (R) came from checking the plan
+against the kit's layout rules, and a later case list came from a second reading
+of the plan. The plan was changed for each finding, and no requirement was
+eased.
 
 1 Findings
 ----------

@@ -13,7 +13,7 @@ Every row cell sits on `odrac_site`, 0.48 um by 3.36 um (8 Metal1 tracks of
 0.42 um). VSS and VDD are 0.28 um Metal1 rails centred on the cell's bottom and
 top edges, and every pin is on Metal1 with a Via1 landing on a Metal2 track.
 The cells carry no well or substrate ties and sit between tap_1 cells, placed
-at most 18 um apart. The edges and their rules are derived in `odrac/row.py`
+so that no Activ lies more than 18 um from a tie. The edges and their rules are derived in `odrac/row.py`
 and explained in doc/row.rst.
 
 ## 2 Cells
@@ -28,8 +28,8 @@ list (section 6).
 | dly2_1   | A, X      | X = A, cascaded-inverter delay                      | 6     |
 | cms_rx_1 | A, Y      | Y = A, shorted-inverter termination and amplifier   | 8     |
 
-Each cell has a generator under `odrac/cells/`, a schematic written by hand in
-`cells/CELL.cdl` and a LEF abstract in `lef/CELL.lef` read back from the layout
+Each cell has a generator under `odrac/cells/`, a schematic in `cells/CELL.cdl`
+that is written apart from the layout and never derived from it, and a LEF abstract in `lef/CELL.lef` read back from the layout
 by `odrac/views/lef.py`. The LEF files and `lef/odrac_site.lef` are generated
 and committed, and the sign-off holds them equal to a fresh build. GDS files are
 built under `build/gds/` and never committed.
