@@ -133,7 +133,7 @@ def rail_pair(builder, sites, implant="pmos"):
     """Rails, NWell, pSD and boundary of a cell so many sites wide."""
     r, row = builder.rules, builder.row
     sites = params.count("width", sites, least=1, most=400)
-    implant = params.choice("implant", implant, ("pmos", "tap", "none"))
+    implant = params.choice("implant", implant, ("pmos", "tap"))
     width = round(sites * row.site_width, 4)
     half = row.rail_width / 2
     vss = builder.box("Metal1", 0, -half, width, half)
@@ -143,7 +143,7 @@ def rail_pair(builder, sites, implant="pmos"):
     builder.box("NWell", -row.nwell_overhang, row.nwell_bottom, width + row.nwell_overhang, row.height)
     if implant == "pmos":
         builder.box("pSD", 0, row.psd_bottom, width, row.height)
-    elif implant == "tap":
+    else:
         top = row.psd_bottom - r["pSD.b"]
         builder.box("pSD", 0, 0, width, top)
     builder.box("prBoundary", 0, 0, width, row.height)
@@ -160,7 +160,7 @@ def tap_strip(builder, sites):
     r, row = builder.rules, builder.row
     sites = params.count("width", sites, least=2, most=400)
     width = round(sites * row.site_width, 4)
-    x0, x1 = row.tie_inset, round(width - row.tie_inset, 4)
+    x0, x1 = row.side_inset, round(width - row.side_inset, 4)
     pitch = r["Cnt.a"] + r["Cnt.b"]
     usable = x1 - x0 - 2 * r["Cnt.c"]
     cuts = int(math.floor((usable - r["Cnt.a"]) / pitch + 1e-9)) + 1

@@ -48,7 +48,6 @@ class Row:
     gate_center: float
     side_inset: float
     nwell_overhang: float
-    tie_inset: float
     ptie: tuple
     ntie: tuple
     tap_width: float
@@ -157,5 +156,5 @@ def derive(table):
          "one site (taps land on whole sites), down to a whole um")
 
     return Row(table.source, site, height, RAIL_WIDTH, nmos_bottom, nmos_top, pmos_bottom,
-               pmos_top, nwell, psd, gate, inset, overhang, inset, ptie, ntie, tap_width,
+               pmos_top, nwell, psd, gate, inset, overhang, ptie, ntie, tap_width,
                distance, notes)

@@ -41,7 +41,7 @@ def test_kit_values(table):
         "height": 3.36, "site_width": 0.48, "rail_width": 0.28,
         "nmos_bottom": 0.30, "nmos_top": 1.10, "pmos_bottom": 1.72, "pmos_top": 3.05,
         "nwell_bottom": 1.41, "psd_bottom": 1.40, "gate_center": 1.41,
-        "side_inset": 0.18, "nwell_overhang": 0.13, "tie_inset": 0.18,
+        "side_inset": 0.18, "nwell_overhang": 0.13,
         "ptie": (0.30, 0.64), "ntie": (2.71, 3.05),
         "tap_width": 0.96, "tie_distance": 18.0,
     }

@@ -4,6 +4,7 @@
 
 import klayout.db as db
 
+from odrac.layout import context
 from odrac.row import SITE_NAME
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -81,9 +82,9 @@ def abstract(path, name, row):
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{path}: no cell {name}")
-    metal = layout.find_layer(8, 0)
-    text = layout.find_layer(8, 25)
-    boundary = layout.find_layer(189, 4)
+    rules = context()[0]
+    metal, text, boundary = (layout.find_layer(*rules.layer(name))
+                             for name in ("Metal1", "Metal1.text", "prBoundary"))
     if metal is None or text is None or boundary is None:
         raise LefError(f"{path}: Metal1, its labels or prBoundary missing")
     frame = db.Region(cell.begin_shapes_rec(boundary)).bbox()
@@ -124,8 +125,7 @@ def write_cell(path, name, target, row, schematic):
             lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;\n")
         lines.append("  END\n")
     lines.append(f"END {name}\n\nEND LIBRARY\n")
-    pathlike = str(target)
-    with open(pathlike, "w") as handle:
+    with open(str(target), "w") as handle:
         handle.write("".join(lines))
 
 
