@@ -34,7 +34,7 @@ def main(argv=None):
             lef_dir = pathlib.Path(args.lef_dir)
             lef_dir.mkdir(parents=True, exist_ok=True)
             schematic = ROOT / "cells" / f"{name}.cdl"
-            lef.write_cell(path, name, lef_dir / f"{name}.lef", row, schematic)
+            lef.write_cell(path, name, lef_dir / f"{name}.lef", schematic)
             print(f"lef: {lef_dir / (name + '.lef')}")
     if "lef" in args.views:
         from odrac.views import lef

@@ -27,6 +27,12 @@ def um(value):
     return int(round(value / DBU))
 
 
+def net_at(metal, point):
+    """Polygons of a merged Metal1 region that touch an integer point."""
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return metal.interacting(probe)
+
+
 class Builder:
     """One cell of a layout, drawn in um."""
 
@@ -55,6 +61,11 @@ class Builder:
     def pin(self, text, box):
         self.box("Metal1.pin", *box)
         self.label(text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    def net_at(self, x, y):
+        """The merged Metal1 polygons under the point (x, y) in um."""
+        point = db.DPoint(x, y).to_itype(self.layout.dbu)
+        return net_at(self.region("Metal1"), point)
 
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.index[layer])).merged()

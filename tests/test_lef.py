@@ -4,7 +4,7 @@
 import pytest
 
 from odrac import primitives
-from odrac.layout import Builder, context
+from odrac.layout import Builder
 from odrac.views import lef
 from odrac.views.lef import LefError
 
@@ -39,7 +39,7 @@ def run(tmp_path, builder, cdl=None, name="cell"):
     gds, schematic, target = tmp_path / "cell.gds", tmp_path / "cell.cdl", tmp_path / "cell.lef"
     builder.write(gds)
     schematic.write_text(subcircuit("cell") if cdl is None else cdl)
-    lef.write_cell(gds, name, target, context()[1], schematic)
+    lef.write_cell(gds, name, target, schematic)
     return target.read_text()
 
 
@@ -160,4 +160,4 @@ def test_layout_unreadable(tmp_path, content):
         gds.write_bytes(content)
     # klayout's own error names the file
     with pytest.raises((LefError, RuntimeError), match="bad.gds"):
-        lef.write_cell(gds, "cell", tmp_path / "cell.lef", context()[1], tmp_path / "cell.cdl")
+        lef.write_cell(gds, "cell", tmp_path / "cell.lef", tmp_path / "cell.cdl")

@@ -2,8 +2,6 @@
 # common.py  Wiring shared by the static CMOS cells
 # ============================================================================
 
-import klayout.db as db
-
 from odrac import primitives
 from odrac.layout import Builder
 
@@ -95,10 +93,8 @@ class Cmos:
     def finish(self):
         """Copy each pinned Metal1 net onto Metal1.pin and label it."""
         b = self.builder
-        metal = b.region("Metal1")
         for name, (x, y) in self.pins.items():
-            probe = db.Region(db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(b.layout.dbu))
-            net = metal.interacting(probe)
+            net = b.net_at(x, y)
             if net.is_empty():
                 raise ValueError(f"{b.name}: pin {name} at ({x}, {y}) is on no Metal1")
             b.cell.shapes(b.index["Metal1.pin"]).insert(net)

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from odrac.layout import context
+from odrac.layout import context, net_at
 from odrac.row import SITE_NAME
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -67,24 +67,22 @@ def read_pins(layout, cell, metal, text):
         if not shape.shape().is_text():
             continue
         label = shape.shape().text
-        point = label.trans.disp.to_p() if hasattr(label.trans.disp, "to_p") else db.Point(label.x, label.y)
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        net = shapes.interacting(probe)
+        net = net_at(shapes, db.Point(label.x, label.y))
         if net.is_empty():
             raise LefError(f"label {label.string} lies on no Metal1")
         pins[label.string] = pins.get(label.string, db.Region()) + net
     return shapes, pins
 
 
-def abstract(path, name, row):
+def abstract(path, name):
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{path}: no cell {name}")
     rules = context()[0]
-    metal, text, boundary = (layout.find_layer(*rules.layer(name))
-                             for name in ("Metal1", "Metal1.text", "prBoundary"))
+    metal, text, boundary = (layout.find_layer(*rules.layer(layer))
+                             for layer in ("Metal1", "Metal1.text", "prBoundary"))
     if metal is None or text is None or boundary is None:
         raise LefError(f"{path}: Metal1, its labels or prBoundary missing")
     frame = db.Region(cell.begin_shapes_rec(boundary)).bbox()
@@ -101,8 +99,8 @@ def abstract(path, name, row):
     return frame, pins, obstruction
 
 
-def write_cell(path, name, target, row, schematic):
-    frame, pins, obstruction = abstract(path, name, row)
+def write_cell(path, name, target, schematic):
+    frame, pins, obstruction = abstract(path, name)
     directions = read_directions(schematic, name)
     if set(directions) != set(pins):
         raise LefError(f"{name}: layout pins {sorted(pins)} differ from schematic pins {sorted(directions)}")
