@@ -4,12 +4,14 @@
 
 PYTHON   := .venv/bin/python
 STAGE    := scripts/stage.sh
-CELLS    := tap_1 fill_1 dly2_1 cms_rx_1
+CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup views test signoff clean
+.PHONY: all setup views test signoff primitives clean
 
-all: signoff
+# one signoff run at a time
+.NOTPARALLEL: all
+all: signoff primitives
 
 setup:
 	@$(STAGE) setup scripts/setup.sh
@@ -31,6 +33,10 @@ test: setup
 
 signoff: views
 	@$(STAGE) "signoff run" signoff run signoff/odrac.toml
+
+primitives: setup
+	@$(STAGE) "primitive layouts" $(PYTHON) -m odrac.instances
+	@$(STAGE) "signoff primitives" signoff run signoff/primitives.toml
 
 clean:
 	rm -rf build

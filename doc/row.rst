@@ -62,10 +62,19 @@ NWell of abutted cells overlaps.
 ---------------
 
 tap_1 holds a P+ tie to VSS at the bottom of the NMOS band and an N+ tie to
-VDD at the top of the PMOS band. Each tie is one contact row high and spans
+VDD near the top of the PMOS band. Each tie is one contact row high and spans
 the cell between the side insets. Two sites are the fewest whose tie Activ
 holds a contact with Cnt.c on both sides. The derivation fails if the P+ tie
 comes closer than NW.f to the NWell edge or the N+ tie closer than NW.e.
+
+Taps in neighbouring rows may stand side by side, one row up, and their pSD
+must then never meet corner to corner (pSD.a and pSD.b). The pSD of the P+
+tie therefore stops half of pSD.b above the VSS edge, which still encloses
+the tie by more than pSD.c1, so the tie pSD of two rows is always at least
+pSD.b apart. At the VDD edge, tap_1 carries a pSD strip of width pSD.a across
+its whole width, like every other cell, and the N+ tie sits pSD.d1 below it.
+The derivation fails if the strip pushes the N+ tie out of NW.e or the tie
+pSD encloses the P+ tie by less than pSD.c1.
 
 7 Tie distance
 --------------
@@ -159,9 +168,16 @@ source named above. All values are in micrometres.
      - NW.f
      - NMOS bottom + 0.34, under NWell bottom − NW.f = 1.41 − 0.24
    * - N+ tie
-     - 2.71 to 3.05
-     - NW.e
-     - PMOS top − 0.34, over NWell bottom + NW.e = 1.41 + 0.24
+     - 2.68 to 3.02
+     - pSD.a, pSD.d1, NW.e
+     - 3.36 − pSD.a 0.31 − pSD.d1 0.03 = 3.02, less 0.34, over NWell bottom +
+       NW.e = 1.41 + 0.24
+   * - tap pSD
+     - 0.155 to 1.09, 3.05 to 3.36
+     - pSD.b, pSD.c1, pSD.d1
+     - from pSD.b / 2 up to the grid, enclosing the P+ tie by 0.145 over
+       pSD.c1 0.03, up to pSD bottom − pSD.b; and from the N+ tie top +
+       pSD.d1 to the cell top
    * - tap width
      - 0.96
      - Cnt.a, Cnt.c, pSD.c
@@ -170,5 +186,5 @@ source named above. All values are in micrometres.
    * - tie distance
      - 18
      - LU.a, LU.b
-     - dy = 2.71 − 1.72 = 0.99 (NMOS side 1.10 − 0.64 = 0.46),
-       sqrt(20² − 0.99²) − 0.96 − 0.48 = 18.54, down to 18
+     - dy = 2.68 − 1.72 = 0.96 (NMOS side 1.10 − 0.64 = 0.46),
+       sqrt(20² − 0.96²) − 0.96 − 0.48 = 18.54, down to 18

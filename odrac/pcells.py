@@ -2,6 +2,8 @@
 # pcells.py  OdracPrimitives library of KLayout PCells
 # ============================================================================
 
+import math
+
 import klayout.db as db
 
 from odrac import params, primitives
@@ -28,6 +30,37 @@ class _Primitive(db.PCellDeclarationHelper):
         self.draw(builder)
 
 
+# ----------------------------------------------------------------------------
+# Abutment box
+# ----------------------------------------------------------------------------
+
+# Abutted copies of a column form an array, so cuts take the array spacing
+HALF_SPACE = {
+    "Activ":   "Act.b",
+    "GatPoly": "Gat.b",
+    "Cont":    "Cnt.b1",
+    "Metal1":  "M1.b",
+    "Via1":    "V1.b1",
+    "Metal2":  "M2.b",
+}
+
+
+def spaced_box(builder):
+    """Every drawn shape grown by half its own spacing, on the grid."""
+    r, box = builder.rules, db.DBox()
+    for layer, rule in HALF_SPACE.items():
+        shapes = builder.region(layer)
+        if not shapes.is_empty():
+            grow = math.ceil(r[rule] / 2 / r["grid"] - 1e-9) * r["grid"]
+            box += shapes.bbox().to_dtype(builder.layout.dbu).enlarged(grow, grow)
+    return tuple(round(value, 4) for value in (box.left, box.bottom, box.right, box.top))
+
+
+# ----------------------------------------------------------------------------
+# PCells
+# ----------------------------------------------------------------------------
+
+
 class FingerStack(_Primitive):
     defaults = {
         "type":      ("Device type (n or p)", "n"),
@@ -39,8 +72,12 @@ class FingerStack(_Primitive):
     }
 
     def draw(self, builder):
-        primitives.finger_stack(builder, self.type, self.w, self.l, self.fingers, self.stack,
-                                0.0, implants=True)
+        stack = primitives.finger_stack(builder, self.type, self.w, self.l, self.fingers,
+                                        self.stack, 0.0, implants=True, gate_area=True)
+
+        # copies abut on their end columns, sharing diffusion
+        columns, activ = stack["columns"], stack["activ"]
+        builder.box("prBoundary", columns[0], activ[1], columns[-1], activ[3])
 
 
 class ContactColumn(_Primitive):
@@ -53,6 +90,7 @@ class ContactColumn(_Primitive):
     def draw(self, builder):
         height = params.length("height", self.height)
         primitives.contact_column(builder, 0.0, 0.0, height, self.layers, lower=True)
+        builder.box("prBoundary", *spaced_box(builder))
 
 
 class RailPair(_Primitive):

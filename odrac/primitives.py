@@ -52,8 +52,14 @@ def contact_column(builder, x, y0, y1, pair="Activ/Metal1", area=True, lower=Fal
     if cut == "Via1":
         builder.box("Metal1", x - width / 2, metal_bottom, x + width / 2, metal_top)
     if lower and cut == "Cont":
-        builder.box(bottom_layer, x - size / 2 - below, bottom - below,
-                    x + size / 2 + below, bottom + span + below)
+        lower_bottom, lower_top = bottom - below, bottom + span + below
+        if area:
+            least = r["Act.d"] if bottom_layer == "Activ" else r["Gat.e"]
+            shortfall = least / (size + 2 * below) - (lower_top - lower_bottom)
+            if shortfall > 0:
+                extra = _grid_up(shortfall / 2, r["grid"])
+                lower_bottom, lower_top = lower_bottom - extra, lower_top + extra
+        builder.box(bottom_layer, x - size / 2 - below, lower_bottom, x + size / 2 + below, lower_top)
     return {"cuts": cuts, "metal": metal}
 
 
@@ -91,10 +97,20 @@ def check_stack(builder, kind, width, length, fingers, stack):
     return kind, w, l, n, s
 
 
-def finger_stack(builder, kind, width, length, fingers, stack, x0, implants=False, area=True):
+def gate_end(rules, w, l):
+    """Poly added at each gate end so that a gate alone meets Gat.e."""
+    shortfall = rules["Gat.e"] / l - (w + 2 * rules["Gat.c"])
+    return _grid_up(shortfall / 2, rules["grid"]) if shortfall > 1e-9 else 0.0
+
+
+def finger_stack(builder, kind, width, length, fingers, stack, x0, implants=False, area=True,
+                 gate_area=False):
     """Straight gates over one Activ strip; x0 is the strip's left edge."""
     r, row = builder.rules, builder.row
     kind, w, l, fingers, stack = check_stack(builder, kind, width, length, fingers, stack)
+    end = r["Gat.c"]
+    if gate_area:
+        end += gate_end(r, w, l)
     if kind == "n":
         y0, y1 = row.nmos_bottom, row.nmos_bottom + w
     else:
@@ -111,7 +127,7 @@ def finger_stack(builder, kind, width, length, fingers, stack, x0, implants=Fals
     builder.box("Activ", x0, y0, x1, y1)
     for group in gates:
         for centre in group:
-            builder.box("GatPoly", centre - l / 2, y0 - r["Gat.c"], centre + l / 2, y1 + r["Gat.c"])
+            builder.box("GatPoly", centre - l / 2, y0 - end, centre + l / 2, y1 + end)
     straps = [contact_column(builder, column, y0 + r["Cnt.c"], y1 - r["Cnt.c"], area=area)["metal"]
               for column in columns]
 
@@ -144,8 +160,8 @@ def rail_pair(builder, sites, implant="pmos"):
     if implant == "pmos":
         builder.box("pSD", 0, row.psd_bottom, width, row.height)
     else:
-        top = row.psd_bottom - r["pSD.b"]
-        builder.box("pSD", 0, 0, width, top)
+        builder.box("pSD", 0, row.tap_psd_bottom, width, row.psd_bottom - r["pSD.b"])
+        builder.box("pSD", 0, row.tap_psd_top, width, row.height)
     builder.box("prBoundary", 0, 0, width, row.height)
     return {"width": width, "vss": vss, "vdd": vdd}
 

@@ -50,6 +50,8 @@ class Row:
     nwell_overhang: float
     ptie: tuple
     ntie: tuple
+    tap_psd_bottom: float
+    tap_psd_top: float
     tap_width: float
     tie_distance: float
     arithmetic: list = field(default_factory=list)
@@ -129,14 +131,24 @@ def derive(table):
     overhang = note("nwell_overhang", max(r["NW.c"] - inset, 0.0), "NW.c - side_inset")
 
     # ties in tap_1
+    # The pSD strip above the N+ tie keeps the VDD edge of a tap covered, and
+    # the pSD under the P+ tie stops half pSD.b short of the VSS edge, so taps
+    # in neighbouring rows never meet corner to corner.
     ptie = (nmos_bottom, nmos_bottom + TIE_HEIGHT)
-    ntie = (pmos_top - TIE_HEIGHT, pmos_top)
+    ntie_top = min(pmos_top, _snap_down(height - r["pSD.a"] - r["pSD.d1"], grid))
+    ntie = (round(ntie_top - TIE_HEIGHT, 4), ntie_top)
+    tap_psd_bottom = _snap_up(r["pSD.b"] / 2, grid)
+    tap_psd_top = round(ntie_top + r["pSD.d1"], 4)
+    if ptie[0] - tap_psd_bottom < r["pSD.c1"] - 1e-9:
+        raise RowError(f"tap pSD from {tap_psd_bottom} encloses the P+ tie by less than pSD.c1 {r['pSD.c1']}")
     if ptie[1] > nwell - r["NW.f"] + 1e-9:
         raise RowError(f"P+ tie top {ptie[1]} is closer than NW.f {r['NW.f']} to the NWell edge {nwell}")
     if ntie[0] < nwell + r["NW.e"] - 1e-9:
         raise RowError(f"N+ tie bottom {ntie[0]} is closer than NW.e {r['NW.e']} to the NWell edge {nwell}")
     note("ptie_top", ptie[1], f"nmos_bottom + {TIE_HEIGHT}, below nwell_bottom - NW.f")
-    note("ntie_bottom", ntie[0], f"pmos_top - {TIE_HEIGHT}, above nwell_bottom + NW.e")
+    note("ntie_bottom", ntie[0], f"height - pSD.a - pSD.d1 - {TIE_HEIGHT}, above nwell_bottom + NW.e")
+    note("tap_psd_bottom", tap_psd_bottom, "half of pSD.b above the VSS edge, up to the grid")
+    note("tap_psd_top", tap_psd_top, "N+ tie top + pSD.d1, a pSD.a strip to the VDD edge")
     tie_least = 2 * inset + r["Cnt.a"] + 2 * r["Cnt.c"]
     tap_width = note("tap_width", math.ceil(tie_least / site - 1e-9) * site,
                      "whole sites holding one tie contact with Cnt.c inside side_inset on both sides")
@@ -156,5 +168,6 @@ def derive(table):
          "one site (taps land on whole sites), down to a whole um")
 
     return Row(table.source, site, height, RAIL_WIDTH, nmos_bottom, nmos_top, pmos_bottom,
-               pmos_top, nwell, psd, gate, inset, overhang, ptie, ntie, tap_width,
+               pmos_top, nwell, psd, gate, inset, overhang, ptie, ntie, tap_psd_bottom,
+               tap_psd_top, tap_width,
                distance, notes)

@@ -1,13 +1,14 @@
 # ============================================================================
 # test_primitives.py  Primitive PCells, bad parameters and geometry
 # ============================================================================
+import math
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from odrac import pcells, primitives
+from odrac import instances, pcells, primitives
 from odrac.layout import Builder
 from odrac.params import ParameterError
 
@@ -211,3 +212,77 @@ def test_cell_name_names_the_klayout_variant(library):
     layout = db.Layout()
     cell = layout.create_cell("rail_pair", pcells.LIBRARY, {"width": "2", "cell_name": "rails_2"})
     assert cell.name == "rails_2" or layout.cell(cell.cell_index()).basic_name() == "rails_2"
+
+
+# ============================================================================
+# Standalone PCell faults
+# ============================================================================
+@pytest.mark.parametrize("w, l", [("0.30u", "0.13u"), ("0.33u", "0.13u"), ("0.30u", "0.135u")])
+def test_lone_gate_meets_gate_area(w, l):
+    builder = pcells.instance("finger_stack", w=w, l=l, fingers="2", stack="2")
+    least = round(builder.rules["Gat.e"] * 1e6)
+    assert min(polygon.area() for polygon in builder.region("GatPoly").each()) >= least
+
+
+def test_row_gate_ends_stay_at_gat_c():
+    # row cells join the gates across the band, so their ends are not lengthened
+    builder = Builder("row_path")
+    primitives.finger_stack(builder, "n", "0.30u", "0.13u", "1", "1", 0.0)
+    [activ] = boxes(builder, "Activ")
+    [gate] = boxes(builder, "GatPoly")
+    assert activ.bottom - gate.bottom == gate.top - activ.top == round(builder.rules["Gat.c"] * 1000)
+
+
+@pytest.mark.parametrize("layers, least", [("Activ/Metal1", "Act.d"), ("GatPoly/Metal1", "Gat.e")])
+def test_one_cut_column_meets_lower_area(layers, least):
+    builder = pcells.instance("contact_column", layers=layers, height="0.16u")
+    [lower] = builder.region(layers.split("/")[0]).each()
+    assert lower.area() >= round(builder.rules[least] * 1e6)
+
+
+# ============================================================================
+# Abutment boxes
+# ============================================================================
+def abutted(pcell, flip, **values):
+    """One primitive and a copy in the given flip, abutted at its boundary."""
+    first = pcells.instance(pcell, **values)
+    both = Builder("abutted")
+    instances.copy_shapes(both, first, db.Trans())
+    instances.copy_shapes(both, first, instances.copy_transform(pcell, instances.boundary(first), flip))
+    return first, both
+
+
+@pytest.mark.parametrize("flip", ["left_right", "top_bottom"])
+@pytest.mark.parametrize("values", [{"w": "0.30u"}, {"type": "p", "w": "1.00u", "fingers": "2", "stack": "2"}])
+def test_finger_stacks_share_their_end_column(flip, values):
+    first, both = abutted("finger_stack", flip, **values)
+    [box] = boxes(first, "prBoundary")
+    [activ] = boxes(first, "Activ")
+    columns = sorted({cut.center().x for cut in boxes(first, "Cont")})
+    assert (box.left, box.right, box.bottom, box.top) == (columns[0], columns[-1], activ.bottom, activ.top)
+
+    cuts = len(boxes(first, "Cont"))
+    assert len(boxes(both, "Cont")) == 2 * cuts - cuts // len(columns)
+    assert all(cut.width() == cut.height() == 160 for cut in boxes(both, "Cont"))
+    assert both.region("Metal1").count() == 2 * len(columns) - 1
+    for layer in ("Activ", "pSD", "NWell"):
+        assert both.region(layer).count() == first.region(layer).count()
+
+
+@pytest.mark.parametrize("layers, height", [("Activ/Metal1", "0.16u"), ("GatPoly/Metal1", "0.16u"),
+                                            ("Metal1/Metal2", "0.19u"), ("Activ/Metal1", "0.80u")])
+def test_column_keeps_half_its_spacing_inside_its_box(layers, height):
+    builder = pcells.instance("contact_column", layers=layers, height=height)
+    [box] = boxes(builder, "prBoundary")
+    for layer, rule in pcells.HALF_SPACE.items():
+        # half the spacing, up to the 5 nm grid
+        half = 5 * math.ceil(builder.rules[rule] * 1000 / 10 - 1e-6)
+        for shape in boxes(builder, layer):
+            assert shape.enlarged(half, half).inside(box), (layer, rule)
+
+
+@pytest.mark.parametrize("flip", ["left_right", "top_bottom"])
+def test_abutted_columns_stay_apart(flip):
+    first, both = abutted("contact_column", flip, layers="Metal1/Metal2", height="0.19u")
+    for layer in ("Via1", "Metal1", "Metal2"):
+        assert both.region(layer).count() == 2 * first.region(layer).count()

@@ -42,7 +42,8 @@ def test_kit_values(table):
         "nmos_bottom": 0.30, "nmos_top": 1.10, "pmos_bottom": 1.72, "pmos_top": 3.05,
         "nwell_bottom": 1.41, "psd_bottom": 1.40, "gate_center": 1.41,
         "side_inset": 0.18, "nwell_overhang": 0.13,
-        "ptie": (0.30, 0.64), "ntie": (2.71, 3.05),
+        "ptie": (0.30, 0.64), "ntie": (2.68, 3.02),
+        "tap_psd_bottom": 0.155, "tap_psd_top": 3.05,
         "tap_width": 0.96, "tie_distance": 18.0,
     }
     for name, value in expected.items():
@@ -57,12 +58,15 @@ LIMITS = [
     ("M1.e_w", 0.28, 0.275, "M1.e"),
     ("M1.b", 0.20, 0.205, "M1.b"),
     ("NW.c", 1.015, 1.02, "NW.f"),
-    ("NW.d", 2.02, 2.025, "NW.e"),
+    ("NW.d", 1.97, 1.975, "NW.e"),
     ("pSD.i", 1.73, 1.735, "NW.f"),
     # off the 5 nm grid, so psd_bottom rounds up into the pSD.i space
     ("pSD.j", 0.32, 0.321, "pSD.i"),
     ("NW.f", 0.77, 0.775, "NW.f"),
-    ("NW.e", 1.30, 1.305, "NW.e"),
+    ("NW.e", 1.27, 1.275, "NW.e"),
+    ("pSD.c1", 0.145, 0.15, "pSD.c1"),
+    # a wider pSD strip above the N+ tie pushes the tie out of the NWell
+    ("pSD.a", 1.34, 1.345, "NW.e"),
 ]
 
 
@@ -97,13 +101,13 @@ def test_nwell_edge_check_unreachable(table):
     ({"LU.b": 19.0}, 17.0),
     ({"LU.a": 19.0, "LU.b": 20.0}, 17.0),
     ({"LU.a": 20.0, "LU.b": 19.0}, 17.0),
-    ({"LU.b": 2.635}, 1.0),
+    ({"LU.b": 2.625}, 1.0),
 ])
 def test_tie_distance(table, reach, distance):
     assert row.derive(changed(table, reach)).tie_distance == distance
 
 
-@pytest.mark.parametrize("reach", [2.63, 0.9])
+@pytest.mark.parametrize("reach", [2.62, 0.9])
 def test_tie_distance_below_one_micrometre_fails(table, reach):
     with pytest.raises(RowError, match=r"LU\.b"):
         row.derive(changed(table, {"LU.b": reach}))

@@ -1,0 +1,608 @@
+CMS-Fb drivers
+==============
+
+The CMS-Fb transmitter is a weak driver, cms_wtx_1, and a dynamic-overdrive
+strong driver, cms_otx_1, on the same input A and the same line pin Z. The weak
+driver holds the line a small, nearly constant current away from the
+termination point of cms_rx_1 at the far end, so it sets the level that stands
+for A. The strong driver is on only while A and the line disagree. It dumps a
+large current into the line at each transition and turns itself off once the
+line has crossed the threshold of its feedback inverter (Current Mode
+Interconnect, sections 1.7.3 and 2.4). The sizes below come from a
+schematic-level ngspice study in study/drivers, run with
+``study/drivers/run.sh``.
+
+1 Circuits
+----------
+
+cms_wtx_1 has an input inverter (A to nA) and two stacks of depth two. The
+pull-up stack is a PMOS switch at VDD with its gate on nA, in series with a
+PMOS whose gate and drain are Z. The pull-down stack is an NMOS switch at VSS
+with its gate on nA, in series with an NMOS whose gate and drain are Z. The
+line-gated devices are diode-connected, so Z cannot rise past about VDD − Vtp
+or fall below about Vtn.
+
+cms_otx_1 has a feedback inverter from Z to fb, a NAND2 (A, fb) that drives
+the gate pg of a wide PMOS from VDD to Z, and a NOR2 (A, fb) that drives the
+gate ng of a wide NMOS from Z to VSS. The feedback inverter has the P/N ratio,
+finger width and gate length of the termination inverter of cms_rx_1, so its
+threshold is the termination point. With only the termination on Z, the strong
+driver leaves the line at the termination point for either value of A, so
+cms_otx_1 is always used, simulated and characterised with cms_wtx_1 on the
+same A and Z.
+
+cms_rx_1 is used as it stands in cells/cms_rx_1.cdl. The study found no reason
+to change it (section 4).
+
+The pins of both drivers are listed below.
+
+.. list-table:: Table 1. Pins of cms_wtx_1 and cms_otx_1
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - pin
+     - direction
+     - function
+   * - A
+     - input
+     - data, full swing
+   * - Z
+     - output
+     - line, Z = A at reduced swing around the termination point
+   * - VDD
+     - supply
+     - 1.2 V core supply
+   * - VSS
+     - supply
+     - ground
+
+2 Device sizes
+--------------
+
+The next table gives every device of both drivers as width per finger, number
+of fingers and gate length. All devices are sg13_lv_nmos or sg13_lv_pmos, and
+every finger fits the row (NMOS at most 0.80 um, PMOS at most 1.33 um). The
+switch and the line-gated device of each weak-driver stack have the same width
+and finger count, so each stack can be drawn as one finger stack of depth two.
+The schematics are study/drivers/cms_wtx_1.inc and study/drivers/cms_otx_1.inc.
+
+.. list-table:: Table 2. Device sizes
+   :header-rows: 1
+   :widths: 12 10 40 13 10 15
+
+   * - cell
+     - device
+     - function
+     - W/finger, um
+     - fingers
+     - L, um
+   * - cms_wtx_1
+     - MNI
+     - input inverter NMOS, A to nA
+     - 0.40
+     - 1
+     - 0.13
+   * - cms_wtx_1
+     - MPI
+     - input inverter PMOS, A to nA
+     - 0.80
+     - 1
+     - 0.13
+   * - cms_wtx_1
+     - MPS
+     - pull-up switch, gate nA, source VDD
+     - 1.33
+     - 6
+     - 0.13
+   * - cms_wtx_1
+     - MPL
+     - pull-up line-gated PMOS, gate and drain Z
+     - 1.33
+     - 6
+     - 0.13
+   * - cms_wtx_1
+     - MNS
+     - pull-down switch, gate nA, source VSS
+     - 0.80
+     - 6
+     - 0.13
+   * - cms_wtx_1
+     - MNL
+     - pull-down line-gated NMOS, gate and drain Z
+     - 0.80
+     - 6
+     - 0.13
+   * - cms_otx_1
+     - MNF
+     - feedback inverter NMOS, Z to fb
+     - 0.40
+     - 1
+     - 0.13
+   * - cms_otx_1
+     - MPF
+     - feedback inverter PMOS, Z to fb
+     - 0.80
+     - 1
+     - 0.13
+   * - cms_otx_1
+     - MNA0
+     - NAND2 series NMOS, gate A, drain pg
+     - 0.40
+     - 1
+     - 0.35
+   * - cms_otx_1
+     - MNA1
+     - NAND2 series NMOS, gate fb, source VSS
+     - 0.40
+     - 1
+     - 0.35
+   * - cms_otx_1
+     - MPA0
+     - NAND2 PMOS, gate A
+     - 0.40
+     - 1
+     - 0.35
+   * - cms_otx_1
+     - MPA1
+     - NAND2 PMOS, gate fb
+     - 0.40
+     - 1
+     - 0.35
+   * - cms_otx_1
+     - MPO0
+     - NOR2 series PMOS, gate A, source VDD
+     - 0.80
+     - 2
+     - 0.35
+   * - cms_otx_1
+     - MPO1
+     - NOR2 series PMOS, gate fb, drain ng
+     - 0.80
+     - 2
+     - 0.35
+   * - cms_otx_1
+     - MNO0
+     - NOR2 NMOS, gate A
+     - 0.40
+     - 1
+     - 0.50
+   * - cms_otx_1
+     - MNO1
+     - NOR2 NMOS, gate fb
+     - 0.40
+     - 1
+     - 0.50
+   * - cms_otx_1
+     - MPD
+     - output PMOS, gate pg
+     - 1.33
+     - 2
+     - 0.13
+   * - cms_otx_1
+     - MND
+     - output NMOS, gate ng
+     - 0.80
+     - 3
+     - 0.13
+
+3 Sizing argument
+-----------------
+
+The sizes aim at the least peak supply current and the gentlest di/dt that
+still carry 1 Gb/s at the slow corner with margin. The study takes margin to
+mean an eye of at least 1.5 times the specification's 30 mV receiver step at
+1 Gb/s at both corners, and the same at 1.25 Gb/s at the slow corner.
+
+3.1 Weak driver
+~~~~~~~~~~~~~~~
+
+The settled swing at the receiver is the weak driver's current times R_L of the
+termination. Both the line-gated devices and the termination are
+diode-connected devices of the same process, so the weak current falls with
+R_L from the typical to the slow corner and the swing stays almost the same.
+With six fingers in each stack the swing is 134.4 mV at the typical corner and
+134.1 mV at the slow corner, inside the aim of 100 to 160 mV and about twice
+the specification's limit of 60 mV on one side and 250 mV on the other. Four
+fingers give 113 mV and eight give 150 mV at both corners (op deck).
+
+The line-gated devices work with almost no headroom. At the slow corner the
+line-gated NMOS has 1 mV less gate voltage than its threshold when A is low,
+and the line-gated PMOS 14 mV more when A is high (Table 5), so the weak current
+is a near-threshold current and needs wide devices. The switches are as wide
+as the line-gated devices because the stack is drawn as one, and they drop 3 to
+5 mV, so they take almost nothing from that headroom.
+
+3.2 Strong driver
+~~~~~~~~~~~~~~~~~
+
+The feedback inverter turns the strong driver off once the driver end of the
+line crosses the termination point. The far end is still well short of it at
+that moment, and what carries the far end past the point is the charge
+delivered between the crossing and the moment the output device is off, which
+is roughly the output current times the release delay of the feedback inverter
+and the NAND2 or NOR2. Long-channel NAND2 and NOR2 gates lengthen the release
+delay and slow the edges of pg and ng, so a smaller output current opens the
+same eye with a gentler di/dt. The release delay grows at the slow corner, and
+once it outlasts a bit the pulse runs into the next bit and the eye closes. Of
+the lengths tried, L = 0.35 um keeps the slow-corner rate well above 1 Gb/s
+and still opens the eye. The NOR2 NMOS devices, which end the pull-down pulse,
+are 0.50 um long to lengthen that pulse. With 0.35 um (even_gates in Table 3)
+the eye at the typical corner falls to 42.9 mV for the same peak current. After
+a settled hold the gate of the output NMOS stays past half the rail for 321 ps
+(typical) and 602 ps (slow), and the gate of the output PMOS for 571 ps and
+1031 ps (swing deck).
+
+The trade-off is shown by five variants of cms_otx_1 in study/drivers/variants,
+run by ``study/drivers/run.sh`` on the same link deck. Each changes one choice
+of the study sizes, and the next table gives the eye, the lane's peak supply
+current and its steepest di/dt.
+
+.. list-table:: Table 3. Strong-driver variants, PRBS7 on the document line
+   :header-rows: 1
+   :widths: 20 26 18 12 12 12
+
+   * - variant
+     - change
+     - corner, rate
+     - eye, mV
+     - peak, mA
+     - di/dt, mA/ns
+   * - study sizes
+     - (Table 2)
+     - typ, 1 Gb/s
+     - 48.1
+     - 0.76
+     - 9.3
+   * -
+     -
+     - slow, 1 Gb/s
+     - 59.3
+     - 0.45
+     - 4.7
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 49.6
+     - 0.44
+     - 6.5
+   * - small_output
+     - MND 2 fingers
+     - typ, 1 Gb/s
+     - 38.0
+     - 0.58
+     - 9.3
+   * -
+     -
+     - slow, 1 Gb/s
+     - 44.3
+     - 0.33
+     - 4.6
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 36.1
+     - 0.33
+     - 6.6
+   * - large_output
+     - MPD 3, MND 4 fingers
+     - typ, 1 Gb/s
+     - 54.7
+     - 0.92
+     - 11.0
+   * -
+     -
+     - slow, 1 Gb/s
+     - 68.1
+     - 0.56
+     - 4.6
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 62.6
+     - 0.57
+     - 7.0
+   * - even_gates
+     - NOR2 NMOS at 0.35 um
+     - typ, 1 Gb/s
+     - 42.9
+     - 0.75
+     - 9.2
+   * -
+     -
+     - slow, 1 Gb/s
+     - 52.8
+     - 0.44
+     - 4.6
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 47.2
+     - 0.43
+     - 6.6
+   * - fast_gates
+     - NAND2 and NOR2 at L = 0.13 um
+     - typ, 1 Gb/s
+     - 19.7
+     - 0.92
+     - 13.4
+   * -
+     -
+     - slow, 1 Gb/s
+     - 27.2
+     - 0.49
+     - 6.0
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 23.9
+     - 0.49
+     - 6.0
+   * - slow_gates
+     - NAND2 0.50 um, NOR2 0.50 and 0.75 um
+     - typ, 1 Gb/s
+     - 62.8
+     - 0.75
+     - 10.1
+   * -
+     -
+     - slow, 1 Gb/s
+     - 62.4
+     - 0.46
+     - 7.4
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - −13.1
+     - 0.52
+     - 7.2
+
+The smaller pull-down saves 24% of the peak current at the typical corner but
+leaves only 8 mV of eye above the 30 mV step there. The larger output devices
+add 7 to 13 mV of eye for 21 to 26% more peak current. Fast gates lose more than half
+of the eye and give the steepest di/dt of all, so edge rate on the output gates
+buys nothing here. Slower gates open a wider eye at 1 Gb/s, but at the slow
+corner the pulse outlasts a bit at 1.25 Gb/s and the eye closes. The study
+sizes are the smallest of these that meet the margin of section 3.
+
+Note that the eye at 1 Gb/s is smaller at the typical corner than at the slow
+one. At the typical corner R_L is about half, so the line relaxes toward the
+termination point faster between transitions, and the faster gates shorten the
+overdrive pulse.
+
+4 Receiver
+----------
+
+cms_rx_1 resolves the specification's 30 mV step with room to spare at both
+corners, so the study recommends no change to it. Its input is forced to the
+termination point plus a step, and the time to bring Y within 10% of the rail
+is given below for the worse direction, from ``study/drivers/run.sh`` (rx_step
+deck).
+
+.. list-table:: Table 4. Time from a step at the cms_rx_1 input to Y within 10% of the rail
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - step, mV
+     - typ_1p20V_25C, ps
+     - slow_1p08V_125C, ps
+   * - 30
+     - 166
+     - 293
+   * - 20
+     - 216
+     - 381
+   * - 15
+     - 265
+     - 465
+   * - 10
+     - 364
+     - 632 (over 500)
+
+The least step of this grid that resolves inside 500 ps is 10 mV at the typical
+corner and 15 mV at the slow corner.
+
+5 Operating points
+------------------
+
+The operating points behind the argument are listed below, from
+``study/drivers/run.sh`` (op deck). They are read by ngspice measures from a DC
+analysis with the line as its 60 segments, and R_L is 1/(gmn + gmp) over the two
+NMOS and two PMOS devices of the termination.
+
+.. list-table:: Table 5. Operating points
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - quantity
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - unit
+   * - termination point Vm
+     - 0.621
+     - 0.561
+     - V
+   * - gm of one termination NMOS, PMOS
+     - 80.1, 81.3
+     - 40.5, 41.4
+     - uA/V
+   * - R_L = 1/(gmn + gmp)
+     - 3.10
+     - 6.11
+     - kohm
+   * - R_L with gds
+     - 2.93
+     - 5.77
+     - kohm
+   * - termination current
+     - 16.0
+     - 7.0
+     - uA
+   * - feedback inverter threshold
+     - 0.621
+     - 0.561
+     - V
+   * - weak driver, Z at the driver end, A high and low
+     - 0.715, 0.513
+     - 0.639, 0.470
+     - V
+   * - weak driver, Z at the receiver end, A high and low
+     - 0.684, 0.549
+     - 0.623, 0.489
+     - V
+   * - weak driver current, A high and low
+     - 21.6, 24.7
+     - 10.9, 12.9
+     - uA
+   * - line-gated PMOS Vgs and Vth, A high
+     - 0.480, 0.422
+     - 0.437, 0.423
+     - V
+   * - line-gated NMOS Vgs and Vth, A low
+     - 0.509, 0.459
+     - 0.467, 0.468
+     - V
+   * - switch drop, PMOS and NMOS
+     - 5.3, 3.7
+     - 3.9, 3.0
+     - mV
+   * - cms_otx_1 supply current, settled, A high and low
+     - 3.7, 3.0
+     - 1.7, 1.4
+     - uA
+
+As a hand check, the weak current with A high times R_L with gds gives 63.3 mV
+(typical) and 63.0 mV (slow) for the receiver end above Vm, against 62.5 mV and
+61.9 mV from the operating point. R_L without gds gives about 7% more. The
+feedback inverter threshold equals Vm to within 0.1 mV, as it must in a
+schematic with the same devices.
+
+6 Figures
+---------
+
+The figures that the specification limits are given below for both corners,
+from ``study/drivers/run.sh`` (swing and link decks). The eye is the least
+distance of a sampled bit at the receiver end from the termination point of the
+same run, at the best of 24 sampling phases an eighth of a bit apart, over the
+second pass of PRBS7. The peak current and di/dt are those of the greater of the
+VDD and VSS currents of the lane (both drivers and cms_rx_1), and di/dt is
+taken from the change of that current over 5 ps. The power is the lane's VDD power at 1 Gb/s.
+
+.. list-table:: Table 6. Figures at both corners
+   :header-rows: 1
+   :widths: 42 18 18 22
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - specification
+   * - weak-only settled swing at the receiver, mV
+     - 134.4
+     - 134.1
+     - 60 to 250
+   * - settled swing, both drivers over weak only
+     - 1.000
+     - 1.000
+     - at most 1.25
+   * - least resolved receiver step (grid of 5 mV), mV
+     - 10
+     - 15
+     - at most 30
+   * - eye at 1 Gb/s, mV
+     - 48.1
+     - 59.3
+     - at least 30
+   * - eye at 1.25 Gb/s, mV
+     - 44.0
+     - 49.6
+     -
+   * - highest rate passed, lowest failed, Gb/s
+     - 2.0, 2.12
+     - 1.38, 1.44
+     - at least 1.0
+   * - lane peak supply current at 1 Gb/s, mA
+     - 0.761
+     - 0.448
+     -
+   * - buffer chain peak supply current, mA
+     - 2.247
+     - 1.301
+     -
+   * - peak current ratio
+     - 0.34
+     - 0.34
+     - at most 1.0
+   * - lane steepest di/dt, mA/ns
+     - 9.3
+     - 4.7
+     -
+   * - buffer chain steepest di/dt, mA/ns
+     - 39.1
+     - 20.1
+     -
+   * - di/dt ratio
+     - 0.24
+     - 0.23
+     - at most 1.0 (stretch)
+   * - lane power at 1 Gb/s, uW
+     - 121
+     - 87
+     -
+   * - buffer chain power at 1 Gb/s, uW
+     - 514
+     - 413
+     -
+   * - power ratio
+     - 0.24
+     - 0.21
+     - at most 1.0 (stretch)
+   * - delay A to Y after a settled hold, ps
+     - 988
+     - 1374
+     -
+   * - delay ratio against the chain
+     - 0.96
+     - 0.90
+     - at most 1.0 (stretch)
+
+A rate passes when the eye is at least 30 mV and Y is within 10% of the rail
+for every bit at one sampling phase. The receiver's own step is 15 mV or less,
+so the 30 mV of the specification's limit makes the rates conservative. The
+specification's stretch rate of 2.65 Gb/s is not reached at either corner.
+
+7 Conditions and limits of the study
+-------------------------------------
+
+The line is the document line of Current Mode Interconnect, section 2.7
+(244 ohm, 1.5 nH and 201 fF per mm), 6 mm in 60 RLC segments, at both corners.
+The kit line model (odrac/line.py, a shielded Metal5 line from the kit's metal
+stack, with its own slow-corner values) is not built yet, so no figure here is
+on the kit line. The figures are schematic-level. Devices carry the kit model's
+own junction areas for their finger counts, and there are no layout
+parasitics.
+
+The drivers are driven from an ideal source with a straight 0.33 ns ramp, and
+cms_rx_1 drives 5 fF. The voltage-mode reference is four sg13g2_buf_8 buffers
+from the kit's CDL, each driving 1.5 mm of the same line, on the same source,
+with 5 fF at the end. The segment length is the rough estimate of equal wire
+and buffer delay (about 1.4 mm) rounded to four equal segments, and it was
+not solved here. Neither the source's power nor its current is counted for the lane
+or the chain.
+
+The sizes were chosen from exploratory runs of these decks with other sizes,
+which are not kept. Table 3 repeats the comparisons that decided them with
+``study/drivers/run.sh``.
+
+The following was not run: the kit line, extracted netlists, the fast corner,
+mismatch or Monte Carlo of the termination and the feedback inverter, buf_2 in
+front of the drivers, and a bisection of the receiver step finer than 5 mV. A
+mismatch between the feedback inverter and the termination slows CMS-Fb
+(Current Mode Interconnect, section 2.5.1), and extracted gate capacitance
+lengthens the overdrive pulse at the slow corner, which moves the rate toward
+the point where the pulse outlasts a bit. Both should be checked when the kit
+line and the extracted netlists exist.
+
+8 dlyp4_1 delays
+----------------
+
+The delays of dlyp4_1 come from its extracted netlist and are added with the
+cell.

@@ -47,6 +47,43 @@ klayout -e -r scripts/load_library.py     # GUI session with OdracPrimitives
 klayout -zz -r scripts/load_library.py    # batch check that the library loads
 ```
 
+Each primitive carries a prBoundary at which copies abut in either flip. The
+box of a finger stack runs from the centre of its first contact column to the
+centre of its last and spans its Activ in height, so abutted copies share the
+end column and its diffusion. The box of a contact column lies half a spacing
+outside each of its layers, with the array spacing for the cuts, so abutted
+copies keep every spacing and never merge. rail_pair and tap_strip abut at the
+cell boundary, and copies flipped top to bottom share a rail as flipped rows
+do.
+
+Drawn as a PCell, a finger stack lengthens its gate ends wherever gates with
+plain Gat.c ends would fall under the least area of Gat.e, as at l 0.13 um
+and w up to 0.33 um. A contact column drawn as a PCell grows its Activ or
+GatPoly to the least area of Act.d or Gat.e. Row cells join their gates
+across the band and keep the plain ends.
+
+`python -m odrac.instances` draws a fixed set of 24 instances into
+`build/primitives/`. Each PCell is drawn at its least and at a typical set of
+parameters, alone and abutted to a copy of itself in both flips. A copy
+mirrored left to right is placed beside the first one and a copy mirrored top
+to bottom above it, except for a finger stack, whose copy is placed beside it
+in both flips. A finger stack or an Activ contact column has a two-site tap
+strip on its left, because LU.a and LU.b ask for a tie near every Activ, and
+its bulk is the tap strip's VSS or VDD. The parameter sets are given in the
+next table.
+
+| PCell          | least                                  | typical                                 |
+|----------------|----------------------------------------|-----------------------------------------|
+| finger_stack   | n, w 0.30u, l 0.13u, 1 finger, stack 1 | p, w 1.00u, l 0.13u, 2 fingers, stack 2 |
+| contact_column | Activ/Metal1, height 0.16u             | Metal1/Metal2, height 0.80u             |
+| rail_pair      | width 1                                | width 4                                 |
+| tap_strip      | width 2                                | width 4                                 |
+
+Each instance has a schematic in `cells/primitives/`, written apart from the
+layout. The gates of a finger stack are not contacted, so they are open nets
+in the schematic as well. `make primitives` draws the set and runs
+`signoff run signoff/primitives.toml`.
+
 ## 4 Tools
 
 The project needs these tools on the machine:
@@ -70,7 +107,7 @@ packages in `debian-packages.txt` where missing and a venv under `.venv` from
 `requirements.txt`.
 
 ```
-make          # every view, then signoff run signoff/odrac.toml
+make          # every view, signoff run signoff/odrac.toml, then make primitives
 make test     # unit tests
 ```
 
