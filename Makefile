@@ -4,7 +4,7 @@
 
 PYTHON   := .venv/bin/python
 STAGE    := scripts/stage.sh
-CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1
+CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1 dlyp4_1
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup views test signoff primitives clean

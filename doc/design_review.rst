@@ -34,8 +34,10 @@ covers each one and whether that test exists at this stage.
        can pass the logic check.
      - The fixture of cms_otx_1 holds cms_wtx_1 on the same A and Z together
        with the cms_rx_1 termination, so Z reaches the levels of the lane.
-     - signoff logic on cms_otx_1 at the typical and slow corners
-     - not yet (characterisation)
+     - signoff logic on cms_otx_1 at the typical and slow corners, with the
+       fixture and the levels of Z stated in signoff/odrac.toml; the DC
+       levels of the extracted lane in doc/drivers.rst
+     - exists (drivers) for the levels; not yet (characterisation) for logic
    * - O2
      - high
      - A reduced-swing Z (0.40 V to 0.79 V open, Vm ± 125 mV terminated)
@@ -67,8 +69,11 @@ covers each one and whether that test exists at this stage.
      - Four arcs with ``when`` and four Verilog ``if`` paths. The patch edits
        generator and CDL, and the fault build remakes the layout without
        re-characterising.
-     - fault dlyp4_swap must fail arcs
-     - not yet (characterisation)
+     - the four delays of the extracted dlyp4_1, distinct and ordered at
+       both corners, in doc/drivers.rst (``study/dlyp4/run.sh``); fault
+       dlyp4_swap must fail arcs
+     - exists (dlyp4_1) for the delays; not yet (characterisation) for the
+       fault
    * - O5, B2
      - medium
      - "logic or spec:data_rate" is not one check. With the feedback input
@@ -133,8 +138,11 @@ covers each one and whether that test exists at this stage.
      - The kit line is Metal5, 0.42 um wide and shielded, which brings its
        resistance close to that of the document line. Termination and strong
        driver are sized for swing and eye together at the slow corner.
-     - swing and link benches at the slow corner
-     - not yet (benches)
+     - the schematic-level sizing study of the drivers at the slow corner
+       (``study/drivers/run.sh``, doc/drivers.rst), then the swing and link
+       benches at the slow corner
+     - exists (drivers) for the study on the document line; not yet
+       (benches) for the kit line
    * - B4
      - medium
      - Without a time window the receiver chain resolves +2.1/−2.3 mV at DC.
@@ -160,7 +168,8 @@ covers each one and whether that test exists at this stage.
        beside a run longer than 1 um.
      - Rail width and the tracks used inside a cell are chosen together and
        stated in doc/row.rst.
-     - signoff drc and abutment on every cell
+     - signoff drc and abutment on every cell, the gridded drivers among
+       them
      - exists (first cells)
 
 2 Second review

@@ -569,8 +569,58 @@ for every bit at one sampling phase. The receiver's own step is 15 mV or less,
 so the 30 mV of the specification's limit makes the rates conservative. The
 specification's stretch rate of 2.65 Gb/s is not reached at either corner.
 
-7 Conditions and limits of the study
--------------------------------------
+7 Drawn cells
+-------------
+
+Both drivers are drawn at the sizes of Table 2 on the routing grid of
+odrac/cells/grid.py. A finger is at most as wide as its band, and six such
+fingers of a depth-two stack leave no row between the bands for a contact, so
+the NMOS and PMOS stacks of cms_wtx_1 stand side by side, each in its own band.
+nA crosses the NMOS stack in the empty PMOS band above it. In cms_otx_1 the
+output PMOS and the PMOS of the feedback inverter stand in the PMOS band and
+their NMOS partners in the NMOS band beside them, between the NAND2 on the left
+and the NOR2 on the right, and fb and A cross over or under them. This makes
+cms_wtx_1 45 sites (21.6 um) and cms_otx_1 39 sites (18.7 um) wide.
+
+The levels that the logic check holds Z to come from the extracted cells, the
+netlists that ``signoff extract`` writes, with the termination of cms_rx_1 on
+Z and no line. The next table gives the DC levels from
+``study/drivers/levels.sh``.
+
+.. list-table:: Table 7. DC levels of Z, extracted cells on the termination
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - quantity
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - unit
+   * - termination point Vm
+     - 0.621
+     - 0.561
+     - V
+   * - Vm as a share of the supply
+     - 0.518
+     - 0.520
+     -
+   * - Z with cms_wtx_1 alone, A low and high
+     - 0.530, 0.699
+     - 0.479, 0.631
+     - V
+   * - Z with both drivers, A low and high
+     - 0.530, 0.699
+     - 0.479, 0.631
+     - V
+
+The sign-off configuration therefore states the levels of Z as 0.518 of the
+supply less and more 40 mV. The extracted levels clear them by 38 to 52 mV at
+the typical corner and by 32 to 40 mV at the slow corner. Without the line the
+swing at Z is 169 mV (typical) and 152 mV (slow), more than the 134 mV at the
+far end of the document line, because the line drops part of the driver's
+headroom.
+
+8 Conditions and limits of the study
+------------------------------------
 
 The line is the document line of Current Mode Interconnect, section 2.7
 (244 ohm, 1.5 nH and 201 fF per mm), 6 mm in 60 RLC segments, at both corners.
@@ -601,8 +651,101 @@ lengthens the overdrive pulse at the slow corner, which moves the rate toward
 the point where the pulse outlasts a bit. Both should be checked when the kit
 line and the extracted netlists exist.
 
-8 dlyp4_1 delays
+9 dlyp4_1 delays
 ----------------
 
-The delays of dlyp4_1 come from its extracted netlist and are added with the
-cell.
+dlyp4_1 is a chain of seven inverters from A whose outputs n1, n3, n5 and n7
+are the four taps, a 4:1 mux of transmission gates and an output inverter, so X
+= A in every select state. The mux is a tree of two levels. S0 selects n1 or n3
+into m0 and n5 or n7 into m1, and S1 selects m0 or m1 into the output
+inverter, so S1 S0 = 00 takes n1 and 11 takes n7. Each level-1 pair has its own
+inverter for S0, so that only S0 itself runs between the pairs, and level 2
+has one for S1. The devices are listed below.
+
+.. list-table:: Table 8. Devices of dlyp4_1
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - part
+     - NMOS W/L, um
+     - PMOS W/L, um
+     - count
+   * - chain inverter
+     - 0.30/0.20
+     - 0.70/0.20
+     - 7
+   * - transmission gate
+     - 0.30/0.13
+     - 0.30/0.13
+     - 6
+   * - select inverter
+     - 0.30/0.13
+     - 0.30/0.13
+     - 3
+   * - output inverter, two fingers
+     - 2 x 0.80/0.13
+     - 2 x 0.60/0.13
+     - 1
+
+The delays below were simulated by ``study/dlyp4/run.sh`` on the netlist that
+``signoff extract signoff/odrac.toml dlyp4_1`` writes. The input is a straight
+ramp with a 0.3294 ns slew (20% to 80%) on A, X carries 64.8 fF, delays are
+taken at 50% and slews from 20% to 80%. sg13g2_dlygate4sd1_1 is simulated in
+the same deck from the kit's CDL, so it carries no wiring capacitance.
+
+.. list-table:: Table 9. Delays and output slews of dlyp4_1, ps
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - S1 S0
+     - typ rise
+     - typ fall
+     - typ slew rise, fall
+     - slow rise
+     - slow fall
+     - slow slew rise, fall
+   * - 00
+     - 673
+     - 668
+     - 289, 191
+     - 1070
+     - 1018
+     - 460, 308
+   * - 01
+     - 781
+     - 794
+     - 289, 191
+     - 1270
+     - 1241
+     - 459, 309
+   * - 10
+     - 905
+     - 908
+     - 289, 191
+     - 1441
+     - 1397
+     - 458, 309
+   * - 11
+     - 987
+     - 998
+     - 288, 191
+     - 1599
+     - 1568
+     - 456, 309
+   * - sg13g2_dlygate4sd1_1
+     - 371
+     - 376
+     - 268, 200
+     - 561
+     - 565
+     - 415, 332
+
+The four delays are distinct and rise with S1 S0 at both corners. The states 01
+and 10, which a swap of S0 and S1 exchanges, lie 114 to 124 ps apart at the
+typical corner and 156 to 171 ps apart at the slow corner. Rise and fall
+delays lie within 5% of each other in every state, and the fall slew of X is
+faster than that of the kit cell at both corners.
+
+The extraction holds capacitance only. The longest poly run of the mux, about
+13 um at 7 ohm per square (the kit's typical stack), is about 0.7 kohm on a
+net of about 7 fF, which adds a few ps to a delay, under 1% of it.

@@ -57,8 +57,7 @@ class GridCell:
         self.pads = {}
         self.pins = {}
         self.columns = {}
-        self.gate_boxes = []
-        self.straps = []
+        self.keepouts = {METAL: [], POLY: []}
 
     # ------------------------------------------------------------------------
     # Coordinates
@@ -142,7 +141,6 @@ class GridCell:
                 self.columns[(kind, k)] = (net, y0, y1)
                 strap = primitives.contact_column(b, x, y0 + r["Cnt.c"], y1 - r["Cnt.c"],
                                                   area=False)["metal"]
-                self.straps.append(strap)
                 self._column(net, k, strap, rail, inward)
             else:
                 self._gate(net, k, l, y0, y1, inward)
@@ -151,6 +149,8 @@ class GridCell:
     def _column(self, net, line, strap, rail, inward):
         b, x = self.builder, self.x(line)
         bottom, top = strap[1], strap[3]
+        self.keepouts[METAL].append((net, strap))
+        self.room.clear()
         reach = WIRE[METAL] / 2 + self.rules["M1.b"]
         if net == rail:
             if inward > 0:
@@ -169,17 +169,18 @@ class GridCell:
     def _gate(self, net, line, length, y0, y1, inward):
         b, x = self.builder, self.x(line)
         self.gates.add(line)
+        self.room.clear()
         overhang = self.rules["Gat.c"]
         if inward > 0:
             first = min(row for row in ROWS if self.y(row) > y1)
             end = max(self.y(first) + WIRE[POLY] / 2, y1 + overhang)
             b.box(POLY, x - length / 2, y0 - overhang, x + length / 2, end)
-            self.gate_boxes.append((net, (x - length / 2, y0 - overhang, x + length / 2, end)))
+            self.keepouts[POLY].append((net, (x - length / 2, y0 - overhang, x + length / 2, end)))
         else:
             first = max(row for row in ROWS if self.y(row) < y0)
             end = min(self.y(first) - WIRE[POLY] / 2, y0 - overhang)
             b.box(POLY, x - length / 2, end, x + length / 2, y1 + overhang)
-            self.gate_boxes.append((net, (x - length / 2, end, x + length / 2, y1 + overhang)))
+            self.keepouts[POLY].append((net, (x - length / 2, end, x + length / 2, y1 + overhang)))
         self._terminal(net, ("gate", line, inward), POLY, line, first)
 
     # ------------------------------------------------------------------------
@@ -187,7 +188,7 @@ class GridCell:
     # ------------------------------------------------------------------------
 
     def _room(self, line, row):
-        """Gap from a node to the nearest Activ, kept per node."""
+        """Gap from a node to the nearest Activ, kept per node with the other gaps."""
         key = (line, row)
         if key not in self.room:
             x, y = self.x(line), self.y(row)
@@ -197,17 +198,24 @@ class GridCell:
     def _poly_free(self, line, row):
         return self._room(line, row) >= POLY_REACH
 
-    def _gate_gap(self, line, row, net):
-        """Gap from a node to the poly of another net's gate, which may be long."""
-        x, y = self.x(line), self.y(row)
-        return min((_distance(box, x, y) for held, box in self.gate_boxes if held != net),
-                   default=float("inf"))
+    def _gap(self, layer, line, row, net):
+        """Gap from a node to another net's gate poly or column strap, which may be long."""
+        key = (layer, line, row, net)
+        if key not in self.room:
+            x, y = self.x(line), self.y(row)
+            self.room[key] = min((_distance(box, x, y) for held, box in self.keepouts[layer]
+                                  if held != net), default=float("inf"))
+        return self.room[key]
 
     def _via_free(self, line, row, net):
         # a pad on the outer rows would sit under M1.b from the rail
         if row in (ROWS[0], ROWS[-1]) or self._room(line, row) < CONT_REACH:
             return False
-        if self._gate_gap(line, row, net) < self.rules["Gat.b"] + POLY_PAD / 2:
+        if self._gap(POLY, line, row, net) < self.rules["Gat.b"] + POLY_PAD / 2:
+            return False
+        # the metal pad reaches M1.c1 past the cut, nearer a strap than a wire is
+        pad = self.rules["Cnt.a"] / 2 + self.rules["M1.c1"]
+        if self._gap(METAL, line, row, net) < self.rules["M1.b"] + pad:
             return False
         for step in (-1, 1):
             held = self.pads.get((line, row + step))
@@ -224,7 +232,7 @@ class GridCell:
             return False
         if layer == POLY and not self._poly_free(line, row):
             return False
-        if layer == POLY and self._gate_gap(line, row, net) < self.rules["Gat.b"] + WIRE[POLY] / 2:
+        if layer == POLY and self._gap(POLY, line, row, net) < self.rules["Gat.b"] + WIRE[POLY] / 2:
             return False
         return True
 
@@ -411,7 +419,7 @@ class GridCell:
     def _widen_islands(self):
         """Strap of an inner node with nothing else on it, widened to M1.d."""
         b, r = self.builder, self.rules
-        for left, bottom, right, top in self.straps:
+        for _, (left, bottom, right, top) in self.keepouts[METAL]:
             island = b.net_at((left + right) / 2, (bottom + top) / 2)
             if island.area() * b.layout.dbu ** 2 >= r["M1.d"]:
                 continue

@@ -21,16 +21,30 @@ and explained in doc/row.rst.
 The cells built so far are listed below. The rest of the set is on the pending
 list (section 6).
 
-| cell     | pins      | function                                            | sites |
-|----------|-----------|-----------------------------------------------------|-------|
-| tap_1    | VDD, VSS  | N+ tie in the NWell to VDD, P+ tie to VSS           | 2     |
-| fill_1   | VDD, VSS  | filler that carries the rails and wells             | 1     |
-| dly2_1   | A, X      | X = A, cascaded-inverter delay                      | 6     |
-| cms_rx_1 | A, Y      | Y = A, shorted-inverter termination and amplifier   | 8     |
+| cell      | pins         | function                                          | sites |
+|-----------|--------------|---------------------------------------------------|-------|
+| tap_1     | VDD, VSS     | N+ tie in the NWell to VDD, P+ tie to VSS         | 2     |
+| fill_1    | VDD, VSS     | filler that carries the rails and wells           | 1     |
+| dly2_1    | A, X         | X = A, cascaded-inverter delay                    | 6     |
+| cms_rx_1  | A, Y         | Y = A, shorted-inverter termination and amplifier | 8     |
+| cms_wtx_1 | A, Z         | Z = A at reduced swing, weak driver               | 45    |
+| cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 39    |
+| dlyp4_1   | A, S0, S1, X | X = A, four-tap delay selected by S1 S0           | 66    |
 
 Each cell has a generator under `odrac/cells/`, a schematic in `cells/CELL.cdl`
 that is written apart from the layout and never derived from it, and a LEF abstract in `lef/CELL.lef` read back from the layout
-by `odrac/views/lef.py`. The LEF files and `lef/odrac_site.lef` are generated
+by `odrac/views/lef.py`.
+
+tap_1, fill_1, dly2_1 and cms_rx_1 are drawn compactly, with their gate
+contacts in the band between the NMOS and PMOS rows. The other cells are
+drawn on a routing grid by `odrac/cells/grid.py`. Its lines are the Metal2
+tracks, 0.48 um apart, and its rows are the Metal1 tracks, 0.42 um apart, so a
+contact pad, a poly pad or a Via1 landing fits on any node. Columns and gates
+stand on lines, and the nets are routed on Metal1 and poly with contacts
+between them by a negotiated-congestion router, which shares no node between
+two nets in its result. Wide stacks, such as those of the drivers, stand in one
+band each, so that the empty band beside them carries the nets that must
+cross them. The LEF files and `lef/odrac_site.lef` are generated
 and committed, and the sign-off holds them equal to a fresh build. GDS files are
 built under `build/gds/` and never committed.
 
