@@ -2,7 +2,7 @@ CI budget
 =========
 
 A CI run installs the project, runs the unit tests, builds every view and runs
-``signoff run signoff/odrac.toml`` whole. Every stage writes its time to
+``signoff run`` whole on signoff/odrac.toml and on signoff/primitives.toml. Every stage writes its time to
 build/ci_times.txt, which CI prints. The specification allows 60 minutes for a
 run and the machine allows 120.
 
@@ -10,10 +10,12 @@ run and the machine allows 120.
 --------
 
 The next table sets the budget of each stage beside the time measured on the
-library as it stands (tap_1, fill_1, dly2_1 and cms_rx_1). The 8-core column is
-the clean-clone run of ``.ci/run`` on commit 5a8f9dc. The 2-core column is
-the same command pinned with ``taskset -c 0,1`` on commit 0838ac0, which
-changed no cell. Stages that do not exist yet are marked as such.
+library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
+and dlyp4_1, and the 24 primitive instances). The 8-core column is the
+clean-clone run of ``.ci/run`` on commit e906d8a. The 2-core column is the
+same command pinned with ``taskset -c 0,1`` on commit ba2e60f, which changed
+only the reasons in signoff/pending. Stages that do not exist yet are marked as
+such.
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +29,22 @@ changed no cell. Stages that do not exist yet are marked as such.
      - note
    * - install (apt, venv)
      - 4 min
-     - 48 s
+     - 22 s
      - 4 min
-     - not run
-     - a venv built from requirements.txt
+     - 23 s
+     - the venv is built from requirements.txt
    * - unit tests
      - 2 min
-     - 10 s
+     - 6 s
      - 3 min
-     - 12 s
+     - 7 s
      - pytest, one process
    * - layout, LEF and pin access
      - 1 min
      - 7 s
      - 2 min
-     - 4 s (layout and LEF only)
-     - four cells
+     - 6 s
+     - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
      - not built
@@ -57,10 +59,16 @@ changed no cell. Stages that do not exist yet are marked as such.
      -
    * - signoff drc to routed
      - 8 min
-     - 41 s
+     - 13 s
      - 20 min
-     - 55 s
-     - sum of drc, abutment, lvs, pex, lef and original alone (section 2)
+     - 21 s
+     - the whole ``signoff run signoff/odrac.toml``, checks side by side
+   * - primitive instances
+     - in the line above
+     - 11 s
+     - in the line above
+     - 14 s
+     - 24 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
    * - signoff logic, liberty, arcs
      - 6 min
      - not built
@@ -79,39 +87,38 @@ changed no cell. Stages that do not exist yet are marked as such.
      - 10 min
      - not built
      -
-   * - whole ``signoff run``
-     -
-     - 15 s to 19 s
-     -
-     - 43 s
-     - checks run side by side
    * - total
      - 40 min
-     - 84 s
+     - 64 s
      - 100 min
-     - not run
+     - 73 s
      -
+
+The primitive instances share the budget of the drawn checks. At 11 s for 24
+layouts they take about 2% of it, so the set can grow if a new parameter case
+needs an instance.
 
 2 Sign-off checks alone
 -----------------------
 
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
-CHECK`` on commit 0838ac0, on 8 cores and pinned to 2 cores. Each time includes
-about 1.3 s that every signoff run spends reading the configuration.
+CHECK`` on commit e906d8a, on 8 cores and pinned to 2 cores. Each time includes
+the time signoff spends reading the configuration.
 
 =========  ==============  ==============  ==========================================
 check      8 cores         2 cores         what it ran on
 =========  ==============  ==============  ==========================================
-lock       1.3 s           1.5 s           the locked limits file
-drc        16.4 s          22.3 s          four cells, each between taps
-abutment   17.1 s          23.8 s          36 junctions in 10 rows
-lvs        2.5 s           2.9 s           four cells
-pex        2.3 s           3.1 s           four cells, parasitics "c"
-lef        1.4 s           1.6 s           four cells and the site
-original   1.4 s           1.5 s           two cells with devices
-rebuilt    1.5 s           1.4 s           five LEF files
+lock       0.6 s           0.6 s           the locked limits file
+drc        7.1 s           8.7 s           seven cells, each between taps
+abutment   13.1 s          12.6 s          every pair and flip in rows
+lvs        1.1 s           2.2 s           seven cells
+pex        1.4 s           2.1 s           seven cells, parasitics "c"
+lef        0.7 s           0.7 s           seven cells and the site
+original   0.9 s           0.9 s           five cells with devices
+rebuilt    0.6 s           0.7 s           eight LEF files
 =========  ==============  ==============  ==========================================
 
+On 8 cores, drc of the 24 primitive instances alone took 8.3 s and lvs 1.2 s.
 The checks logic, liberty, arcs, spec and routed only reported their missing
-inputs (about 1.3 s each), so their times say nothing yet. They are measured
-again when the Liberty files, the benches and the block exist.
+inputs, so their times say nothing yet. They are measured again when the
+Liberty files, the benches and the block exist.

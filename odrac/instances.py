@@ -126,17 +126,16 @@ def build(name):
         clear = rules["NW.d"] if unit.region("NWell").is_empty() else rules["NW.c"]
         left = tie.region("NWell").bbox().right + round(clear / dbu)
 
-        # a PMOS stack's pSD meets the strip above the tap's N+ tie edge to edge
+        # a PMOS stack's pSD meets the strip above the tap's N+ tie edge to
+        # edge, and reaches the cell top as that strip does
         activ = unit.region("Activ").bbox().left
         implant = unit.region("pSD")
         if not implant.is_empty():
             left = tie.region("pSD").bbox().right + activ - implant.bbox().left
         shift = db.Vector(left - activ, shift.y)
-
-        # and the stack's pSD reaches the cell top as the strip does
         if not implant.is_empty():
-            box = implant.bbox().moved(shift).to_dtype(dbu)
-            top.box("pSD", box.left, row.tap_psd_top, box.right, row.height)
+            cover = implant.bbox().moved(shift).to_dtype(dbu)
+            top.box("pSD", cover.left, row.tap_psd_top, cover.right, row.height)
     copy_shapes(top, unit, db.Trans(shift))
 
     # ports on Metal1

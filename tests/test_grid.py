@@ -4,6 +4,7 @@
 import pytest
 
 from odrac.cells.grid import GridCell, RoutingError
+from odrac.params import ParameterError
 
 
 def inverter(sites=5, line=1, pins=True):
@@ -121,3 +122,9 @@ def test_pins_on_neighbouring_rows_fail():
     cell.pin("A", 2, 3)
     with pytest.raises(RoutingError, match="cannot sit"):
         cell.pin("Y", 2, 4)
+
+
+@pytest.mark.parametrize("width, length", [("0.4x", "0.13u"), ("0.40u", "0.12u"), ("0.405u", "0.13u")])
+def test_garbled_or_short_device_size_fails(width, length):
+    with pytest.raises(ParameterError):
+        GridCell("grid_size", 5).device("n", 1, ["VSS", "A", "Y"], width, length)

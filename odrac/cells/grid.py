@@ -5,7 +5,7 @@
 import heapq
 import itertools
 
-from odrac import primitives
+from odrac import params, primitives
 from odrac.layout import Builder
 
 # ----------------------------------------------------------------------------
@@ -45,15 +45,13 @@ class GridCell:
     def __init__(self, name, sites):
         self.builder = Builder(name)
         self.rules, self.row = self.builder.rules, self.builder.row
-        self.frame = primitives.rail_pair(self.builder, sites)
-        self.sites = sites
+        primitives.rail_pair(self.builder, sites)
         self.lines = range(1, sites)
         self.owner = {}
         self.terminals = {}
         self.extensions = {}
         self.activ = []
         self.room = {}
-        self.gates = set()
         self.pads = {}
         self.pins = {}
         self.columns = {}
@@ -92,8 +90,8 @@ class GridCell:
     def device(self, kind, line, nets, width, length):
         """One Activ strip; nets alternate column, gate or gate list, column."""
         b, r, row = self.builder, self.rules, self.row
-        w = float(width.rstrip("u")) if isinstance(width, str) else width
-        l = float(length.rstrip("u")) if isinstance(length, str) else length
+        w = params.length("w", width, step=params.WIDTH_STEP_UM)
+        l = params.length("l", length, least=r["Gat.a"])
         if kind == "n":
             y0, y1, rail, inward = row.nmos_bottom, row.nmos_bottom + w, "VSS", 1
         else:
@@ -168,7 +166,6 @@ class GridCell:
 
     def _gate(self, net, line, length, y0, y1, inward):
         b, x = self.builder, self.x(line)
-        self.gates.add(line)
         self.room.clear()
         overhang = self.rules["Gat.c"]
         if inward > 0:
@@ -264,7 +261,6 @@ class GridCell:
                 return round_ + 1
             for resource in shared:
                 history[resource] = history.get(resource, 0.0) + 1.0
-        self.unrouted = (paths, sorted(shared))
         raise RoutingError(f"{self.builder.name}: {len(shared)} nodes still shared after "
                            f"{rounds} rounds, first {sorted(shared)[0]}")
 

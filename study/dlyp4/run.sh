@@ -7,10 +7,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=$root/build/study/dlyp4
-export PDK=ihp-sg13g2
-export PDK_ROOT=/opt/pdk
-export OMP_NUM_THREADS=1
-kit=$PDK_ROOT/$PDK
+source "$here/../spice.sh"
 
 cd "$root"
 signoff extract signoff/odrac.toml dlyp4_1
@@ -25,27 +22,14 @@ printf '%-16s %-5s %8s %8s %8s %8s %9s %9s\n' corner S1S0 rise_ps fall_ps srise_
 for corner in typ_1p20V_25C slow_1p08V_125C; do
     for state in 00 01 10 11; do
         folder=$build/$corner/$state
-        rm -rf "$folder"
-        mkdir -p "$folder"
-        {
-            echo "set num_threads=1"
-            for library in psp103 psp103_nqs r3_cmc mosvar; do
-                echo "osdi '$kit/libs.tech/ngspice/osdi/$library.osdi'"
-            done
-        } > "$folder/.spiceinit"
-        case $corner in
-            typ_1p20V_25C)   printf '.lib %s mos_tt\n.temp 25\n.param vsupply = 1.2\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
-            slow_1p08V_125C) printf '.lib %s mos_ss\n.temp 125\n.param vsupply = 1.08\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
-        esac > "$folder/corner.inc"
+        spice_folder "$folder" "$corner"
         printf '.param s1 = %s\n.param s0 = %s\n' "${state:0:1}" "${state:1:1}" > "$folder/select.inc"
         cp build/extracted/dlyp4_1.spice "$folder/"
         cp "$build/sg13g2_dlygate4sd1_1.spice" "$folder/"
         cp "$here/delay.cir" "$folder/deck.cir"
 
-        # a run fails on a non-zero exit, an error or a failed measure
-        if ! (cd "$folder" && ngspice -b deck.cir > ngspice.log 2>&1) \
-                || grep -qiE 'failed|error' "$folder/ngspice.log"; then
-            echo "FAILED $folder"
+        if ! run_deck "$folder"; then
+            cat "$folder/status"
             status=1
             continue
         fi

@@ -7,10 +7,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=$root/build/study/drivers
-export PDK=ihp-sg13g2
-export PDK_ROOT=/opt/pdk
-export OMP_NUM_THREADS=1
-kit=$PDK_ROOT/$PDK
+source "$here/../spice.sh"
 jobs=${JOBS:-6}
 
 corners="typ_1p20V_25C slow_1p08V_125C"
@@ -24,27 +21,11 @@ eye_limit_mv=30
 # Run folders
 # ----------------------------------------------------------------------------
 
-corner_lines() {
-    case $1 in
-        typ_1p20V_25C)   printf '.lib %s mos_tt\n.temp 25\n.param vsupply = 1.2\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
-        slow_1p08V_125C) printf '.lib %s mos_ss\n.temp 125\n.param vsupply = 1.08\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
-        *) echo "unknown corner $1" >&2; return 1 ;;
-    esac
-}
-
 # prepare CORNER DECK [RATE [VARIANT]], prints the folder
 prepare() {
     local corner=$1 deck=$2 rate=${3:-} variant=${4:-}
     local folder=$build/$corner/${variant:-$deck}${rate:+_$rate}
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    {
-        echo "set num_threads=1"
-        for library in psp103 psp103_nqs r3_cmc mosvar; do
-            echo "osdi '$kit/libs.tech/ngspice/osdi/$library.osdi'"
-        done
-    } > "$folder/.spiceinit"
-    corner_lines "$corner" > "$folder/corner.inc"
+    spice_folder "$folder" "$corner"
 
     # ngspice calls the kit devices as subcircuits, so CDL M lines become X lines
     sed 's/^M/XM/' "$root/cells/cms_rx_1.cdl" > "$folder/cms_rx_1.sp"
@@ -61,21 +42,10 @@ prepare() {
     echo "$folder"
 }
 
-# A run fails on a non-zero exit, an ngspice error or a failed measure.
-run_folder() {
-    local folder=$1
-    if ! (cd "$folder" && ngspice -b deck.cir > ngspice.log 2>&1); then
-        echo "FAILED $folder: ngspice exit" > "$folder/status"
-    elif grep -qiE 'failed|error|timestep too small' "$folder/ngspice.log"; then
-        echo "FAILED $folder: $(grep -iE 'failed|error|timestep too small' "$folder/ngspice.log" | head -1)" > "$folder/status"
-    else
-        echo ok > "$folder/status"
-    fi
-}
-export -f run_folder
-
+# every run writes its verdict to its status file, which is read after all runs
+export -f run_deck
 run_all() {
-    printf '%s\n' "$@" | xargs -P "$jobs" -I{} bash -c 'run_folder "$1"' _ {}
+    printf '%s\n' "$@" | xargs -P "$jobs" -I{} bash -c 'run_deck "$1"; exit 0' _ {}
 }
 
 # figure FOLDER NAME prints one measure
@@ -86,8 +56,7 @@ figure() {
 # measures FOLDER prints every measure but the per-phase eye samples
 measures() {
     sed -n -E 's/^([a-z][a-z0-9_]*) *= *([^ ]+).*/\1 \2/p' "$1/ngspice.log" \
-        | { grep -vE '^(eye|ybit)[0-9]' || true; } \
-        | awk '{ printf "   %-24s %s\n", $1, $2 }'
+        | awk '$1 !~ /^(eye|ybit)[0-9]/ { printf "   %-24s %s\n", $1, $2 }'
 }
 
 # A rate passes when both eye edges clear the termination point by the

@@ -128,6 +128,15 @@ make test     # unit tests
 `.ci/run` runs `make test` and then `make` with an empty HOME, and prints the
 pending list and `build/ci_times.txt`.
 
+The ngspice studies behind doc/drivers.rst are run apart from CI, each run in
+its own folder under `build/study/`:
+
+```
+study/drivers/run.sh      # driver sizing on the document line, about 8 min on 5 cores
+study/drivers/levels.sh   # DC levels of Z on the extracted drivers
+study/dlyp4/run.sh        # dlyp4_1 delays on its extracted netlist
+```
+
 ## 6 Sign-off
 
 `signoff run signoff/odrac.toml` judges what `make` has just built. Only a run
