@@ -62,6 +62,14 @@ class Builder:
         self.box("Metal1.pin", *box)
         self.label(text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
+    def pin_net(self, name, x, y):
+        """Copy the Metal1 net under (x, y) onto Metal1.pin and label it."""
+        net = self.net_at(x, y)
+        if net.is_empty():
+            raise ValueError(f"{self.name}: pin {name} at ({x}, {y}) is on no Metal1")
+        self.cell.shapes(self.index["Metal1.pin"]).insert(net)
+        self.label(name, x, y)
+
     def net_at(self, x, y):
         """The merged Metal1 polygons under the point (x, y) in um."""
         point = db.DPoint(x, y).to_itype(self.layout.dbu)

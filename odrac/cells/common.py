@@ -92,11 +92,6 @@ class Cmos:
 
     def finish(self):
         """Copy each pinned Metal1 net onto Metal1.pin and label it."""
-        b = self.builder
         for name, (x, y) in self.pins.items():
-            net = b.net_at(x, y)
-            if net.is_empty():
-                raise ValueError(f"{b.name}: pin {name} at ({x}, {y}) is on no Metal1")
-            b.cell.shapes(b.index["Metal1.pin"]).insert(net)
-            b.label(name, x, y)
-        return b
+            self.builder.pin_net(name, x, y)
+        return self.builder

@@ -123,7 +123,6 @@ class GridCell:
                 raise RoutingError(f"{b.name}: strip at line {line} is {gap:.2f} from another, "
                                    f"under Act.b")
         self.activ.append(box)
-        self.room.clear()
         b.box("Activ", *box)
 
         for offset, (slot, net) in enumerate(slots):
@@ -142,13 +141,13 @@ class GridCell:
                 self._column(net, k, strap, rail, inward)
             else:
                 self._gate(net, k, l, y0, y1, inward)
+        self.room.clear()
         return box
 
     def _column(self, net, line, strap, rail, inward):
         b, x = self.builder, self.x(line)
         bottom, top = strap[1], strap[3]
         self.keepouts[METAL].append((net, strap))
-        self.room.clear()
         reach = WIRE[METAL] / 2 + self.rules["M1.b"]
         if net == rail:
             if inward > 0:
@@ -166,7 +165,6 @@ class GridCell:
 
     def _gate(self, net, line, length, y0, y1, inward):
         b, x = self.builder, self.x(line)
-        self.room.clear()
         overhang = self.rules["Gat.c"]
         if inward > 0:
             first = min(row for row in ROWS if self.y(row) > y1)
@@ -347,9 +345,8 @@ class GridCell:
                 self._draw_via(first[1], first[2])
             else:
                 self._draw_segment(first, second)
-        for node in (path[0], path[-1]):
-            if node in self.extensions:
-                self._draw_extension(node)
+        for node in set(path) & self.extensions.keys():
+            self._draw_extension(node)
 
     # ------------------------------------------------------------------------
     # Drawing
@@ -362,9 +359,6 @@ class GridCell:
         x1, y1 = self.x(second[1]), self.y(second[2])
         self.builder.box(layer, min(x0, x1) - half, min(y0, y1) - half,
                          max(x0, x1) + half, max(y0, y1) + half)
-        for node in (first, second):
-            if node in self.extensions:
-                self._draw_extension(node)
 
     def _draw_extension(self, node):
         _, line, row = node
@@ -403,8 +397,7 @@ class GridCell:
         for spare in ((METAL, line, row + 1), (METAL, line, row - 1),
                       (METAL, line + 1, row), (METAL, line - 1, row)):
             if spare[2] in ROWS and self._usable(spare, name) and not self._beside_pad(spare, name):
-                self._claim(*spare, name)
-                self._draw_segment((METAL, line, row), spare)
+                self._commit(name, [(METAL, line, row), spare])
                 return
         raise RoutingError(f"{self.builder.name}: pin {name} is under M1.d and has no room to grow")
 
@@ -436,8 +429,5 @@ class GridCell:
             if b.net_at(x, y).area() * b.layout.dbu ** 2 < r["M1.d"]:
                 self._stub(name, line, row)
         for name, (line, row) in self.pins.items():
-            x, y = self.x(line), self.y(row)
-            net = b.net_at(x, y)
-            b.cell.shapes(b.index["Metal1.pin"]).insert(net)
-            b.label(name, x, y)
+            b.pin_net(name, self.x(line), self.y(row))
         return b
