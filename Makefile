@@ -5,9 +5,10 @@
 PYTHON   := .venv/bin/python
 STAGE    := scripts/stage.sh
 CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1 dlyp4_1
+JOBS     := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup views test signoff primitives clean
+.PHONY: all setup views lib test signoff primitives clean
 
 # one signoff run at a time
 .NOTPARALLEL: all
@@ -24,6 +25,15 @@ views: setup
 	@$(STAGE) "layout and lef" $(PYTHON) -m odrac.build gds lef --cells $(CELLS)
 	@$(STAGE) "pin access" $(PYTHON) -m odrac.views.access build/lef/*.lef
 
+# Liberty from ngspice runs on the netlists of signoff extract, one ngspice
+# a core; the Verilog takes its delays from the committed typical Liberty.
+lib: views
+	@$(STAGE) "extraction" signoff extract signoff/odrac.toml $(CELLS)
+	@$(STAGE) "characterisation decks" $(PYTHON) -m odrac.char decks --cells $(CELLS)
+	@$(STAGE) "characterisation" $(MAKE) -s -j$(JOBS) -f build/char/runs.mk PYTHON=$(PYTHON)
+	@$(STAGE) "liberty" $(PYTHON) -m odrac.char lib --cells $(CELLS) --out build/lib
+	@$(STAGE) "verilog" $(PYTHON) -m odrac.views.verilog --out build/verilog
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -31,7 +41,7 @@ views: setup
 test: setup
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views lib
 	@$(STAGE) "signoff run" signoff run signoff/odrac.toml
 
 primitives: setup

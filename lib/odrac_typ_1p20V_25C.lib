@@ -1,0 +1,960 @@
+/* ==========================================================================
+   odrac_typ_1p20V_25C.lib  Odrac cells at typ_1p20V_25C
+   Written by odrac/char from ngspice runs on the netlists of signoff extract.
+   Delay and slew of a reduced-swing pin are taken at the library's
+   thresholds as a share of that pin's own settled swing.
+   ========================================================================== */
+library (odrac_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  default_max_transition : 2.5074;
+  default_max_capacitance : 0.3;
+  default_operating_conditions : "odrac_typ_1p20V_25C";
+  operating_conditions (odrac_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  cell (tap_1) {
+    area : 3.2256;
+    cell_footprint : tap;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+  }
+  cell (fill_1) {
+    area : 1.6128;
+    cell_footprint : fill;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+  }
+  cell (dly2_1) {
+    area : 9.6768;
+    cell_footprint : "dly2";
+    cell_leakage_power : 152.825;
+    leakage_power () {
+      value : 161.794;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 143.855;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00501325;
+      rise_capacitance : 0.00501291;
+      fall_capacitance : 0.00501359;
+      max_transition : 2.5074;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0914959, 0.172167, 0.220761, 0.300399, 0.433416, 0.654937, 1.02407", \
+            "0.11539, 0.195823, 0.244565, 0.324362, 0.457369, 0.678929, 1.04807", \
+            "0.137973, 0.219971, 0.268808, 0.348603, 0.481667, 0.703234, 1.07238", \
+            "0.163654, 0.251738, 0.301642, 0.381467, 0.514574, 0.736113, 1.10523", \
+            "0.187409, 0.282921, 0.333021, 0.414247, 0.549192, 0.770657, 1.13959", \
+            "0.196442, 0.305275, 0.356901, 0.438265, 0.572648, 0.795893, 1.16687", \
+            "0.163724, 0.293455, 0.348789, 0.432681, 0.56893, 0.793358, 1.16442" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.023982, 0.119292, 0.187764, 0.302268, 0.494846, 0.816117, 1.35161", \
+            "0.024046, 0.120092, 0.188361, 0.302597, 0.49503, 0.816221, 1.35167", \
+            "0.027612, 0.12048, 0.18825, 0.302664, 0.495104, 0.816203, 1.35167", \
+            "0.0341, 0.125192, 0.191915, 0.304451, 0.495316, 0.816245, 1.35169", \
+            "0.045545, 0.13177, 0.19682, 0.309501, 0.499707, 0.81873, 1.35181", \
+            "0.06282, 0.14434, 0.2059, 0.31455, 0.50423, 0.82384, 1.35673", \
+            "0.08784, 0.16803, 0.22484, 0.32942, 0.51481, 0.83136, 1.36366" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.148307, 0.250156, 0.304971, 0.392343, 0.536896, 0.77707, 1.177", \
+            "0.172581, 0.274346, 0.329132, 0.416512, 0.561003, 0.801167, 1.20108", \
+            "0.204589, 0.306151, 0.360972, 0.448391, 0.592994, 0.833198, 1.23318", \
+            "0.265755, 0.370256, 0.425214, 0.512712, 0.657338, 0.897604, 1.29759", \
+            "0.354964, 0.469797, 0.528142, 0.617567, 0.762173, 1.00215, 1.40197", \
+            "0.498029, 0.62122, 0.680611, 0.771872, 0.92038, 1.1644, 1.56375", \
+            "0.734356, 0.872547, 0.935468, 1.02957, 1.17927, 1.42371, 1.82854" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03596, 0.133966, 0.201166, 0.315128, 0.509294, 0.835253, 1.37945", \
+            "0.035971, 0.13455, 0.201747, 0.315498, 0.509444, 0.835347, 1.37953", \
+            "0.036018, 0.134668, 0.201653, 0.315457, 0.509519, 0.835355, 1.37952", \
+            "0.042177, 0.136295, 0.202353, 0.315725, 0.509596, 0.835405, 1.37951", \
+            "0.05152, 0.149031, 0.21346, 0.32286, 0.51244, 0.83563, 1.37952", \
+            "0.06552, 0.15913, 0.22328, 0.33394, 0.52483, 0.84515, 1.38389", \
+            "0.08826, 0.17977, 0.24085, 0.34729, 0.53452, 0.85636, 1.39601" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00110762, 0.00149508, 0.00152528, 0.00152276, 0.00151184, 0.0014998, 0.00149074", \
+            "0.000698684, 0.000974072, 0.00102166, 0.00106995, 0.00108583, 0.00109079, 0.00109173", \
+            "0.000605671, 0.00080946, 0.000862851, 0.000927438, 0.000957815, 0.000972777, 0.000979713", \
+            "0.000697127, 0.000835535, 0.000863026, 0.000962113, 0.00101479, 0.00104275, 0.00105069", \
+            "0.00118606, 0.00121958, 0.00126888, 0.00130016, 0.00136474, 0.0014077, 0.00142964", \
+            "0.00246195, 0.00233648, 0.00228318, 0.00232886, 0.00237664, 0.0024216, 0.00246654", \
+            "0.00525625, 0.00472669, 0.00468628, 0.00468526, 0.00468644, 0.0047304, 0.00477834" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00890376, 0.00923876, 0.00929266, 0.00931834, 0.00932559, 0.00932532, 0.0093229", \
+            "0.00850764, 0.00879715, 0.00884992, 0.00888347, 0.00890304, 0.00891127, 0.00891508", \
+            "0.00845737, 0.00869529, 0.00875307, 0.00879842, 0.0088279, 0.00884615, 0.00885581", \
+            "0.00861676, 0.0087515, 0.00880994, 0.00886375, 0.0089054, 0.00893526, 0.00895231", \
+            "0.0091318, 0.00913612, 0.00918467, 0.00923596, 0.00928369, 0.00932168, 0.00934826", \
+            "0.010366, 0.0101697, 0.0101942, 0.0102343, 0.0102798, 0.0103211, 0.0103544", \
+            "0.0130506, 0.0124961, 0.0124863, 0.0125021, 0.012534, 0.0125717, 0.0126078" \
+          );
+        }
+      }
+    }
+  }
+  cell (dlyp4_1) {
+    area : 106.445;
+    cell_footprint : "dlyp4";
+    cell_leakage_power : 399.558;
+    leakage_power () {
+      value : 403.261;
+      when : "!A&!S0&!S1";
+    }
+    leakage_power () {
+      value : 415.723;
+      when : "!A&!S0&S1";
+    }
+    leakage_power () {
+      value : 428.184;
+      when : "!A&S0&!S1";
+    }
+    leakage_power () {
+      value : 440.646;
+      when : "!A&S0&S1";
+    }
+    leakage_power () {
+      value : 358.47;
+      when : "A&!S0&!S1";
+    }
+    leakage_power () {
+      value : 370.932;
+      when : "A&!S0&S1";
+    }
+    leakage_power () {
+      value : 383.394;
+      when : "A&S0&!S1";
+    }
+    leakage_power () {
+      value : 395.855;
+      when : "A&S0&S1";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00257149;
+      rise_capacitance : 0.00257158;
+      fall_capacitance : 0.00257141;
+      max_transition : 2.5074;
+    }
+    pin (S0) {
+      direction : input;
+      capacitance : 0.00776989;
+      rise_capacitance : 0.00777027;
+      fall_capacitance : 0.00776952;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0013754, -0.00162205, -0.00161896, -0.00146867, -0.00101188, 0.000130885, 0.00273117" \
+          );
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0103436, 0.0101196, 0.0101638, 0.0103372, 0.0108008, 0.0119119, 0.0144311" \
+          );
+        }
+      }
+    }
+    pin (S1) {
+      direction : input;
+      capacitance : 0.00296527;
+      rise_capacitance : 0.0029656;
+      fall_capacitance : 0.00296495;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.000258438, 0.00012366, 0.000122441, 0.000197185, 0.000431252, 0.00101628, 0.0023323" \
+          );
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00388117, 0.00375527, 0.00377543, 0.00385925, 0.004095, 0.00465891, 0.00593743" \
+          );
+        }
+      }
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        sdf_cond : "S1 == 1'b0 && S0 == 1'b0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!S1&!S0";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.345385, 0.439165, 0.488051, 0.560922, 0.676135, 0.862503, 1.16977", \
+            "0.374355, 0.468112, 0.51698, 0.589799, 0.705013, 0.891371, 1.19861", \
+            "0.402776, 0.496528, 0.54535, 0.618095, 0.733238, 0.919543, 1.22678", \
+            "0.457563, 0.551351, 0.600073, 0.672717, 0.78769, 0.97394, 1.28115", \
+            "0.5554, 0.64965, 0.698455, 0.771122, 0.88611, 1.07229, 1.37948", \
+            "0.69688, 0.797706, 0.848787, 0.92368, 1.04025, 1.22685, 1.53385", \
+            "0.879974, 0.992439, 1.04797, 1.12798, 1.24851, 1.43719, 1.74474" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.065666, 0.147604, 0.20106, 0.29009, 0.441758, 0.700769, 1.13818", \
+            "0.065857, 0.147553, 0.201018, 0.2903, 0.441976, 0.70084, 1.13824", \
+            "0.066135, 0.147503, 0.200733, 0.290047, 0.44173, 0.700744, 1.13821", \
+            "0.066591, 0.147502, 0.20061, 0.2898, 0.441537, 0.700684, 1.13822", \
+            "0.06855, 0.14865, 0.20158, 0.2905, 0.44195, 0.7008, 1.13825", \
+            "0.07696, 0.15931, 0.21211, 0.29939, 0.44816, 0.70397, 1.13921", \
+            "0.09163, 0.18014, 0.23376, 0.31909, 0.46395, 0.71424, 1.14447" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.37992, 0.458866, 0.493667, 0.539805, 0.603779, 0.695845, 0.832861", \
+            "0.412712, 0.4916, 0.526394, 0.572537, 0.636493, 0.728572, 0.865616", \
+            "0.445181, 0.523896, 0.558662, 0.604818, 0.668731, 0.76076, 0.897778", \
+            "0.508105, 0.586415, 0.621084, 0.667283, 0.731078, 0.822957, 0.959887", \
+            "0.620417, 0.698827, 0.733535, 0.779826, 0.843676, 0.935582, 1.07254", \
+            "0.791837, 0.874295, 0.910557, 0.958335, 1.02403, 1.11772, 1.25586", \
+            "1.03607, 1.12589, 1.16489, 1.21593, 1.28593, 1.38431, 1.5269" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.093046, 0.133496, 0.156154, 0.19165, 0.248563, 0.341194, 0.495069", \
+            "0.093098, 0.133459, 0.156108, 0.191606, 0.248993, 0.341592, 0.495327", \
+            "0.093225, 0.133345, 0.156001, 0.191544, 0.248877, 0.341355, 0.495214", \
+            "0.093825, 0.133121, 0.15578, 0.191244, 0.248436, 0.340893, 0.49481", \
+            "0.09604, 0.13424, 0.1567, 0.19191, 0.24894, 0.34112, 0.4949", \
+            "0.106, 0.14382, 0.16586, 0.20059, 0.25683, 0.34771, 0.49952", \
+            "0.12371, 0.16182, 0.18401, 0.21909, 0.27529, 0.36592, 0.5158" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        sdf_cond : "S1 == 1'b0 && S0 == 1'b1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!S1&S0";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.469516, 0.561394, 0.609413, 0.682347, 0.797548, 0.983871, 1.29111", \
+            "0.499207, 0.591084, 0.639104, 0.712087, 0.827315, 1.01363, 1.32085", \
+            "0.526974, 0.618851, 0.666871, 0.739854, 0.855082, 1.0414, 1.34862", \
+            "0.568213, 0.660088, 0.708112, 0.781092, 0.896321, 1.08264, 1.38985", \
+            "0.622454, 0.714348, 0.762359, 0.83534, 0.950594, 1.13688, 1.44408", \
+            "0.68963, 0.781555, 0.829537, 0.902494, 1.01773, 1.20403, 1.51123", \
+            "0.765904, 0.857841, 0.905821, 0.978741, 1.09397, 1.28027, 1.5875" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.066794, 0.145459, 0.199299, 0.289155, 0.44181, 0.700778, 1.13816", \
+            "0.066791, 0.145531, 0.19973, 0.289465, 0.4421, 0.700885, 1.13821", \
+            "0.066787, 0.145531, 0.199734, 0.289468, 0.442103, 0.700887, 1.13821", \
+            "0.066805, 0.145528, 0.199729, 0.289455, 0.4421, 0.70089, 1.13822", \
+            "0.06683, 0.14542, 0.19972, 0.28963, 0.4421, 0.70098, 1.13824", \
+            "0.06691, 0.14543, 0.19972, 0.28939, 0.44206, 0.70096, 1.13823", \
+            "0.06701, 0.14557, 0.1997, 0.28943, 0.44203, 0.70089, 1.13821" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.52094, 0.598363, 0.632357, 0.678468, 0.7431, 0.835669, 0.972884", \
+            "0.553462, 0.630914, 0.664904, 0.711013, 0.775683, 0.868305, 1.00553", \
+            "0.585243, 0.662689, 0.696677, 0.742794, 0.807463, 0.900085, 1.03731", \
+            "0.63631, 0.713766, 0.747751, 0.793862, 0.85853, 0.951147, 1.08837", \
+            "0.708543, 0.785994, 0.819975, 0.866081, 0.930741, 1.02336, 1.16058", \
+            "0.810584, 0.888026, 0.922003, 0.968101, 1.03275, 1.12531, 1.26255", \
+            "0.955803, 1.03323, 1.06719, 1.11327, 1.1779, 1.27049, 1.4077" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.094393, 0.132, 0.15509, 0.191561, 0.249677, 0.342782, 0.49601", \
+            "0.094413, 0.132136, 0.155343, 0.19209, 0.250188, 0.343276, 0.496375", \
+            "0.094415, 0.132123, 0.155312, 0.192085, 0.250177, 0.343264, 0.496365", \
+            "0.094434, 0.132132, 0.155339, 0.19217, 0.25023, 0.3433, 0.49636", \
+            "0.09445, 0.13212, 0.15532, 0.19206, 0.25014, 0.34324, 0.49635", \
+            "0.09452, 0.13212, 0.15529, 0.19169, 0.2501, 0.34319, 0.49629", \
+            "0.09459, 0.1321, 0.15526, 0.19202, 0.25008, 0.34317, 0.49631" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        sdf_cond : "S1 == 1'b1 && S0 == 1'b0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "S1&!S0";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.567984, 0.662747, 0.711134, 0.783694, 0.898121, 1.08384, 1.39078", \
+            "0.59973, 0.694726, 0.743171, 0.815758, 0.930091, 1.11574, 1.42264", \
+            "0.632206, 0.7272, 0.77565, 0.848235, 0.96257, 1.14821, 1.45512", \
+            "0.689976, 0.784979, 0.833427, 0.906016, 1.02035, 1.206, 1.5129", \
+            "0.773332, 0.868335, 0.9168, 0.989371, 1.10369, 1.28936, 1.59627", \
+            "0.881308, 0.976288, 1.02477, 1.09724, 1.21165, 1.39732, 1.70422", \
+            "1.01382, 1.10871, 1.15717, 1.22973, 1.34408, 1.52977, 1.83668" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.065412, 0.147746, 0.20049, 0.288791, 0.440503, 0.699609, 1.13762", \
+            "0.065415, 0.148962, 0.201427, 0.289374, 0.440818, 0.699738, 1.1377", \
+            "0.065425, 0.148951, 0.201371, 0.289367, 0.440821, 0.69974, 1.1377", \
+            "0.065469, 0.14894, 0.20143, 0.28937, 0.44082, 0.69974, 1.1377", \
+            "0.06546, 0.14897, 0.20122, 0.28937, 0.44073, 0.69973, 1.13769", \
+            "0.0654, 0.14837, 0.20127, 0.28914, 0.44066, 0.69965, 1.13768", \
+            "0.06524, 0.14853, 0.20117, 0.28925, 0.44072, 0.69974, 1.1377" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.614652, 0.694165, 0.728729, 0.774849, 0.838569, 0.929206, 1.06386", \
+            "0.648026, 0.727702, 0.762264, 0.808491, 0.872228, 0.962862, 1.09749", \
+            "0.682349, 0.761946, 0.796605, 0.842786, 0.906553, 0.997196, 1.13181", \
+            "0.748318, 0.828005, 0.862579, 0.908795, 0.972528, 1.06317, 1.19779", \
+            "0.850158, 0.929786, 0.964426, 1.0106, 1.07435, 1.16498, 1.2996", \
+            "0.993095, 1.07256, 1.10708, 1.15331, 1.21705, 1.30767, 1.44228", \
+            "1.19349, 1.27288, 1.30741, 1.35348, 1.41715, 1.50772, 1.6423" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.089661, 0.132905, 0.156156, 0.191465, 0.247366, 0.338076, 0.489992", \
+            "0.089704, 0.133566, 0.157118, 0.192329, 0.248073, 0.338578, 0.490251", \
+            "0.089764, 0.133512, 0.156803, 0.192478, 0.24805, 0.33841, 0.49024", \
+            "0.08982, 0.13357, 0.15717, 0.19232, 0.24806, 0.33864, 0.49027", \
+            "0.08969, 0.13362, 0.15713, 0.19232, 0.24806, 0.33855, 0.49025", \
+            "0.08954, 0.1332, 0.15689, 0.19207, 0.24793, 0.33851, 0.4902", \
+            "0.0891, 0.13303, 0.15649, 0.19188, 0.24777, 0.33835, 0.49009" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        sdf_cond : "S1 == 1'b1 && S0 == 1'b1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "S1&S0";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.673755, 0.767856, 0.815928, 0.888135, 1.00226, 1.18782, 1.49469", \
+            "0.703504, 0.797942, 0.846066, 0.918264, 1.03225, 1.21772, 1.52456", \
+            "0.731292, 0.825732, 0.873867, 0.946061, 1.06004, 1.24552, 1.55236", \
+            "0.772635, 0.867074, 0.915211, 0.987404, 1.1014, 1.28686, 1.5937", \
+            "0.827073, 0.921506, 0.96963, 1.04182, 1.15579, 1.34131, 1.64812", \
+            "0.894637, 0.989066, 1.03721, 1.10931, 1.22332, 1.40883, 1.71569", \
+            "0.971552, 1.06599, 1.11412, 1.18627, 1.30029, 1.48577, 1.79261" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.06577, 0.14701, 0.199553, 0.287848, 0.439762, 0.699205, 1.1375", \
+            "0.065774, 0.147997, 0.200243, 0.288414, 0.440067, 0.69932, 1.13756", \
+            "0.065785, 0.148094, 0.200323, 0.28838, 0.44006, 0.69932, 1.13755", \
+            "0.06579, 0.14808, 0.20034, 0.28837, 0.43997, 0.69933, 1.13755", \
+            "0.06577, 0.14804, 0.20038, 0.28842, 0.44003, 0.69927, 1.13757", \
+            "0.06578, 0.14762, 0.20018, 0.2883, 0.44001, 0.69935, 1.13755", \
+            "0.06578, 0.14809, 0.20031, 0.28843, 0.44007, 0.69929, 1.13753" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.722638, 0.802202, 0.83672, 0.882752, 0.946301, 1.03669, 1.17105", \
+            "0.755206, 0.834847, 0.869344, 0.915403, 0.97895, 1.06933, 1.20366", \
+            "0.786962, 0.866625, 0.901109, 0.947127, 1.01072, 1.1011, 1.23543", \
+            "0.838059, 0.917723, 0.952238, 0.998239, 1.06181, 1.15219, 1.28652", \
+            "0.910393, 0.99006, 1.0245, 1.07054, 1.13411, 1.2245, 1.35883", \
+            "1.01266, 1.09215, 1.12662, 1.1727, 1.23632, 1.32674, 1.46106", \
+            "1.15841, 1.23807, 1.27255, 1.3186, 1.38216, 1.47254, 1.60687" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.091578, 0.133487, 0.15644, 0.191435, 0.247002, 0.337489, 0.48932", \
+            "0.091904, 0.134419, 0.157396, 0.192341, 0.247822, 0.33805, 0.4896", \
+            "0.091899, 0.134652, 0.15722, 0.19253, 0.24782, 0.33803, 0.48959", \
+            "0.0919, 0.13465, 0.15743, 0.19245, 0.24781, 0.33805, 0.4896", \
+            "0.09206, 0.13455, 0.1577, 0.19236, 0.24779, 0.33811, 0.48962", \
+            "0.09177, 0.13452, 0.15747, 0.19234, 0.24794, 0.3381, 0.48963", \
+            "0.0919, 0.13446, 0.15752, 0.19237, 0.24782, 0.33808, 0.48961" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!S1&!S0";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0417188, 0.0414895, 0.041534, 0.0416299, 0.0417686, 0.0419321, 0.0420883", \
+            "0.041595, 0.0413397, 0.0413085, 0.0414568, 0.0416266, 0.0418001, 0.0419633", \
+            "0.0416096, 0.0413556, 0.0413189, 0.0414608, 0.0416245, 0.041795, 0.0419572", \
+            "0.0417607, 0.041495, 0.0414458, 0.0415707, 0.0417214, 0.0418779, 0.0420381", \
+            "0.0423255, 0.0419626, 0.0418833, 0.0419775, 0.0420922, 0.0422237, 0.042374", \
+            "0.0438529, 0.0432448, 0.0431569, 0.0431511, 0.0432058, 0.0432914, 0.0434116", \
+            "0.0473198, 0.0462917, 0.0461395, 0.0460674, 0.0460131, 0.0460086, 0.0460578" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0473964, 0.0459193, 0.0458306, 0.045832, 0.0458776, 0.0459328, 0.0459801", \
+            "0.0473049, 0.0458265, 0.0457366, 0.0457368, 0.0457836, 0.0458376, 0.0458857", \
+            "0.0473059, 0.0458204, 0.045725, 0.0457211, 0.0457667, 0.0458224, 0.0458729", \
+            "0.0474193, 0.0459077, 0.0457968, 0.0457783, 0.0458192, 0.0458783, 0.0459357", \
+            "0.047965, 0.0463315, 0.0461739, 0.0461145, 0.0461296, 0.0461806, 0.0462421", \
+            "0.0496119, 0.0476214, 0.0473602, 0.0472069, 0.0471504, 0.0471585, 0.047204", \
+            "0.0532549, 0.0507003, 0.0502669, 0.0499561, 0.049758, 0.0496666, 0.0496515" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!S1&S0";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0383892, 0.0381136, 0.0381454, 0.0382219, 0.0383476, 0.0385031, 0.0386583", \
+            "0.0381319, 0.0378165, 0.037822, 0.0379488, 0.0380946, 0.0382601, 0.0384203", \
+            "0.0381024, 0.037787, 0.0377926, 0.0379198, 0.0380655, 0.03823, 0.0383902", \
+            "0.0382565, 0.0379411, 0.0379464, 0.0380737, 0.0382194, 0.0383839, 0.0385442", \
+            "0.0388104, 0.0384963, 0.0384999, 0.0386285, 0.0387732, 0.0389377, 0.039098", \
+            "0.0401871, 0.039879, 0.0399056, 0.0399961, 0.0401368, 0.0403074, 0.0404696", \
+            "0.043232, 0.0429154, 0.0429156, 0.0430423, 0.0431881, 0.0433546, 0.0435128" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0508546, 0.049273, 0.0491458, 0.0491134, 0.0491375, 0.049182, 0.0492249", \
+            "0.0506326, 0.0490559, 0.0489297, 0.0488994, 0.0489205, 0.0489622, 0.0490049", \
+            "0.0506112, 0.0490347, 0.0489087, 0.0488778, 0.0488989, 0.0489406, 0.0489831", \
+            "0.0507596, 0.0491827, 0.0490565, 0.0490259, 0.0490474, 0.049089, 0.0491314", \
+            "0.0512777, 0.0497001, 0.0495744, 0.0495439, 0.0495649, 0.0496064, 0.0496488", \
+            "0.0525838, 0.051004, 0.0508774, 0.050843, 0.0508679, 0.0509094, 0.050951", \
+            "0.0555202, 0.0539391, 0.053811, 0.0537798, 0.0538005, 0.0538419, 0.0538845" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "S1&!S0";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0402323, 0.0401362, 0.0402098, 0.0403209, 0.0404636, 0.0406121, 0.0407493", \
+            "0.0401004, 0.0400834, 0.040144, 0.0402638, 0.0404126, 0.0405621, 0.0407003", \
+            "0.040114, 0.0400977, 0.0401577, 0.0402768, 0.0404275, 0.040577, 0.0407152", \
+            "0.0402555, 0.0402396, 0.0402995, 0.0404187, 0.0405694, 0.0407199, 0.0408592", \
+            "0.040718, 0.0407001, 0.0407604, 0.0408815, 0.0410322, 0.0411857, 0.041322", \
+            "0.0419384, 0.0418913, 0.0419277, 0.0420711, 0.0422368, 0.0423934, 0.0425286", \
+            "0.0447731, 0.0447412, 0.0448195, 0.0449434, 0.0451001, 0.0452576, 0.0453958" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0488992, 0.0476164, 0.0475814, 0.0476183, 0.0476851, 0.0477534, 0.0478098", \
+            "0.0487835, 0.0475105, 0.0474796, 0.0475164, 0.0475779, 0.047642, 0.0476975", \
+            "0.0487677, 0.0474956, 0.0474638, 0.047501, 0.0475624, 0.0476265, 0.0476818", \
+            "0.0488616, 0.0475886, 0.0475569, 0.0475945, 0.047656, 0.04772, 0.047775", \
+            "0.049239, 0.0479677, 0.0479367, 0.0479752, 0.0480384, 0.0481021, 0.0481566", \
+            "0.0503111, 0.0490432, 0.0490147, 0.0490552, 0.0491186, 0.0491824, 0.0492364", \
+            "0.0528961, 0.0516409, 0.0516143, 0.0516565, 0.0517211, 0.0517847, 0.0518378" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "S1&S0";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0369072, 0.0367953, 0.0368696, 0.0369819, 0.0371216, 0.0372651, 0.0373933", \
+            "0.0366535, 0.0366331, 0.0366884, 0.0368068, 0.0369506, 0.0370941, 0.0372253", \
+            "0.0366276, 0.0366077, 0.0366629, 0.0367858, 0.0369245, 0.037067, 0.0371972", \
+            "0.036784, 0.036764, 0.0368193, 0.0369467, 0.0370734, 0.0372239, 0.0373532", \
+            "0.0373349, 0.0373147, 0.0373729, 0.0374875, 0.0376312, 0.0377797, 0.037906", \
+            "0.0387068, 0.0386428, 0.0386746, 0.0388351, 0.0389818, 0.0391194, 0.0392516", \
+            "0.0417366, 0.0417168, 0.0417716, 0.0418883, 0.042028, 0.0421826, 0.0423058" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0522263, 0.0509136, 0.0508724, 0.0509015, 0.0509603, 0.0510218, 0.0510735", \
+            "0.0520049, 0.0507029, 0.0506623, 0.0506916, 0.0507446, 0.050802, 0.0508527", \
+            "0.0519806, 0.050678, 0.050638, 0.0506673, 0.0507204, 0.0507778, 0.0508285", \
+            "0.0521219, 0.0508193, 0.0507811, 0.0508085, 0.0508616, 0.050919, 0.0509697", \
+            "0.0526286, 0.0513266, 0.051289, 0.0513152, 0.0513685, 0.0514259, 0.0514765", \
+            "0.0539178, 0.0526135, 0.0525769, 0.0526042, 0.0526581, 0.0527153, 0.0527658", \
+            "0.0568397, 0.0555377, 0.0554967, 0.0555265, 0.0555792, 0.055637, 0.0556876" \
+          );
+        }
+      }
+    }
+  }
+  cell (cms_wtx_1) {
+    area : 72.576;
+    cell_footprint : cms_wtx;
+    dont_use : true;
+    cell_leakage_power : 5.1636e+07;
+    leakage_power () {
+      value : 5.27958e+07;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 5.04761e+07;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00215459;
+      rise_capacitance : 0.00215473;
+      fall_capacitance : 0.00215446;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.140576, 0.168104, 0.184025, 0.207707, 0.243441, 0.299212, 0.390136", \
+            "0.175524, 0.203039, 0.219013, 0.242844, 0.278494, 0.33429, 0.425312", \
+            "0.210734, 0.238105, 0.254019, 0.277872, 0.313577, 0.369412, 0.460456", \
+            "0.281075, 0.30709, 0.32288, 0.346579, 0.382274, 0.438142, 0.52905", \
+            "0.388868, 0.413231, 0.429068, 0.454198, 0.49221, 0.549597, 0.64047", \
+            "0.541964, 0.56556, 0.580983, 0.605539, 0.644805, 0.706178, 0.799798", \
+            "0.754833, 0.77926, 0.794951, 0.81975, 0.858926, 0.921401, 1.02014" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.099681, 0.125023, 0.146028, 0.183189, 0.248488, 0.359808, 0.55413", \
+            "0.099711, 0.124902, 0.145983, 0.183182, 0.248466, 0.359709, 0.553906", \
+            "0.100011, 0.125314, 0.146367, 0.183464, 0.248663, 0.359802, 0.553942", \
+            "0.105797, 0.129174, 0.14944, 0.185805, 0.250252, 0.360781, 0.554383", \
+            "0.126506, 0.148121, 0.167057, 0.201107, 0.262322, 0.36969, 0.55982", \
+            "0.14215, 0.17011, 0.19183, 0.22672, 0.28483, 0.38703, 0.57278", \
+            "0.17523, 0.20084, 0.22192, 0.25896, 0.31953, 0.41789, 0.59561" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.134057, 0.15776, 0.171828, 0.193064, 0.22559, 0.276194, 0.357542", \
+            "0.167727, 0.191337, 0.205591, 0.226938, 0.259381, 0.309959, 0.391326", \
+            "0.201251, 0.224831, 0.238962, 0.260197, 0.292659, 0.343433, 0.42481", \
+            "0.264294, 0.287288, 0.301425, 0.322731, 0.355359, 0.406049, 0.48748", \
+            "0.353446, 0.375992, 0.390417, 0.412655, 0.447257, 0.499493, 0.581731", \
+            "0.46814, 0.491095, 0.505738, 0.528595, 0.564021, 0.61926, 0.70412", \
+            "0.604748, 0.629122, 0.644534, 0.668331, 0.704851, 0.761515, 0.850329" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.091802, 0.117358, 0.137628, 0.172288, 0.231149, 0.331664, 0.510324", \
+            "0.091696, 0.1172, 0.137362, 0.172101, 0.231006, 0.331544, 0.510178", \
+            "0.092179, 0.117565, 0.137765, 0.172415, 0.231167, 0.331645, 0.510162", \
+            "0.09914, 0.122641, 0.142062, 0.175718, 0.2335, 0.33312, 0.510992", \
+            "0.116292, 0.139469, 0.158186, 0.190157, 0.245339, 0.342129, 0.5169", \
+            "0.136, 0.16115, 0.18071, 0.21283, 0.26614, 0.35947, 0.52917", \
+            "0.17491, 0.19559, 0.21323, 0.24442, 0.29837, 0.39044, 0.55219" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0231197, 0.0222201, 0.0216551, 0.0207531, 0.0192815, 0.0168777, 0.0129535", \
+            "0.023073, 0.0221624, 0.0215974, 0.0206965, 0.0192208, 0.0168181, 0.0128868", \
+            "0.023089, 0.0221644, 0.0215954, 0.0206924, 0.0192198, 0.01682, 0.0128938", \
+            "0.0233303, 0.0223167, 0.0217136, 0.0207807, 0.0192811, 0.0168713, 0.0129421", \
+            "0.0242312, 0.0230616, 0.0223746, 0.0213466, 0.019771, 0.0172963, 0.01332", \
+            "0.0261747, 0.0248301, 0.0240411, 0.0228842, 0.0211505, 0.0185088, 0.0144095", \
+            "0.0301228, 0.0286052, 0.0276941, 0.0263542, 0.0243906, 0.0215038, 0.0171396" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0250254, 0.0242697, 0.0237754, 0.0229621, 0.0215926, 0.0193242, 0.0155808", \
+            "0.0248247, 0.0240611, 0.0235597, 0.0227414, 0.0213719, 0.0191025, 0.0153601", \
+            "0.0246847, 0.023898, 0.0233927, 0.0225704, 0.0211999, 0.0189385, 0.0152011", \
+            "0.024646, 0.0237583, 0.023215, 0.0223607, 0.0209672, 0.0186948, 0.0149544", \
+            "0.0250979, 0.0240453, 0.0234279, 0.0224916, 0.0210081, 0.0186617, 0.0148753", \
+            "0.0264404, 0.0251938, 0.0244614, 0.0233871, 0.0217697, 0.0192822, 0.0153538", \
+            "0.0296665, 0.0282148, 0.0273505, 0.0260772, 0.0242137, 0.0214753, 0.0173249" \
+          );
+        }
+      }
+    }
+  }
+  cell (cms_otx_1) {
+    area : 62.8992;
+    cell_footprint : cms_otx;
+    dont_use : true;
+    cell_leakage_power : 5.65472e+07;
+    leakage_power () {
+      value : 5.72254e+07;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 5.58689e+07;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0172299;
+      rise_capacitance : 0.0171989;
+      fall_capacitance : 0.017261;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.111619, 0.120987, 0.126211, 0.133652, 0.144226, 0.159292, 0.181197", \
+            "0.136442, 0.145445, 0.150502, 0.157838, 0.168432, 0.183555, 0.205511", \
+            "0.157638, 0.166703, 0.17171, 0.178985, 0.189461, 0.204726, 0.226949", \
+            "0.179538, 0.190848, 0.197286, 0.206426, 0.219221, 0.236648, 0.260956", \
+            "0.197675, 0.210283, 0.217648, 0.228278, 0.243468, 0.264571, 0.294109", \
+            "0.19683, 0.211094, 0.219675, 0.232114, 0.249656, 0.273987, 0.307645", \
+            "0.140738, 0.156627, 0.16658, 0.181334, 0.202532, 0.231599, 0.270846" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.019343, 0.025626, 0.029535, 0.035356, 0.044183, 0.057859, 0.079524", \
+            "0.019057, 0.024632, 0.028559, 0.034584, 0.043643, 0.057489, 0.079388", \
+            "0.023161, 0.027264, 0.030244, 0.035446, 0.044214, 0.058053, 0.079944", \
+            "0.036053, 0.040685, 0.04392, 0.048878, 0.056337, 0.068376, 0.08915", \
+            "0.050813, 0.055134, 0.05873, 0.064481, 0.0737, 0.088122, 0.109717", \
+            "0.07666, 0.07929, 0.08174, 0.08642, 0.09513, 0.10952, 0.13407", \
+            "0.11818, 0.11836, 0.12024, 0.12332, 0.13016, 0.1429, 0.16568" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.148708, 0.1631, 0.170408, 0.179951, 0.192423, 0.208226, 0.228656", \
+            "0.178986, 0.192131, 0.198961, 0.208038, 0.219817, 0.23516, 0.255432", \
+            "0.207389, 0.219258, 0.225533, 0.234032, 0.245357, 0.260276, 0.280044", \
+            "0.253667, 0.264633, 0.270647, 0.278959, 0.290056, 0.304726, 0.324186", \
+            "0.308257, 0.320202, 0.326555, 0.335243, 0.34698, 0.36254, 0.383479", \
+            "0.376688, 0.390347, 0.3981, 0.40896, 0.423832, 0.442707, 0.466975", \
+            "0.476347, 0.492596, 0.502362, 0.515904, 0.534615, 0.558349, 0.588512" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.052729, 0.054665, 0.056069, 0.058066, 0.061428, 0.067204, 0.077727", \
+            "0.045882, 0.047935, 0.04952, 0.05219, 0.05661, 0.063638, 0.075633", \
+            "0.038494, 0.041236, 0.043273, 0.046466, 0.051751, 0.05987, 0.072617", \
+            "0.030654, 0.03483, 0.037567, 0.04171, 0.047823, 0.056738, 0.069957", \
+            "0.034061, 0.037711, 0.040127, 0.043707, 0.049565, 0.059175, 0.073867", \
+            "0.04843, 0.05223, 0.05499, 0.05885, 0.06496, 0.07347, 0.08635", \
+            "0.07578, 0.0792, 0.08127, 0.08506, 0.09019, 0.09835, 0.11066" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0731278, 0.0763773, 0.0784372, 0.081465, 0.0854793, 0.0896719, 0.0922449", \
+            "0.0734777, 0.0765932, 0.078619, 0.0816239, 0.0856292, 0.0898628, 0.0925018", \
+            "0.0751201, 0.0778366, 0.0797045, 0.0825563, 0.0864307, 0.0906072, 0.0932302", \
+            "0.0818634, 0.0833529, 0.0846288, 0.0867966, 0.089977, 0.0935635, 0.0958095", \
+            "0.0989815, 0.098698, 0.0988019, 0.0993087, 0.100521, 0.102141, 0.102936", \
+            "0.133999, 0.132193, 0.131103, 0.129533, 0.12747, 0.124826, 0.121117", \
+            "0.183708, 0.183501, 0.182783, 0.181017, 0.177486, 0.171723, 0.163474" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0952544, 0.102332, 0.106733, 0.113249, 0.122319, 0.133218, 0.14337", \
+            "0.0951763, 0.10228, 0.106671, 0.113181, 0.122236, 0.133118, 0.14324", \
+            "0.0963567, 0.103384, 0.107764, 0.114271, 0.123407, 0.134413, 0.144643", \
+            "0.09866, 0.105546, 0.109899, 0.116462, 0.125747, 0.137093, 0.147711", \
+            "0.100493, 0.106824, 0.110993, 0.117365, 0.126506, 0.137819, 0.14895", \
+            "0.106531, 0.111509, 0.114999, 0.120541, 0.128795, 0.13933, 0.149915", \
+            "0.113059, 0.116982, 0.119666, 0.123942, 0.130419, 0.139016, 0.148164" \
+          );
+        }
+      }
+    }
+  }
+  cell (cms_rx_1) {
+    area : 12.9024;
+    cell_footprint : cms_rx;
+    dont_use : true;
+    cell_leakage_power : 3.69482e+07;
+    leakage_power () {
+      value : 3.64248e+07;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 3.74715e+07;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0191985;
+      rise_capacitance : 0.0190257;
+      fall_capacitance : 0.0193713;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.185659, 0.341303, 0.412622, 0.518916, 0.690405, 0.975288, 1.45067", \
+            "0.196873, 0.352596, 0.42393, 0.530244, 0.701699, 0.986512, 1.46191", \
+            "0.214759, 0.370205, 0.441549, 0.547878, 0.719332, 1.00417, 1.47958", \
+            "0.255299, 0.415102, 0.486954, 0.593453, 0.76482, 1.04958, 1.52493", \
+            "0.306909, 0.509641, 0.58909, 0.698629, 0.869972, 1.154, 1.6288", \
+            "0.364761, 0.640703, 0.754223, 0.898632, 1.08882, 1.37233, 1.84504", \
+            "0.430193, 0.802388, 0.965637, 1.17602, 1.44686, 1.79786, 2.28601" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.073234, 0.200415, 0.276295, 0.407301, 0.639246, 1.03843, 1.71032", \
+            "0.073554, 0.201097, 0.276855, 0.407717, 0.639398, 1.03847, 1.71035", \
+            "0.073794, 0.20188, 0.27728, 0.407852, 0.63944, 1.03852, 1.71035", \
+            "0.088323, 0.206491, 0.280232, 0.409305, 0.639991, 1.03861, 1.71035", \
+            "0.131504, 0.248874, 0.31088, 0.42562, 0.64539, 1.03946, 1.71037", \
+            "0.20387, 0.36408, 0.43306, 0.53091, 0.71068, 1.063, 1.71207", \
+            "0.32442, 0.54628, 0.64541, 0.77502, 0.95465, 1.24299, 1.80111" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.196999, 0.354167, 0.427862, 0.540942, 0.72703, 1.03739, 1.55532", \
+            "0.207297, 0.364406, 0.438061, 0.551047, 0.737016, 1.04736, 1.5653", \
+            "0.224352, 0.38125, 0.454934, 0.567944, 0.754022, 1.0644, 1.58235", \
+            "0.26596, 0.42587, 0.499798, 0.612858, 0.798793, 1.10907, 1.62697", \
+            "0.323962, 0.523882, 0.603315, 0.717579, 0.90266, 1.21209, 1.72944", \
+            "0.395603, 0.668508, 0.779757, 0.922475, 1.11802, 1.42474, 1.93974", \
+            "0.490134, 0.85958, 1.01982, 1.22522, 1.49107, 1.84709, 2.36781" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.073841, 0.199477, 0.278136, 0.416805, 0.661632, 1.07937, 1.77942", \
+            "0.073994, 0.200535, 0.27879, 0.417155, 0.661803, 1.07946, 1.77945", \
+            "0.074012, 0.200789, 0.278891, 0.417176, 0.661752, 1.07941, 1.77943", \
+            "0.086459, 0.204201, 0.281125, 0.418285, 0.662085, 1.07949, 1.77946", \
+            "0.129318, 0.242334, 0.30638, 0.42998, 0.6652, 1.07979, 1.77946", \
+            "0.20209, 0.35466, 0.41982, 0.51949, 0.71468, 1.09424, 1.77999", \
+            "0.32222, 0.53507, 0.62749, 0.74932, 0.92897, 1.23908, 1.84374" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00226218, 0.00204678, 0.00208619, 0.00211963, 0.0021456, 0.00216356, 0.00217015", \
+            "0.00222361, 0.0020797, 0.00210311, 0.00214255, 0.00217553, 0.00219748, 0.00220708", \
+            "0.00231281, 0.00210091, 0.00211631, 0.00215376, 0.00218673, 0.00221269, 0.00222628", \
+            "0.00282894, 0.00229203, 0.00227044, 0.00228188, 0.00229986, 0.00232181, 0.00233341", \
+            "0.00429991, 0.00303701, 0.00291942, 0.00285186, 0.00281184, 0.00279679, 0.00278739", \
+            "0.00750815, 0.00515124, 0.00481865, 0.00454509, 0.00435807, 0.00422602, 0.00413962", \
+            "0.0140256, 0.0102807, 0.00945112, 0.00874556, 0.00816853, 0.00770949, 0.00736708" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00417927, 0.00401356, 0.00405501, 0.00409022, 0.00411578, 0.00413272, 0.00414328", \
+            "0.00412719, 0.00394348, 0.00397993, 0.00401614, 0.00404671, 0.00406764, 0.0040812", \
+            "0.00419039, 0.00394768, 0.00397914, 0.00401535, 0.00404791, 0.00407385, 0.00409041", \
+            "0.00466752, 0.00415381, 0.00414526, 0.00415747, 0.00417904, 0.00420097, 0.00421853", \
+            "0.0061115, 0.00492179, 0.00481424, 0.00474945, 0.00471701, 0.00470695, 0.00470651", \
+            "0.00933073, 0.00700802, 0.00668847, 0.00643868, 0.00625225, 0.00612718, 0.00604974", \
+            "0.0158702, 0.0120845, 0.0112929, 0.0106151, 0.0100477, 0.00959665, 0.00925921" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,10 @@
+* ============================================================================
+* dly2_1_no_ports.spice  Delay cell whose subckt line has no ports
+* ============================================================================
+
+.subckt dly2_1
+X0 mid A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+X1 X mid VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+X2 mid A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+X3 X mid VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends dly2_1
