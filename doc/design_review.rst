@@ -37,7 +37,8 @@ covers each one and whether that test exists at this stage.
      - signoff logic on cms_otx_1 at the typical and slow corners, with the
        fixture and the levels of Z stated in signoff/odrac.toml; the DC
        levels of the extracted lane in doc/drivers.rst
-     - exists (drivers) for the levels; not yet (characterisation) for logic
+     - exists (drivers) for the levels; exists (characterisation) for
+       logic, which passes cms_otx_1 at both corners
    * - O2
      - high
      - A reduced-swing Z (0.40 V to 0.79 V open, Vm ± 125 mV terminated)
@@ -47,8 +48,10 @@ covers each one and whether that test exists at this stage.
        pin's settled swing. The definition is confirmed with
        ``signoff run --only arcs -v`` on the first driver.
      - signoff arcs on cms_wtx_1, and a characteriser test with a
-       reduced-swing waveform
-     - not yet (characterisation)
+       reduced-swing waveform (test_arc_tables_land_on_their_edges in
+       tests/test_char.py, an output from 0.2 V to 1.0 V)
+     - exists (characterisation); arcs passes cms_wtx_1 and cms_otx_1 at
+       both corners, doc/drivers.rst section 10
    * - O3
      - high
      - Without an inverter on D, NOR2(A, D) is high at rest with A = 0, and
@@ -72,8 +75,8 @@ covers each one and whether that test exists at this stage.
      - the four delays of the extracted dlyp4_1, distinct and ordered at
        both corners, in doc/drivers.rst (``study/dlyp4/run.sh``); fault
        dlyp4_swap must fail arcs
-     - exists (dlyp4_1) for the delays; not yet (characterisation) for the
-       fault
+     - exists (dlyp4_1) for the delays; exists (characterisation) for the
+       fault, which arcs catches
    * - O5, B2
      - medium
      - "logic or spec:data_rate" is not one check. With the feedback input
@@ -106,7 +109,10 @@ covers each one and whether that test exists at this stage.
        PDK=ihp-sg13g2. A non-zero exit, a failed measure or a missing value
        fails the run.
      - three characteriser tests, one for each failure
-     - not yet (characterisation)
+       (test_nonzero_exit_fails_and_clears_stale_results,
+       test_bad_results_of_a_clean_exit_fail and
+       test_run_sets_the_kit_whatever_the_caller_has in tests/test_char.py)
+     - exists (characterisation)
    * - L4
      - high
      - With a 25 mV rx step, a 26 mV eye centred on the termination point

@@ -749,3 +749,143 @@ faster than that of the kit cell at both corners.
 The extraction holds capacitance only. The longest poly run of the mux, about
 13 um at 7 ohm per square (the kit's typical stack), is about 0.7 kohm on a
 net of about 7 fF, which adds a few ps to a delay, under 1% of it.
+
+10 Liberty models of the CMS cells
+----------------------------------
+
+The Liberty files lib/odrac_typ_1p20V_25C.lib and lib/odrac_slow_1p08V_125C.lib
+are written by ``make lib`` (odrac/char) from ngspice runs on the netlists that
+``signoff extract`` writes. Each CMS cell is simulated with the fixture that
+the sign-off configuration puts around it, so its tables describe the lane and
+not the cell alone. Delays are taken at 50% and slews from 20% to 80% of the
+settled swing of each pin, the swing being read from operating points at
+either input level with the fixture in place. For full-swing pins this is the
+supply within microvolts. A reduced-swing pin never crosses 20% and 80% of
+the supply, so the share of its own swing is the only definition that gives a
+slew.
+
+The definition was compared with ``signoff run --only arcs -v`` on cms_wtx_1
+before the other cells were characterised. At the typical corner the check
+reported the fall at 96.6 ps input slew and 108 fF as 259.2 to 289.9 ps in
+ngspice against 259.2 ps in the table, and the rise at 329.4 ps and 1 fF as
+270.5 to 281.1 ps against 281.2 ps. The lower ends of those ranges are the
+delays at half the supply and the upper ends at half the pin's own swing, and
+the tables lie at the own-swing end. The output slews agreed within 1%.
+
+The modelling of each CMS cell is given below.
+
+.. list-table:: Table 10. Modelling of the CMS cells
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - cell
+     - fixture
+     - what the Liberty holds
+   * - cms_wtx_1
+     - cms_rx_1 on Z
+     - A to Z with Z measured on its own swing (0.530 to 0.699 V typical,
+       0.479 to 0.631 V slow). The table load is added to Z beside the
+       termination. Leakage is the static power of the lane, driver and
+       termination, at either value of A.
+   * - cms_otx_1
+     - cms_rx_1 on Z, cms_wtx_1 on A and Z
+     - A to Z of both drivers together, which is the only way the strong
+       driver is used. Its pin capacitance, leakage and energy include the
+       weak driver and the termination.
+   * - cms_rx_1
+     - none
+     - A is driven between 0.518 of the supply less and more 40 mV, the levels
+       of the sign-off configuration, and the input slew is 20% to 80% of that
+       80 mV step. The input carries the DC current of the termination, so
+       the pin capacitance is the input charge less the operating-point
+       currents of either level, over the step. The termination point and its
+       small-signal resistance are in lib/odrac_termination.txt.
+
+Switching energy is the energy drawn from VDD during a run, less the static
+power of the start state up to the middle of the input edge and of the end
+state after it, and less C times VDD times the pin's own swing for the load on
+a rising output. A power tool that adds C times VDD squared for the load of a
+reduced-swing net therefore overstates the lane's energy by C times VDD times
+the difference between VDD and the swing.
+
+Because each driver's tables already hold the receiver's input, a lane timed
+with these files counts the receiver twice when the tool adds the capacitance
+of cms_rx_1 on A to the load of Z. This is about 19 fF, and it errs on the
+slow side.
+
+The figures below are read from the two Liberty files at the middle of their
+tables (0.3294 ns input slew and 64.8 fF load). Energy is rise plus fall.
+
+.. list-table:: Table 11. CMS cells at the middle of their tables
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - cell
+     - corner
+     - delay rise, fall, ps
+     - slew rise, fall, ps
+     - input capacitance, fF
+     - static power, uW
+     - energy, fJ
+   * - cms_wtx_1
+     - typical
+     - 347, 323
+     - 186, 176
+     - 2.2
+     - 51.6
+     - 43.1
+   * - cms_wtx_1
+     - slow
+     - 505, 461
+     - 347, 313
+     - 2.1
+     - 21.0
+     - 34.3
+   * - cms_otx_1
+     - typical
+     - 206, 279
+     - 49, 42
+     - 17.2
+     - 56.5
+     - 203
+   * - cms_otx_1
+     - slow
+     - 324, 391
+     - 59, 65
+     - 16.5
+     - 23.0
+     - 168
+   * - cms_rx_1
+     - typical
+     - 593, 613
+     - 409, 418
+     - 19.2
+     - 36.9
+     - 6.4
+   * - cms_rx_1
+     - slow
+     - 985, 940
+     - 664, 662
+     - 17.7
+     - 14.5
+     - 5.1
+
+The termination of cms_rx_1 holds A at 0.6211 V with 2.93 kohm at the typical
+corner and at 0.5614 V with 5.77 kohm at the slow corner, from operating
+points with 1 uA into and out of A (lib/odrac_termination.txt). The sum of gm
+and gds of the four termination devices at the same point of the schematic
+gives 2.93 kohm (tests/test_char_second.py).
+
+signoff's arcs check passes every item of the three cells but one. For the
+input capacitance of cms_rx_1 at the slow corner it finds 4.2 fF in ngspice
+against 17.7 fF in the table, less than the 10.5 fF of oxide under the gates
+on A alone, while it finds 23 fF against 19.2 fF at the typical corner. Its
+charge over swing depends on how the DC current of the termination is taken
+out. The item is a 'tool:' row of signoff/pending, and in its place
+tests/test_char_second.py integrates the ac capacitance of A over the levels
+(19.8 fF slow, 21.7 fF typical, schematic without wiring) and holds the table
+to it within a factor of 1.35.
+
+The dlyp4_1 tables agree with Table 9 within 1 ps at the same point, for
+example 673 and 667 ps in state 00 at the typical corner, although the two
+come from separate decks.

@@ -4,6 +4,7 @@
 import json
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -11,7 +12,7 @@ from odrac.char import cells, config, decks, figures, liberty, library
 from odrac.char.config import CellSetup, ConfigError, Corner
 from odrac.char.figures import ArcFigures, FigureError
 from odrac.char.liberty import LibertyError
-from odrac.char.run import RunError, parse, run
+from odrac.char.run import RunError, environment, parse, run
 
 ROOT = config.ROOT
 CASES = ROOT / "tests" / "cases" / "char"
@@ -376,3 +377,24 @@ def test_cell_area():
     assert library.cell_area(ROOT / "lef" / "dly2_1.lef") == pytest.approx(9.6768)
     with pytest.raises(LibertyError, match="no SIZE"):
         library.cell_area(CASES / "no_size.lef")
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+
+def test_spiceinit_names_the_kit_models_by_absolute_path():
+    paths = [line.split("'")[1] for line in decks.spiceinit().splitlines() if line.startswith("osdi")]
+    assert len(paths) == len(decks.OSDI)
+    for path in paths:
+        assert Path(path).is_absolute() and Path(path).is_file(), path
+        assert "/ihp-sg13g2/" in path
+
+
+def test_run_sets_the_kit_whatever_the_caller_has(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    env = environment()
+    assert env["PDK"] == "ihp-sg13g2"
+    assert env["OMP_NUM_THREADS"] == "1"

@@ -6,13 +6,13 @@ import math
 import operator
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from odrac.char import liberty
+from odrac.char import decks, liberty
 from odrac.char.liberty import LibertyError
+from odrac.char.run import run
 
 ROOT        = Path(__file__).parent.parent
 CASES       = Path(__file__).parent / "cases" / "second"
@@ -23,8 +23,6 @@ TERMINATION = ROOT / "lib" / "odrac_termination.txt"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT      = PDK_ROOT / "ihp-sg13g2"
 MODELS   = KIT / "libs.tech" / "ngspice" / "models"
-OSDI     = KIT / "libs.tech" / "ngspice" / "osdi"
-NGSPICE  = ("ngspice",)
 
 # typical corner
 CORNER      = "typ_1p20V_25C"
@@ -52,10 +50,6 @@ POINT_LIMIT     = 0.020
 
 
 class ReportError(ValueError):
-    pass
-
-
-class SpiceError(RuntimeError):
     pass
 
 
@@ -259,12 +253,6 @@ def spice_subcircuit(path):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
-    lines = ["set num_threads=1"]
-    lines += [f"osdi '{OSDI / name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    return "\n".join(lines) + "\n"
-
-
 def device_path(device, instance="xdut"):
     inner = device["model"].lower()
     return f"@n.{instance}.x{device['name'].lower()}.n{inner}"
@@ -282,47 +270,25 @@ def termination_deck(devices):
         ".control",
         "op",
         "let value = v(a)",
-        'echo "second point = $&value"',
+        'echo "odrac point = $&value"',
     ]
     names = ["point"]
     for device in devices:
         for quantity in ("gm", "gds"):
             name = f"{quantity}_{device['name'].lower()}"
             lines.append(f"let value = {device_path(device)}[{quantity}]")
-            lines.append(f'echo "second {name} = $&value"')
+            lines.append(f'echo "odrac {name} = $&value"')
             names.append(name)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def log_values(log, names):
-    """Printed values; any error in the log or a missing value raises SpiceError."""
-    if re.search(r"error", log, re.I):
-        line = next(line for line in log.splitlines() if re.search(r"error", line, re.I))
-        raise SpiceError(f"ngspice reports: {line.strip()}")
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^second (\S+) =\s*(.*)$", line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SpiceError(f"{match.group(1)}: no value") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SpiceError(f"no value printed for {', '.join(missing)}")
-    return values
-
-
-def run_ngspice(folder, names, command=NGSPICE):
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "OMP_NUM_THREADS": "1"}
-    finished = subprocess.run([*command, "-b", "deck.cir"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    log = finished.stdout + finished.stderr
-    (Path(folder) / "ngspice.log").write_text(log)
-    if finished.returncode != 0:
-        raise SpiceError(f"ngspice exit {finished.returncode}")
-    return log_values(log, names)
+def run_ngspice(folder, deck, names):
+    """Values printed by a deck, through the characteriser's own run folder."""
+    (folder / "deck.cir").write_text(deck)
+    (folder / "expected.txt").write_text("\n".join(names) + "\n")
+    (folder / ".spiceinit").write_text(decks.spiceinit())
+    return run(folder)
 
 
 def termination_devices():
@@ -338,10 +304,8 @@ def operating_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cms_rx_1_op")
     devices = termination_devices()
     deck, names = termination_deck(devices)
-    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "cms_rx_1.sp").write_text(spice_subcircuit(CELLS / "cms_rx_1.cdl"))
-    (folder / "deck.cir").write_text(deck)
-    return run_ngspice(folder, names)
+    return run_ngspice(folder, deck, names)
 
 
 @pytest.fixture(scope="module")
@@ -408,7 +372,7 @@ def admittance_deck(section, temperature, vdd, levels):
             f"alter va dc = {level:.6g}",
             f"ac lin 1 {RX_FREQUENCY:g} {RX_FREQUENCY:g}",
             "let value = imag(-i(va)) / (2 * pi * frequency)",
-            f'echo "second capacitance_{number} = $&value"',
+            f'echo "odrac capacitance_{number} = $&value"',
             "destroy all",
         ]
         names.append(f"capacitance_{number}")
@@ -438,11 +402,9 @@ def rx_capacitance(request, tmp_path_factory):
     middle, half = RX_LEVELS[0] * vdd, RX_LEVELS[1]
     levels = [middle - half + 2 * half * number / (RX_POINTS - 1) for number in range(RX_POINTS)]
     folder = tmp_path_factory.mktemp(f"cms_rx_1_ac_{corner}")
-    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "cms_rx_1.sp").write_text(spice_subcircuit(CELLS / "cms_rx_1.cdl"))
     deck, names = admittance_deck(section, temperature, vdd, levels)
-    (folder / "deck.cir").write_text(deck)
-    values = run_ngspice(folder, names)
+    values = run_ngspice(folder, deck, names)
     computed = charge_over_swing([values[name] for name in names])
     value = liberty_capacitance(ROOT / "lib" / f"odrac_{corner}.lib", "cms_rx_1", "A")
     print(f"cms_rx_1 A at {corner}: Liberty {value * 1e15:.2f} fF, ac over the levels {computed * 1e15:.2f} fF, "
@@ -492,19 +454,3 @@ def test_garbled_liberty(case, message):
 def test_missing_liberty(tmp_path):
     with pytest.raises(FileNotFoundError):
         liberty_capacitance(tmp_path / "odrac_typ_1p20V_25C.lib", "dly2_1", "A")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("ngspice_error.txt",         "ngspice reports: Error: no such device"),
-    ("ngspice_missing_value.txt", "no value printed for gds_mpt1"),
-    ("ngspice_empty_value.txt",   "gds_mpt1: no value"),
-])
-def test_ngspice_log_faults(case, message):
-    with pytest.raises(SpiceError, match=message):
-        log_values((CASES / case).read_text(), ["point", "gm_mpt1", "gds_mpt1"])
-
-
-def test_ngspice_exit_fails(tmp_path):
-    (tmp_path / "deck.cir").write_text("* empty\n.end\n")
-    with pytest.raises(SpiceError, match="ngspice exit 1"):
-        run_ngspice(tmp_path, ["point"], command=("false",))

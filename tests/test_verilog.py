@@ -18,7 +18,7 @@ SLEWS = "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"
 LOADS = "0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"
 
 PATH = re.compile(r"(?:if \((?P<condition>[^)]*)\)\s*)?"
-                  r"\((?P<edge>posedge|negedge) (?P<input>\w+) => \((?P<output>\w+) : \w+\)\)"
+                  r"\((?P<input>\w+) => (?P<output>\w+)\)"
                   r" = \((?P<rise>[-\d.]+), (?P<fall>[-\d.]+)\);")
 
 
@@ -74,7 +74,7 @@ def middle(timing, kind):
 @pytest.mark.parametrize("rise, fall", [(0.4123, 0.7456), (0.7456, 0.4123)])
 def test_rise_and_fall_in_place(rise, fall):
     paths = specify(verilog.model(liberty.parse(dly2_library(rise, fall)), "dly2_1"))
-    assert [path["edge"] for path in paths] == ["posedge", "negedge"]
+    assert len(paths) == 1
     for path in paths:
         assert (path["input"], path["output"], path["condition"]) == ("A", "X", None)
         assert (path["rise"], path["fall"]) == (f"{rise:.3f}", f"{fall:.3f}")
@@ -88,7 +88,7 @@ def test_typical_dly2():
     assert "buf (X, A);" in text
     assert "do not edit" in text
     paths = specify(text)
-    assert len(paths) == 2
+    assert len(paths) == 1
     for path in paths:
         assert float(path["rise"]) == round(middle(timing, "cell_rise"), 3)
         assert float(path["fall"]) == round(middle(timing, "cell_fall"), 3)
@@ -102,10 +102,10 @@ def test_typical_dlyp4_conditions():
     paths = specify(text)
     conditions = {path["condition"] for path in paths}
     assert conditions == {f"S1 == 1'b{s1} && S0 == 1'b{s0}" for s1 in (0, 1) for s0 in (0, 1)}
-    assert len(paths) == 8
+    assert len(paths) == 4
     for timing in groups:
         found = [path for path in paths if path["condition"] == timing.attributes["sdf_cond"]]
-        assert {path["edge"] for path in found} == {"posedge", "negedge"}
+        assert len(found) == 1
         for path in found:
             assert float(path["rise"]) == round(middle(timing, "cell_rise"), 3)
             assert float(path["fall"]) == round(middle(timing, "cell_fall"), 3)

@@ -14,22 +14,10 @@ module dlyp4_1 (A, S0, S1, X);
 	// cell_rise and cell_fall in ns at the middle of the tables,
 	// 0.3294 ns input slew and 0.0648 pF load
 	specify
-		if (S1 == 1'b0 && S0 == 1'b0)
-			(posedge A => (X : A)) = (0.673, 0.667);
-		if (S1 == 1'b0 && S0 == 1'b0)
-			(negedge A => (X : A)) = (0.673, 0.667);
-		if (S1 == 1'b0 && S0 == 1'b1)
-			(posedge A => (X : A)) = (0.781, 0.794);
-		if (S1 == 1'b0 && S0 == 1'b1)
-			(negedge A => (X : A)) = (0.781, 0.794);
-		if (S1 == 1'b1 && S0 == 1'b0)
-			(posedge A => (X : A)) = (0.906, 0.909);
-		if (S1 == 1'b1 && S0 == 1'b0)
-			(negedge A => (X : A)) = (0.906, 0.909);
-		if (S1 == 1'b1 && S0 == 1'b1)
-			(posedge A => (X : A)) = (0.987, 0.998);
-		if (S1 == 1'b1 && S0 == 1'b1)
-			(negedge A => (X : A)) = (0.987, 0.998);
+		if (S1 == 1'b0 && S0 == 1'b0) (A => X) = (0.673, 0.667);
+		if (S1 == 1'b0 && S0 == 1'b1) (A => X) = (0.781, 0.794);
+		if (S1 == 1'b1 && S0 == 1'b0) (A => X) = (0.906, 0.909);
+		if (S1 == 1'b1 && S0 == 1'b1) (A => X) = (0.987, 0.998);
 	endspecify
 
 endmodule

@@ -125,9 +125,8 @@ def add_cell(top, cell, area, leakage, inputs, arcs, slews, loads):
     for pin, function in cell.outputs:
         entry = group.add("pin", pin)
         entry.attributes.update(direction="output", function=function, max_capacitance=loads[-1])
-        for arc, figures in arcs:
-            if arc.output != pin:
-                continue
+        own = [(arc, figures) for arc, figures in arcs if arc.output == pin]
+        for arc, figures in own:
             timing = entry.add("timing")
             timing.attributes["related_pin"] = arc.related
             if arc.sdf_cond:
@@ -138,9 +137,7 @@ def add_cell(top, cell, area, leakage, inputs, arcs, slews, loads):
             for kind, values in (("cell_rise", figures.cell_rise), ("rise_transition", figures.rise_transition),
                                  ("cell_fall", figures.cell_fall), ("fall_transition", figures.fall_transition)):
                 _table(timing, kind, DELAY_TEMPLATE, slews, loads, values)
-        for arc, figures in arcs:
-            if arc.output != pin:
-                continue
+        for arc, figures in own:
             power = entry.add("internal_power")
             power.attributes["related_pin"] = arc.related
             if arc.when:

@@ -204,12 +204,11 @@ def model(top, name):
                   f"\t// {point[0]:g} ns input slew and {point[1]:g} pF load"]
     lines.append("\tspecify")
     for condition, related, output, rise, fall in timing:
-        for edge in ("posedge", "negedge"):
-            path = f"({edge} {related} => ({output} : {related})) = ({rise:.3f}, {fall:.3f});"
-            if condition:
-                lines += [f"\t\tif ({condition})", f"\t\t\t{path}"]
-            else:
-                lines.append(f"\t\t{path}")
+        path = f"({related} => {output}) = ({rise:.3f}, {fall:.3f});"
+        if condition:
+            lines.append(f"\t\tif ({condition}) {path}")
+        else:
+            lines.append(f"\t\t{path}")
     lines += ["\tendspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -19,7 +19,7 @@ and explained in doc/row.rst.
 ## 2 Cells
 
 The cells built so far are listed below. The rest of the set is on the pending
-list (section 6).
+list (section 7).
 
 | cell      | pins         | function                                          | sites |
 |-----------|--------------|---------------------------------------------------|-------|
@@ -98,7 +98,31 @@ layout. The gates of a finger stack are not contacted, so they are open nets
 in the schematic as well. `make primitives` draws the set and runs
 `signoff run signoff/primitives.toml`.
 
-## 4 Tools
+## 4 Liberty and Verilog
+
+`make lib` characterises every cell at the corners typ_1p20V_25C and
+slow_1p08V_125C with `odrac/char`, on the netlists that
+`signoff extract signoff/odrac.toml` writes, and writes
+`build/lib/odrac_CORNER.lib`, `build/lib/odrac_termination.txt` and
+`build/verilog/CELL.v`. The committed copies in `lib/` and `verilog/` are held
+equal to these by the sign-off. The tables are 7 by 7 on the kit's slew and
+load index, with delays at 50% and slews from 20% to 80%, both taken as a
+share of each pin's own settled swing, so a reduced-swing pin has a slew. Pin
+capacitance, every leakage state and rise and fall energy are written for
+every input. dlyp4_1 has one A to X arc for each select state (`when` and
+`sdf_cond`). The CMS cells are characterised inside the fixtures of
+`signoff/odrac.toml` and carry `dont_use`; doc/drivers.rst, section 10,
+states how each one is modelled. `lib/odrac_termination.txt` gives the
+termination point and resistance of cms_rx_1.
+
+Each ngspice run is one process with one thread in its own folder under
+`build/char/CORNER/CELL/`, which holds the deck, a `.spiceinit` with absolute
+paths to the kit's OSDI models, and the log. A run fails on a non-zero exit, on
+any measure that ngspice reports as failed and on a missing value. The runs are
+spread over every core with `make -j`. The Verilog models take their specify
+delays from the committed typical Liberty, at the middle of each table.
+
+## 5 Tools
 
 The project needs these tools on the machine:
 
@@ -106,7 +130,8 @@ The project needs these tools on the machine:
 |------|----------|
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, models, benches, faults) |
 | KLayout 0.30 | the Python module `klayout` for the generators, from PyPI |
-| ngspice, Magic, Netgen | called by `signoff` |
+| ngspice | the characterisation and the studies, and called by `signoff` |
+| Magic, Netgen | called by `signoff` |
 | the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, layers, models and the kit's DRC deck |
 
 The rule values are read from the `c4m-pdk-ihpsg13g2` technology object of
@@ -114,7 +139,7 @@ PDKMaster (pdkmaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3, both from PyPI).
 Rules that PDKMaster does not carry, and every rule when it cannot be imported,
 come from the kit's DRC deck defaults. Every build prints which source was read.
 
-## 5 Build and test
+## 6 Build and test
 
 Both commands set themselves up on a fresh machine. They install the Debian
 packages in `debian-packages.txt` where missing and a venv under `.venv` from
@@ -122,6 +147,7 @@ packages in `debian-packages.txt` where missing and a venv under `.venv` from
 
 ```
 make          # every view, signoff run signoff/odrac.toml, then make primitives
+make lib      # extraction, characterisation, Liberty and Verilog only
 make test     # unit tests
 ```
 
@@ -137,7 +163,7 @@ study/drivers/levels.sh   # DC levels of Z on the extracted drivers
 study/dlyp4/run.sh        # dlyp4_1 delays on its extracted netlist
 ```
 
-## 6 Sign-off
+## 7 Sign-off
 
 `signoff run signoff/odrac.toml` judges what `make` has just built. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
