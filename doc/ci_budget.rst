@@ -11,11 +11,10 @@ run and the machine allows 120.
 
 The next table sets the budget of each stage beside the time measured on the
 library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
-and dlyp4_1, and the 24 primitive instances). The 8-core column is the
-clean-clone run of ``.ci/run`` on commit e906d8a. The 2-core column is the
-same command pinned with ``taskset -c 0,1`` on commit ba2e60f, which changed
-only the reasons in signoff/pending. Stages that do not exist yet are marked as
-such.
+and dlyp4_1 with their Liberty at two corners, and the 24 primitive
+instances). The 8-core column is the clean-clone run of ``.ci/run`` on commit
+ce83e21, and the 2-core column is the same command on the same commit pinned
+with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -29,70 +28,67 @@ such.
      - note
    * - install (apt, venv)
      - 4 min
-     - 22 s
+     - 20 s
      - 4 min
-     - 23 s
+     - 24 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
      - 6 s
      - 3 min
-     - 7 s
+     - 6 s
      - pytest, one process
    * - layout, LEF and pin access
      - 1 min
-     - 7 s
+     - 5 s
      - 2 min
      - 6 s
      - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
-     - not built
+     - 75 s
      - 12 min
-     - not built
-     -
+     - 249 s
+     - 36 ngspice runs, 1,624 transients
    * - block flow
      - 3 min
      - not built
      - 6 min
      - not built
      -
-   * - signoff drc to routed
-     - 8 min
-     - 13 s
-     - 20 min
-     - 21 s
+   * - signoff run, every check
+     - 18 min
+     - 30 s
+     - 48 min
+     - 70 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
    * - primitive instances
      - in the line above
-     - 11 s
+     - 7 s
      - in the line above
      - 14 s
-     - 24 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
-   * - signoff logic, liberty, arcs
-     - 6 min
-     - not built
-     - 18 min
-     - not built
-     - no Liberty yet
+     - 24 layouts drawn in 1 s, then ``signoff run signoff/primitives.toml``
    * - signoff spec benches
      - 8 min
      - not built
      - 25 min
      - not built
      -
-   * - signoff faults
-     - 4 min
-     - not built
-     - 10 min
-     - not built
-     -
    * - total
      - 40 min
-     - 64 s
+     - 146 s
      - 100 min
-     - 73 s
+     - 372 s
      -
+
+The budget of the signoff run is the sum of the plan's budgets for the drawn
+checks, for logic, liberty and arcs, and for the faults (8, 6 and 4 minutes
+on 8 cores, 20, 18 and 10 on 2 cores), because signoff runs them side by side
+in one command. The characterisation is 1,568 transients of the 7 by 7 arcs
+and 56 of the select pins of dlyp4_1, with operating points besides, in 36
+decks. The longest deck is the arc of cms_otx_1 at the slow corner, 59 s when
+run alone, so on 8 cores the stage takes little more than that deck, and on 2
+cores it is bound by the total of about 9 minutes of processor time.
 
 The primitive instances share the budget of the drawn checks. At 11 s for 24
 layouts they take about 2% of it, so the set can grow if a new parameter case
@@ -102,8 +98,9 @@ needs an instance.
 -----------------------
 
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
-CHECK`` on commit e906d8a, on 8 cores and pinned to 2 cores. Each time includes
-the time signoff spends reading the configuration.
+CHECK``, the drawn checks on commit e906d8a and the others on commit ce83e21,
+on 8 cores and pinned to 2 cores. Each time includes the time signoff spends
+reading the configuration.
 
 =========  ==============  ==============  ==========================================
 check      8 cores         2 cores         what it ran on
@@ -115,10 +112,13 @@ lvs        1.1 s           2.2 s           seven cells
 pex        1.4 s           2.1 s           seven cells, parasitics "c"
 lef        0.7 s           0.7 s           seven cells and the site
 original   0.9 s           0.9 s           five cells with devices
-rebuilt    0.6 s           0.7 s           eight LEF files
+logic      4.5 s           5.3 s           five cells with outputs, two corners
+liberty    1.0 s           0.8 s           two Liberty files of seven cells
+arcs       6.8 s           12.1 s          five cells with arcs, two corners
+rebuilt    0.7 s           0.5 s           LEF, Liberty, termination report and Verilog
+faults     22.6 s          44.9 s          dlyp4_swap and dly2_half_arc
 =========  ==============  ==============  ==========================================
 
 On 8 cores, drc of the 24 primitive instances alone took 8.3 s and lvs 1.2 s.
-The checks logic, liberty, arcs, spec and routed only reported their missing
-inputs, so their times say nothing yet. They are measured again when the
-Liberty files, the benches and the block exist.
+The checks spec and routed only reported their missing inputs, so their times
+say nothing yet. They are measured again when the benches and the block exist.

@@ -398,3 +398,14 @@ def test_run_sets_the_kit_whatever_the_caller_has(monkeypatch):
     env = environment()
     assert env["PDK"] == "ihp-sg13g2"
     assert env["OMP_NUM_THREADS"] == "1"
+
+
+def test_negative_unate_thresholds_count_from_the_output_low_level():
+    inverter = cells.Cell("dly2_1", ("A",), (("X", "!A"),), (cells.Arc("A", "X", "negative_unate"),))
+    bench_ = decks.Bench(inverter, TYPICAL, [CASES / "dly2_1.spice"], CellSetup("", {}))
+    deck, _ = decks.arc_deck(bench_, inverter.arcs[0], [0.1], [0.01])
+    # the output is high with A low, so 20% lies 0.2 of the swing above the high-A level
+    assert "let value = $high_out + 0.2 * ($low_out - $high_out)" in deck
+    # A rising makes X fall, from 80% to 20%
+    assert "meas tran slew_start when v(x)=$out80 fall=1" in deck
+    assert "targ v(x) val=$out50 fall=1" in deck

@@ -88,6 +88,27 @@ def _echo(lines, expected, key, vector):
     expected.append(key)
 
 
+def _states(lines, expected, bench, source, levels, out=None):
+    """Operating points at either level of a source: supply power and source current."""
+    for state, value in zip(("low", "high"), levels):
+        lines.append(f"alter @{source}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]")
+        lines.append("op")
+        if out:
+            _set_level(lines, f"{state}_out", out)
+            _echo(lines, expected, f"{state}_out", "value")
+        lines.append(f"let power = -{bench.vdd:g} * i(vvdd)")
+        lines.append(f"let current = i({source})")
+        _echo(lines, expected, f"{state}_power", "power")
+        _echo(lines, expected, f"{state}_current", "current")
+        lines.append("destroy all")
+
+
+def _ramp(source, first, last, ramp):
+    """A straight ramp after START_NS, held at its end."""
+    return (f"alter @{source}[pwl] = [ 0 {first:.6g} {START_NS * 1e-9:.6g} {first:.6g} "
+            f"{(START_NS + ramp) * 1e-9:.6g} {last:.6g} 1 {last:.6g} ]")
+
+
 # ----------------------------------------------------------------------------
 # Arc deck
 # ----------------------------------------------------------------------------
@@ -105,18 +126,11 @@ def arc_deck(bench, arc, slews_ns, loads_pf):
     lines += [".control"]
 
     # settled levels and static figures at either input state
-    for state, value in (("low", low), ("high", high)):
-        lines.append(f"alter @{source}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]")
-        lines.append("op")
-        _set_level(lines, f"{state}_out", out)
-        lines.append(f"let power = -{bench.vdd:g} * i(vvdd)")
-        lines.append(f"let current = i({source})")
-        _echo(lines, expected, f"{state}_out", "value")
-        _echo(lines, expected, f"{state}_power", "power")
-        _echo(lines, expected, f"{state}_current", "current")
-        lines.append("destroy all")
+    _states(lines, expected, bench, source, (low, high), out)
+    # shares of the output's own swing, from its low level up
+    bottom, top = ("low_out", "high_out") if arc.sense == "positive_unate" else ("high_out", "low_out")
     for share in (20, 50, 80):
-        _set_level(lines, f"out{share}", f"$low_out + {share / 100} * ($high_out - $low_out)")
+        _set_level(lines, f"out{share}", f"${bottom} + {share / 100} * (${top} - ${bottom})")
 
     for (row, slew), (column, load) in itertools.product(enumerate(slews_ns), enumerate(loads_pf)):
         ramp = slew * RAMP_PER_SLEW
@@ -129,8 +143,7 @@ def arc_deck(bench, arc, slews_ns, loads_pf):
             key = f"{edge}_{row}_{column}"
             lines += [
                 f"* {edge}, slew {slew:g} ns, load {load:g} pF",
-                f"alter @{source}[pwl] = [ 0 {first:.6g} {START_NS * 1e-9:.6g} {first:.6g} "
-                f"{(START_NS + ramp) * 1e-9:.6g} {last:.6g} 1 {last:.6g} ]",
+                _ramp(source, first, last, ramp),
                 f"alter cload = {load:g}p",
                 f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
                 f"meas tran delay trig v({arc.related.lower()}) val={middle:.6g} {edge}=1 "
@@ -174,9 +187,6 @@ def static_deck(bench):
         lines.append("op")
         lines.append(f"let power = {' + '.join(sources)}")
         _echo(lines, expected, f"state_{number}_power", "power")
-        for pin, _ in bench.cell.outputs:
-            lines.append(f"let level = v({pin.lower()})")
-            _echo(lines, expected, f"state_{number}_{pin}", "level")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", expected
@@ -193,14 +203,7 @@ def pin_deck(bench, pin, slews_ns):
     lines = bench.head(f"pin {pin}", {}, ramped=pin)
     expected = []
     lines.append(".control")
-    for state, value in (("low", low), ("high", high)):
-        lines.append(f"alter @{source}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]")
-        lines.append("op")
-        lines.append(f"let power = -{bench.vdd:g} * i(vvdd)")
-        lines.append(f"let current = i({source})")
-        _echo(lines, expected, f"{state}_power", "power")
-        _echo(lines, expected, f"{state}_current", "current")
-        lines.append("destroy all")
+    _states(lines, expected, bench, source, (low, high))
     for row, slew in enumerate(slews_ns):
         ramp = slew * RAMP_PER_SLEW
         stop = START_NS + ramp + bench.settle_ns(0.0)
@@ -209,8 +212,7 @@ def pin_deck(bench, pin, slews_ns):
             first, last = (low, high) if edge == "rise" else (high, low)
             key = f"{edge}_{row}"
             lines += [
-                f"alter @{source}[pwl] = [ 0 {first:.6g} {START_NS * 1e-9:.6g} {first:.6g} "
-                f"{(START_NS + ramp) * 1e-9:.6g} {last:.6g} 1 {last:.6g} ]",
+                _ramp(source, first, last, ramp),
                 f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
                 f"let power = -{bench.vdd:g} * i(vvdd)",
                 f"meas tran energy integ power from=0 to={stop:.6g}n",

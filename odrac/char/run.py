@@ -11,7 +11,7 @@ import subprocess
 
 NGSPICE = "ngspice"
 RESULT = re.compile(r"^odrac (\S+) = (.*)$")
-FAILED = re.compile(r"\bfailed\b|^error\b|timestep too small", re.I | re.M)
+FAILED = re.compile(r"\bfailed\b|^\s*error\b|timestep too small", re.I | re.M)
 
 
 class RunError(RuntimeError):

@@ -7,7 +7,7 @@ import pathlib
 import re
 import sys
 
-from odrac.char import cells, liberty
+from odrac.char import cells, config, liberty
 
 ROOT       = pathlib.Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "cells"
@@ -40,26 +40,17 @@ def read_ports(schematic, name):
     except UnicodeDecodeError:
         raise VerilogError(f"{schematic}: not a text schematic") from None
 
-    lines = []
+    try:
+        order = config.ports(text, name)
+    except config.ConfigError as error:
+        raise VerilogError(f"{schematic}: {error}") from None
+    directions = None
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    order, directions, inside = None, None, False
-    for line in lines:
         words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".SUBCKT":
-            inside = words[1] == name
-            if inside:
-                order = words[2:]
-        elif words and words[0].upper() == ".ENDS":
-            inside = False
-        elif inside and words and words[0].upper() == "*.PININFO":
+        if words and words[0].upper() == "*.PININFO":
             directions = dict(word.partition(":")[::2] for word in words[1:])
-    if order is None:
-        raise VerilogError(f"{schematic}: no .SUBCKT {name}")
+            if sorted(directions) == sorted(order):
+                break
     if directions is None or sorted(directions) != sorted(order):
         raise VerilogError(f"{schematic}: the *.PININFO line of {name} does not list its ports")
     for pin, kind in directions.items():
