@@ -10,7 +10,6 @@ import sys
 from odrac.char import cells, config, decks, figures, library
 from odrac.char.run import RunError, run
 
-ROOT = config.ROOT
 CHAR = pathlib.Path("build/char")
 
 
@@ -54,7 +53,7 @@ def write_decks(names, corner_names, extracted):
                 if stale.exists():
                     stale.unlink()
                 targets.append(folder)
-    # longest first, so the last runs to start are short ones
+    # arcs first and the slow corner first, so the last runs to start are short
     targets.sort(key=lambda folder: (not folder.name.startswith("arc_"), "typ" in folder.parts[-3]))
     rules = ["# runs of the characterisation, one ngspice each", "",
              f"all: {' '.join(str(folder / 'results.json') for folder in targets)}", ""]
