@@ -13,6 +13,7 @@ from odrac.char.config import CellSetup, ConfigError, Corner
 from odrac.char.figures import ArcFigures, FigureError
 from odrac.char.liberty import LibertyError
 from odrac.char.run import RunError, environment, parse, run
+from odrac.views.access import AccessError
 
 ROOT = config.ROOT
 CASES = ROOT / "tests" / "cases" / "char"
@@ -243,7 +244,6 @@ def test_arc_tables_land_on_their_edges(short_grid):
     # 2.4 fC and 3.6 fC over a 1.2 V input swing
     assert found.rise_capacitance == pytest.approx(0.002)
     assert found.fall_capacitance == pytest.approx(0.003)
-    assert found.swing == (LOW_OUT, HIGH_OUT)
 
 
 def test_load_energy_comes_off_the_rise_only(short_grid):
@@ -336,7 +336,7 @@ def test_committed_library_has_every_cell():
 
 def test_written_table_reads_back(tmp_path):
     figures_ = ArcFigures(RISE_DELAYS, FALL_DELAYS, [[0.2, 0.25], [0.3, 0.35]], [[0.4, 0.45], [0.5, 0.55]],
-                          [[0.01, 0.02], [0.03, 0.04]], [[0.05, 0.06], [0.07, 0.08]], 0.002, 0.003, (0.0, 1.2))
+                          [[0.01, 0.02], [0.03, 0.04]], [[0.05, 0.06], [0.07, 0.08]], 0.002, 0.003)
     cell = cells.cell("dly2_1")
     top = library.header("odrac_test", TYPICAL, SLEWS, LOADS)
     library.add_cell(top, cell, 9.6768, [({"A": 0}, 10.0), ({"A": 1}, 20.0)], {"A": (0.002, 0.003, None)},
@@ -374,9 +374,11 @@ def test_kit_index_of_a_corner_without_kit_file_fails():
 
 def test_cell_area():
     # 2.88 um by 3.36 um
-    assert library.cell_area(ROOT / "lef" / "dly2_1.lef") == pytest.approx(9.6768)
-    with pytest.raises(LibertyError, match="no SIZE"):
-        library.cell_area(CASES / "no_size.lef")
+    assert library.cell_area(ROOT / "lef" / "dly2_1.lef", "dly2_1") == pytest.approx(9.6768)
+    with pytest.raises(AccessError, match="no SIZE"):
+        library.cell_area(CASES / "no_size.lef", "dly2_1")
+    with pytest.raises(LibertyError, match="no MACRO dly3_1"):
+        library.cell_area(ROOT / "lef" / "dly2_1.lef", "dly3_1")
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import sys
 
 from odrac.char import cells, config, decks, figures, library
 from odrac.char.run import RunError, run
+from odrac.views import access
 
 CHAR = pathlib.Path("build/char")
 
@@ -131,7 +132,7 @@ def write_library(names, corner_name, out_dir, lef_dir):
                 low, high = config.pin_levels(setup, pin, corner.vdd)
                 rise_energy, fall_energy, rise, fall = figures.pin(_results(base / f"pin_{pin}"), slews, high - low)
                 inputs[pin] = (rise, fall, (rise_energy, fall_energy))
-        area = library.cell_area(pathlib.Path(lef_dir) / f"{cell_name}.lef")
+        area = library.cell_area(pathlib.Path(lef_dir) / f"{cell_name}.lef", cell_name)
         library.add_cell(top, cell, area, leakage, inputs, arcs, slews, loads)
     path = pathlib.Path(out_dir) / f"{name}.lib"
     library.write(top, path, corner)
@@ -162,7 +163,7 @@ def main(argv=None):
             for corner in args.corners:
                 write_library(args.cells, corner, args.out, args.lef)
             write_termination(args.cells, args.corners, args.out)
-    except (RunError, config.ConfigError, figures.FigureError, OSError, KeyError) as error:
+    except (RunError, config.ConfigError, figures.FigureError, access.AccessError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

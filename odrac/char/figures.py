@@ -8,7 +8,7 @@ from odrac.char.decks import RAMP_PER_SLEW, START_NS
 
 # share of the output swing within which the end of a run must settle
 SETTLED = 0.02
-# capacitance and arc energy are read at this slew index and the least load
+# capacitance is read at this slew index and the least load
 CAPACITANCE_SLEW = 3
 
 
@@ -25,7 +25,6 @@ class ArcFigures(NamedTuple):
     fall_power: list
     rise_capacitance: float
     fall_capacitance: float
-    swing: tuple
 
 
 def _value(results, key):
@@ -34,15 +33,11 @@ def _value(results, key):
     return results[key]
 
 
-def _static_energy(results, edge, stop, middle):
-    """Static supply energy of a run: the start state up to the input's middle, the end state after."""
+def _static(results, quantity, edge, stop, middle):
+    """Integral of a static power or current over a run: the start state up to the input's middle, the end
+    state after."""
     first, last = ("low", "high") if edge == "rise" else ("high", "low")
-    return _value(results, f"{first}_power") * middle + _value(results, f"{last}_power") * (stop - middle)
-
-
-def _static_charge(results, edge, stop, middle):
-    first, last = ("low", "high") if edge == "rise" else ("high", "low")
-    return _value(results, f"{first}_current") * middle + _value(results, f"{last}_current") * (stop - middle)
+    return _value(results, f"{first}_{quantity}") * middle + _value(results, f"{last}_{quantity}") * (stop - middle)
 
 
 def arc(results, slews_ns, loads_pf, vdd, input_swing, sense="positive_unate"):
@@ -75,7 +70,7 @@ def arc(results, slews_ns, loads_pf, vdd, input_swing, sense="positive_unate"):
                     raise FigureError(f"{key}: 80% is reached before 20%")
                 stop = _value(results, f"{key}_stop")
                 middle = (START_NS + slew * RAMP_PER_SLEW / 2) * 1e-9
-                energy = _value(results, f"{key}_energy") - _static_energy(results, edge, stop, middle)
+                energy = _value(results, f"{key}_energy") - _static(results, "power", edge, stop, middle)
                 if out_rises:
                     energy -= load * 1e-12 * vdd * swing
                 out_edge = "rise" if out_rises else "fall"
@@ -83,13 +78,12 @@ def arc(results, slews_ns, loads_pf, vdd, input_swing, sense="positive_unate"):
                 rows[f"{out_edge}_slew"].append(slew_out)
                 rows[f"{out_edge}_energy"].append(energy * 1e12)
                 if row == CAPACITANCE_SLEW and column == 0:
-                    charge = _value(results, f"{key}_charge") - _static_charge(results, edge, stop, middle)
+                    charge = _value(results, f"{key}_charge") - _static(results, "current", edge, stop, middle)
                     capacitance[edge] = abs(charge) / input_swing * 1e12
         for name in tables:
             tables[name].append(rows[name])
     return ArcFigures(tables["rise_delay"], tables["fall_delay"], tables["rise_slew"], tables["fall_slew"],
-                      tables["rise_energy"], tables["fall_energy"], capacitance["rise"], capacitance["fall"],
-                      (low_out, high_out))
+                      tables["rise_energy"], tables["fall_energy"], capacitance["rise"], capacitance["fall"])
 
 
 def pin(results, slews_ns, input_swing):
@@ -104,9 +98,9 @@ def pin(results, slews_ns, input_swing):
             stop = _value(results, f"{key}_stop")
             middle = (START_NS + slew * RAMP_PER_SLEW / 2) * 1e-9
             energy[edge].append((_value(results, f"{key}_energy")
-                                 - _static_energy(results, edge, stop, middle)) * 1e12)
+                                 - _static(results, "power", edge, stop, middle)) * 1e12)
             if row == CAPACITANCE_SLEW:
-                charge = _value(results, f"{key}_charge") - _static_charge(results, edge, stop, middle)
+                charge = _value(results, f"{key}_charge") - _static(results, "current", edge, stop, middle)
                 capacitance[edge] = abs(charge) / input_swing * 1e12
     return energy["rise"], energy["fall"], capacitance["rise"], capacitance["fall"]
 

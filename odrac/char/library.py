@@ -2,12 +2,12 @@
 # library.py  Liberty library of one corner from the figures
 # ============================================================================
 
-import os
 import pathlib
 import re
 
-from odrac.char import liberty
+from odrac.char import config, decks, liberty
 from odrac.char.liberty import Group, numbers
+from odrac.views import access
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -24,10 +24,9 @@ HEADER = """/* =================================================================
 """
 
 
-def kit_index(corner, pdk_root=None):
+def kit_index(corner):
     """Slew and load index of the kit's delay tables at a corner."""
-    root = pathlib.Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    path = root / KIT_LIBERTY.format(corner=corner)
+    path = decks.PDK_ROOT / config.KIT / KIT_LIBERTY.format(corner=corner)
     text = path.read_text()
     match = re.search(r"lu_table_template\s*\(\s*" + KIT_TEMPLATE + r"\s*\)\s*\{[^}]*\}", text)
     if not match:
@@ -39,12 +38,13 @@ def kit_index(corner, pdk_root=None):
     return slews, loads
 
 
-def cell_area(lef_path):
-    """Area in um2 from the SIZE of a LEF macro."""
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", pathlib.Path(lef_path).read_text(), re.M)
-    if not match:
-        raise liberty.LibertyError(f"{lef_path}: no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+def cell_area(lef_path, name):
+    """Area in um2 of a macro, from the project's LEF reader (sizes in half nanometres)."""
+    macros = access.read(lef_path)
+    if name not in macros:
+        raise liberty.LibertyError(f"{lef_path}: no MACRO {name}")
+    (width, height), _ = macros[name]
+    return width * height / 4e6
 
 
 def condition(state):

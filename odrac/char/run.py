@@ -9,6 +9,8 @@ import pathlib
 import re
 import subprocess
 
+from odrac.char import config
+
 NGSPICE = "ngspice"
 RESULT = re.compile(r"^odrac (\S+) = (.*)$")
 FAILED = re.compile(r"\bfailed\b|^\s*error\b|timestep too small", re.I | re.M)
@@ -20,7 +22,7 @@ class RunError(RuntimeError):
 
 def environment():
     env = dict(os.environ)
-    env.update(PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.update(PDK=config.KIT, OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     return env
 
