@@ -21,13 +21,27 @@ class _Primitive(db.PCellDeclarationHelper):
         super().__init__()
         for name, (text, default) in self.defaults.items():
             self.param(name, self.TypeString, text, default=default)
+        # param() put a value accessor named cell_name over the helper's
+        # method of that name, through which KLayout names each variant
+        type(self).cell_name = db.PCellDeclarationHelper.cell_name
+
+    def values(self):
+        return dict(zip(self.defaults, self._param_values))
+
+    def cell_name_impl(self):
+        # a refused name leaves the PCell's own, and produce_impl reports it
+        try:
+            return params.cell_name("cell_name", self.values()["cell_name"])
+        except params.ParameterError:
+            return self.defaults["cell_name"][1]
 
     def display_text_impl(self):
-        return f"{self.cell_name}"
+        return self.cell_name_impl()
 
     def produce_impl(self):
-        builder = Builder(self.cell_name, layout=self.layout, cell=self.cell)
-        self.draw(builder)
+        values = self.values()
+        name = params.cell_name("cell_name", values["cell_name"])
+        self.draw(Builder(name, layout=self.layout, cell=self.cell), values)
 
 
 # ----------------------------------------------------------------------------
@@ -63,17 +77,19 @@ def spaced_box(builder):
 
 class FingerStack(_Primitive):
     defaults = {
-        "type":      ("Device type (n or p)", "n"),
-        "w":         ("Finger width", "0.80u"),
-        "l":         ("Gate length", "0.13u"),
-        "fingers":   ("Fingers", "1"),
-        "stack":     ("Gates in series", "1"),
-        "cell_name": ("Cell name", "finger_stack"),
+        "type":      ("Device type, n or p", "n"),
+        "w":         ("Finger width, 0.30u to 0.80u (n) or 1.33u (p)", "0.80u"),
+        "l":         ("Gate length, 0.13u to 10u", "0.13u"),
+        "fingers":   ("Fingers, 1 to 64", "1"),
+        "stack":     ("Gates in series, 1 to 8", "1"),
+        "cell_name": ("Cell name, a letter then letters, digits or _", "finger_stack"),
     }
 
-    def draw(self, builder):
-        stack = primitives.finger_stack(builder, self.type, self.w, self.l, self.fingers,
-                                        self.stack, 0.0, implants=True, gate_area=True)
+    @staticmethod
+    def draw(builder, values):
+        stack = primitives.finger_stack(builder, values["type"], values["w"], values["l"],
+                                        values["fingers"], values["stack"], 0.0,
+                                        implants=True, gate_area=True)
 
         # copies abut on their end columns, sharing diffusion
         columns, activ = stack["columns"], stack["activ"]
@@ -82,35 +98,38 @@ class FingerStack(_Primitive):
 
 class ContactColumn(_Primitive):
     defaults = {
-        "layers":    ("Layer pair", "Activ/Metal1"),
-        "height":    ("Column height", "0.50u"),
-        "cell_name": ("Cell name", "contact_column"),
+        "layers":    ("Layer pair, Activ/Metal1, GatPoly/Metal1 or Metal1/Metal2", "Activ/Metal1"),
+        "height":    ("Column height, one cut to 100u", "0.50u"),
+        "cell_name": ("Cell name, a letter then letters, digits or _", "contact_column"),
     }
 
-    def draw(self, builder):
-        height = params.length("height", self.height)
-        primitives.contact_column(builder, 0.0, 0.0, height, self.layers, lower=True)
+    @staticmethod
+    def draw(builder, values):
+        height = params.length("height", values["height"], most=primitives.GREATEST_HEIGHT)
+        primitives.contact_column(builder, 0.0, 0.0, height, values["layers"], lower=True)
         builder.box("prBoundary", *spaced_box(builder))
 
 
 class RailPair(_Primitive):
     defaults = {
-        "width":     ("Width in sites", "1"),
-        "cell_name": ("Cell name", "rail_pair"),
+        "width":     ("Width in sites, 1 to 400", "1"),
+        "cell_name": ("Cell name, a letter then letters, digits or _", "rail_pair"),
     }
 
-    def draw(self, builder):
-        primitives.rail_pair(builder, self.width)
+    @staticmethod
+    def draw(builder, values):
+        primitives.rail_pair(builder, values["width"])
 
 
 class TapStrip(_Primitive):
     defaults = {
-        "width":     ("Width in sites", "2"),
-        "cell_name": ("Cell name", "tap_strip"),
+        "width":     ("Width in sites, 2 to 400", "2"),
+        "cell_name": ("Cell name, a letter then letters, digits or _", "tap_strip"),
     }
 
-    def draw(self, builder):
-        sites = params.count("width", self.width, least=2, most=400)
+    @staticmethod
+    def draw(builder, values):
+        sites = params.count("width", values["width"], least=2, most=primitives.GREATEST_SITES)
         primitives.rail_pair(builder, sites, implant="tap")
         primitives.tap_strip(builder, sites)
 
@@ -145,8 +164,5 @@ def instance(name, **values):
     settings = {key: default for key, (_, default) in declaration.defaults.items()}
     settings.update(values)
     builder = Builder(params.cell_name("cell_name", settings["cell_name"]))
-    helper = declaration()
-    for key, value in settings.items():
-        setattr(helper, key, value)
-    helper.draw(builder)
+    declaration.draw(builder, settings)
     return builder

@@ -7,6 +7,14 @@ import math
 from odrac import params
 from odrac.params import ParameterError
 
+# Greatest values keep the largest variant under 6 mm on a side, far inside
+# the database's 32-bit range, and its drawing to a few thousand shapes
+GREATEST_LENGTH  = 10.0     # gate length, um
+GREATEST_HEIGHT  = 100.0    # contact column, um
+GREATEST_FINGERS = 64
+GREATEST_STACK   = 8
+GREATEST_SITES   = 400
+
 # ----------------------------------------------------------------------------
 # Contact column
 # ----------------------------------------------------------------------------
@@ -85,9 +93,9 @@ def stack_pitch(rules, length, stack):
 def check_stack(builder, kind, width, length, fingers, stack):
     kind = params.choice("type", kind, ("n", "p"))
     w = params.length("w", width, step=params.WIDTH_STEP_UM)
-    l = params.length("l", length, least=builder.rules["Gat.a"])
-    n = params.count("fingers", fingers, least=1, most=64)
-    s = params.count("stack", stack, least=1, most=8)
+    l = params.length("l", length, least=builder.rules["Gat.a"], most=GREATEST_LENGTH)
+    n = params.count("fingers", fingers, least=1, most=GREATEST_FINGERS)
+    s = params.count("stack", stack, least=1, most=GREATEST_STACK)
     least = builder.rules["Cnt.a"] + 2 * builder.rules["Cnt.c"]
     most = builder.row.nmos_width_max if kind == "n" else builder.row.pmos_width_max
     if w < least - 1e-9:
@@ -148,7 +156,7 @@ def finger_stack(builder, kind, width, length, fingers, stack, x0, implants=Fals
 def rail_pair(builder, sites, implant="pmos"):
     """Rails, NWell, pSD and boundary of a cell so many sites wide."""
     r, row = builder.rules, builder.row
-    sites = params.count("width", sites, least=1, most=400)
+    sites = params.count("width", sites, least=1, most=GREATEST_SITES)
     implant = params.choice("implant", implant, ("pmos", "tap"))
     width = round(sites * row.site_width, 4)
     half = row.rail_width / 2
@@ -174,7 +182,7 @@ def rail_pair(builder, sites, implant="pmos"):
 def tap_strip(builder, sites):
     """N+ tie in the NWell to VDD and P+ tie to VSS, across the cell."""
     r, row = builder.rules, builder.row
-    sites = params.count("width", sites, least=2, most=400)
+    sites = params.count("width", sites, least=2, most=GREATEST_SITES)
     width = round(sites * row.site_width, 4)
     x0, x1 = row.side_inset, round(width - row.side_inset, 4)
     pitch = r["Cnt.a"] + r["Cnt.b"]

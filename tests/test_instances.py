@@ -85,3 +85,33 @@ def test_garbled_schematic_fails(tmp_path, text, message):
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(PortError, match="cannot be read"):
         instances.schematic_ports(tmp_path / "none.cdl", "none")
+
+
+# ----------------------------------------------------------------------------
+# Generated schematics of the finger stacks
+# ----------------------------------------------------------------------------
+
+STACKS = [name for name in instances.names() if name.startswith("finger_stack")]
+
+
+@pytest.mark.parametrize("name", STACKS)
+def test_committed_stack_schematic_is_generated(name):
+    committed = (ROOT / "cells" / "primitives" / f"{name}.cdl").read_text()
+    assert committed == instances.stack_schematic(name)
+
+
+@pytest.mark.parametrize("name, devices, series", [
+    ("finger_stack_least", 1, 0), ("finger_stack_least_left_right", 2, 0),
+    ("finger_stack_n_stack", 15, 10), ("finger_stack_gate_area_top_bottom", 28, 14),
+])
+def test_stack_schematic_devices(name, devices, series):
+    lines = instances.stack_schematic(name).splitlines()
+    rows = [line.split() for line in lines if line.startswith("M")]
+    assert len(rows) == devices
+    assert len({word for row in rows for word in row[1:4:2] if word.startswith("X")}) == series
+    assert {row[4] for row in rows} == {"VSS" if "_n_" in name or "least" in name else "VDD"}
+
+
+def test_stack_schematic_of_another_primitive_fails():
+    with pytest.raises(KeyError, match="only finger stack schematics"):
+        instances.stack_schematic("rail_pair_least")

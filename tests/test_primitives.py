@@ -24,19 +24,36 @@ BAD = [
     ("finger_stack", "l", "0.132u", {}),
     ("finger_stack", "type", "x", {}),
     ("finger_stack", "stack", "0", {}),
+    ("finger_stack", "l", "10.005u", {}),
+    ("finger_stack", "l", "1e9u", {}),
+    ("finger_stack", "fingers", "65", {}),
+    ("finger_stack", "stack", "9", {}),
     ("contact_column", "layers", "Activ/Metal2", {}),
     ("contact_column", "height", "0.15u", {}),
+    ("contact_column", "height", "100.005u", {}),
+    ("contact_column", "height", "1e9u", {}),
     ("rail_pair", "width", "0", {}),
+    ("rail_pair", "width", "401", {}),
     ("tap_strip", "width", "1", {}),
+    ("tap_strip", "width", "401", {}),
 ]
 GOOD = [
     ("finger_stack", "w", "0.80u", {}),
     ("finger_stack", "w", "1.33u", {"type": "p"}),
     ("finger_stack", "w", "0.30u", {}),
     ("finger_stack", "l", "0.13u", {}),
+    ("finger_stack", "l", "10u", {}),
+    ("finger_stack", "fingers", "64", {}),
+    ("finger_stack", "stack", "8", {}),
     ("contact_column", "height", "0.16u", {}),
+    ("contact_column", "height", "100u", {}),
+    ("rail_pair", "width", "400", {}),
     ("tap_strip", "width", "2", {}),
+    ("tap_strip", "width", "400", {}),
 ]
+# cell names of the first review, refused through KLayout and instance()
+BAD_NAMES = [("rail_pair", "fs 1"), ("rail_pair", "9tap"), ("rail_pair", "2_rail"),
+             ("rail_pair", " \n "), ("tap_strip", "9tap"), ("tap_strip", "1fs")]
 
 
 def case_id(case):
@@ -206,12 +223,51 @@ def test_library_loads_in_klayout_application():
     assert "OdracPrimitives: contact_column, finger_stack, rail_pair, tap_strip" in run.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="the cell_name parameter shadows the helper's cell_name "
-                                       "method, so KLayout names library variants itself")
 def test_cell_name_names_the_klayout_variant(library):
     layout = db.Layout()
     cell = layout.create_cell("rail_pair", pcells.LIBRARY, {"width": "2", "cell_name": "rails_2"})
-    assert cell.name == "rails_2" or layout.cell(cell.cell_index()).basic_name() == "rails_2"
+    assert cell.name == "rails_2"
+    assert not cell.bbox().empty() and cell.shapes(layout.error_layer()).is_empty()
+
+
+@pytest.mark.parametrize("pcell, name", BAD_NAMES)
+def test_bad_cell_name_in_klayout_draws_only_the_error(library, pcell, name):
+    drawn, errors = variant(pcell, {"cell_name": name})
+    assert len(errors) == 1 and errors[0].startswith(f"ParameterError: cell_name = {name!r}: not a cell name")
+    assert drawn == 0
+
+
+@pytest.mark.parametrize("pcell, name", BAD_NAMES)
+def test_bad_cell_name_fails_in_instance(pcell, name):
+    with pytest.raises(ParameterError, match="cell_name = .*: not a cell name"):
+        pcells.instance(pcell, cell_name=name)
+
+
+# ----------------------------------------------------------------------------
+# Greatest values in the descriptions
+# ----------------------------------------------------------------------------
+
+
+def description(pcell, name):
+    return pcells.PCELLS[pcell].defaults[name][0]
+
+
+@pytest.mark.parametrize("pcell, name, greatest", [
+    ("finger_stack", "l", f"to {primitives.GREATEST_LENGTH:g}u"),
+    ("finger_stack", "fingers", f"to {primitives.GREATEST_FINGERS}"),
+    ("finger_stack", "stack", f"to {primitives.GREATEST_STACK}"),
+    ("contact_column", "height", f"to {primitives.GREATEST_HEIGHT:g}u"),
+    ("rail_pair", "width", f"to {primitives.GREATEST_SITES}"),
+    ("tap_strip", "width", f"to {primitives.GREATEST_SITES}"),
+])
+def test_description_states_the_greatest_value(pcell, name, greatest):
+    assert description(pcell, name).endswith(greatest)
+
+
+def test_width_description_states_both_bands():
+    row = Builder("bands").row
+    text = description("finger_stack", "w")
+    assert f"{row.nmos_width_max:.2f}u (n)" in text and f"{row.pmos_width_max:.2f}u (p)" in text
 
 
 # ============================================================================

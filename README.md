@@ -53,8 +53,27 @@ built under `build/gds/` and never committed.
 The primitives are `finger_stack` (type, w, l, fingers, stack), `contact_column`
 (layers, height), `rail_pair` (width in sites) and `tap_strip` (width in sites),
 each with a `cell_name`. Parameters are strings such as `"0.84u"`, as for the
-kit's SG13_dev PCells. A value that is off the 5 nm grid, has an unknown unit
-or does not fit the row is refused with a message naming the parameter.
+kit's SG13_dev PCells. A value that is off the 5 nm grid, has an unknown unit,
+does not fit the row or lies outside the range in the next table is refused
+with a message naming the parameter. Through KLayout the refusal is the only
+shape drawn, as text on the error layer.
+
+| PCell          | parameter | least                 | greatest                  |
+|----------------|-----------|-----------------------|---------------------------|
+| finger_stack   | w         | 0.30u                 | 0.80u (n), 1.33u (p)      |
+| finger_stack   | l         | 0.13u                 | 10u                       |
+| finger_stack   | fingers   | 1                     | 64                        |
+| finger_stack   | stack     | 1                     | 8                         |
+| contact_column | height    | one cut, 0.16u (Cont) or 0.19u (Via1) | 100u      |
+| rail_pair      | width     | 1 site                | 400 sites                 |
+| tap_strip      | width     | 2 sites               | 400 sites                 |
+
+The greatest values keep the largest variant under 6 mm on a side, far inside
+the 32-bit range of the layout database. Each parameter's description in
+KLayout states its range. `cell_name` is a letter followed by letters, digits
+or underscores, and it names the cell in `odrac.pcells.instance()` and the
+variant that `Layout.create_cell(name, "OdracPrimitives", parameters)` makes.
+KLayout adds a suffix such as `$1` when two variants carry one name.
 
 ```
 klayout -e -r scripts/load_library.py     # GUI session with OdracPrimitives
@@ -76,26 +95,41 @@ and w up to 0.33 um. A contact column drawn as a PCell grows its Activ or
 GatPoly to the least area of Act.d or Gat.e. Row cells join their gates
 across the band and keep the plain ends.
 
-`python -m odrac.instances` draws a fixed set of 24 instances into
+`python -m odrac.instances` draws a fixed set of 48 instances into
 `build/primitives/`. Each PCell is drawn at its least and at a typical set of
-parameters, alone and abutted to a copy of itself in both flips. A copy
+parameters, and the finger stack and contact column also at the sets that
+failed when copies were placed at their bounding box in the first review,
+each alone and abutted to a copy of itself in both flips. A copy
 mirrored left to right is placed beside the first one and a copy mirrored top
 to bottom above it, except for a finger stack, whose copy is placed beside it
 in both flips. A finger stack or an Activ contact column has a two-site tap
-strip on its left, because LU.a and LU.b ask for a tie near every Activ, and
-its bulk is the tap strip's VSS or VDD. The parameter sets are given in the
-next table.
+strip on its left, whose VSS or VDD is its bulk and whose N+ tie meets LU.a
+for P+ Activ in NWell. The parameter sets are given in the next table.
 
-| PCell          | least                                  | typical                                 |
-|----------------|----------------------------------------|-----------------------------------------|
-| finger_stack   | n, w 0.30u, l 0.13u, 1 finger, stack 1 | p, w 1.00u, l 0.13u, 2 fingers, stack 2 |
-| contact_column | Activ/Metal1, height 0.16u             | Metal1/Metal2, height 0.80u             |
-| rail_pair      | width 1                                | width 4                                 |
-| tap_strip      | width 2                                | width 4                                 |
+| PCell          | set       | parameters                               |
+|----------------|-----------|------------------------------------------|
+| finger_stack   | least     | n, w 0.30u, l 0.13u, 1 finger, stack 1   |
+| finger_stack   | typical   | p, w 1.00u, l 0.13u, 2 fingers, stack 2  |
+| finger_stack   | gate_area | p, w 0.30u, l 0.13u, 7 fingers, stack 2  |
+| finger_stack   | n_stack   | n, w 0.49u, l 130n, 5 fingers, stack 3   |
+| finger_stack   | n_long    | n, w 0.3u, l 5u, 6 fingers, stack 1      |
+| finger_stack   | p_odd     | p, w 0.87u, l 130n, 3 fingers, stack 1   |
+| finger_stack   | p_stack   | p, w 1.29u, l 0.13u, 4 fingers, stack 3  |
+| contact_column | least     | Activ/Metal1, height 0.16u               |
+| contact_column | typical   | Metal1/Metal2, height 0.80u              |
+| contact_column | activ     | Activ/Metal1, height 2.975u              |
+| contact_column | poly      | GatPoly/Metal1, height 1.2u              |
+| contact_column | via       | Metal1/Metal2, height 1.2u               |
+| rail_pair      | least     | width 1                                  |
+| rail_pair      | typical   | width 4                                  |
+| tap_strip      | least     | width 2                                  |
+| tap_strip      | typical   | width 4                                  |
 
 Each instance has a schematic in `cells/primitives/`, written apart from the
-layout. The gates of a finger stack are not contacted, so they are open nets
-in the schematic as well. `make primitives` draws the set and runs
+layout. The finger stack schematics are generated from the parameter sets
+alone by `python -m odrac.instances --cdl cells/primitives`, and the tests hold
+the committed files equal to that output. The gates of a finger stack are not
+contacted, so they are open nets in the schematic as well. `make primitives` draws the set and runs
 `signoff run signoff/primitives.toml`.
 
 ## 4 Liberty and Verilog
