@@ -5,9 +5,9 @@
 .SUBCKT dly2_1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * slow stage
-MN0 mid A VSS VSS sg13_lv_nmos w=0.30u l=0.50u ng=1 m=1
-MP0 mid A VDD VDD sg13_lv_pmos w=0.60u l=0.50u ng=1 m=1
-* output stage
-MN1 X mid VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP1 X mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN0 mid A VSS VSS sg13_lv_nmos w=0.30u l=0.55u ng=1 m=1
+MP0 mid A VDD VDD sg13_lv_pmos w=0.46u l=0.55u ng=1 m=1
+* output stage, two fingers
+MN1 X mid VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=2
+MP1 X mid VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=2
 .ENDS

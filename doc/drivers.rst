@@ -889,3 +889,245 @@ to it within a factor of 1.35.
 The dlyp4_1 tables agree with Table 9 within 1 ps at the same point, for
 example 673 and 667 ps in state 00 at the typical corner, although the two
 come from separate decks.
+
+11 Edge balance of the delay cells
+----------------------------------
+
+A delay whose rising and falling edges take different times narrows or widens
+every pulse that passes it, which matters for the strobe lane of the block and
+for the overdrive pulse of CMS-Fpw. At the middle index point of the kit's
+tables (0.3294 ns input slew, 64.8 fF load) the project holds dly2_1 and every
+select state of dlyp4_1 to two limits at both corners. The longer of the rise
+and fall delays exceeds the shorter by at most 10%, and the fall slew is no
+slower than that of sg13g2_dlygate4sd1_1 on its own extracted netlist.
+tests/test_balance.py applies both limits to the committed Liberty files.
+
+dly2_1 first had a long-channel stage of 0.30 um NMOS and 0.60 um PMOS at
+0.50 um and a single-finger output stage of 0.50 um NMOS and 1.00 um PMOS. Its
+fall was 34% longer than its rise at the typical corner, and its fall slew was
+316 ps. The output NMOS was too weak for the load and the long-channel PMOS
+too strong for the long-channel NMOS. The devices now drawn are listed below.
+
+.. list-table:: Table 12. Devices of dly2_1
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - stage
+     - NMOS W/L, um
+     - PMOS W/L, um
+     - fingers
+   * - long-channel stage, A to mid
+     - 0.30/0.55
+     - 0.46/0.55
+     - 1
+   * - output stage, mid to X
+     - 0.80/0.13
+     - 0.50/0.13
+     - 2
+
+The two output NMOS fingers set the fall slew. The output PMOS is narrower
+than the NMOS, so that the output rise, which follows the slower fall of mid,
+is not early. The NMOS of the long-channel stage is already the least
+contacted width, so the balance of that stage is set through its PMOS. A
+two-finger output stage fits six sites only with a long-channel length of
+0.31 um or less, which makes the delay about 370 ps, so the cell grew to seven
+sites and keeps its mean delay.
+
+The sizes were chosen with ``study/dly2/run.sh``, which runs each sizing of
+its list at schematic level beside the kit cell's schematic. At every sizing
+of that list the difference of fall and rise at the slow corner lay 8 to 10
+points of the mean below the one at the typical corner, so a single sizing
+can balance the two corners to about 4% each and not closer.
+
+The figures below are read at the middle index point from the Liberty files
+of ``make lib`` (commit 919e4ad for dly2_1 before the change). The kit cells
+were run by ``study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
+sg13g2_dlygate4sd3_1``, whose output is tests/cases/balance/kitcells.txt. Each
+kit cell is extracted from the kit's GDS by Magic with the kit's set-up, the
+nominal ngspice style and capacitance only, as the project's own cells are,
+and simulated with the deck writer and figures of odrac/char. The spread is
+the longer delay over the shorter, less one.
+
+.. list-table:: Table 13. Delay cells at the middle index point
+   :header-rows: 1
+   :widths: 26 14 10 10 10 10 10 10
+
+   * - cell, state
+     - corner
+     - rise, ps
+     - fall, ps
+     - spread
+     - rise slew, ps
+     - fall slew, ps
+     - A, fF
+   * - dly2_1 before
+     - typ
+     - 381
+     - 513
+     - 34.4%
+     - 304
+     - 316
+     - 5.01
+   * - dly2_1
+     - typ
+     - 438
+     - 458
+     - 4.6%
+     - 307
+     - 148
+     - 4.75
+   * - dlyp4_1, S1 S0 = 00
+     - typ
+     - 673
+     - 667
+     - 0.8%
+     - 290
+     - 191
+     - 2.57
+   * - dlyp4_1, 01
+     - typ
+     - 781
+     - 794
+     - 1.6%
+     - 289
+     - 192
+     - 2.57
+   * - dlyp4_1, 10
+     - typ
+     - 906
+     - 909
+     - 0.3%
+     - 289
+     - 192
+     - 2.57
+   * - dlyp4_1, 11
+     - typ
+     - 987
+     - 998
+     - 1.1%
+     - 288
+     - 192
+     - 2.57
+   * - sg13g2_dlygate4sd1_1
+     - typ
+     - 386
+     - 391
+     - 1.3%
+     - 270
+     - 202
+     - 2.18
+   * - sg13g2_dlygate4sd2_1
+     - typ
+     - 448
+     - 463
+     - 3.3%
+     - 270
+     - 205
+     - 2.20
+   * - sg13g2_dlygate4sd3_1
+     - typ
+     - 656
+     - 667
+     - 1.7%
+     - 275
+     - 216
+     - 2.24
+   * - dly2_1 before
+     - slow
+     - 589
+     - 753
+     - 27.9%
+     - 470
+     - 525
+     - 4.73
+   * - dly2_1
+     - slow
+     - 673
+     - 647
+     - 3.9%
+     - 483
+     - 236
+     - 4.48
+   * - dlyp4_1, S1 S0 = 00
+     - slow
+     - 1070
+     - 1018
+     - 5.1%
+     - 460
+     - 309
+     - 2.46
+   * - dlyp4_1, 01
+     - slow
+     - 1270
+     - 1241
+     - 2.4%
+     - 460
+     - 310
+     - 2.46
+   * - dlyp4_1, 10
+     - slow
+     - 1442
+     - 1397
+     - 3.2%
+     - 458
+     - 310
+     - 2.46
+   * - dlyp4_1, 11
+     - slow
+     - 1600
+     - 1568
+     - 2.0%
+     - 457
+     - 310
+     - 2.46
+   * - sg13g2_dlygate4sd1_1
+     - slow
+     - 585
+     - 591
+     - 1.0%
+     - 418
+     - 334
+     - 2.13
+   * - sg13g2_dlygate4sd2_1
+     - slow
+     - 671
+     - 688
+     - 2.5%
+     - 418
+     - 338
+     - 2.15
+   * - sg13g2_dlygate4sd3_1
+     - slow
+     - 991
+     - 1008
+     - 1.7%
+     - 427
+     - 354
+     - 2.19
+
+dly2_1 and all four states of dlyp4_1 meet both limits at both corners. dlyp4_1
+met them before this change and was not altered. The rise slew of dly2_1
+remains slower than the kit cell's (307 against 270 ps typical), and its input
+capacitance is about twice the kit cell's; neither is held to a limit.
+
+The kit cells' delays and slews lie within 2% of the kit's own Liberty files
+at both corners (the same run prints both). Their input capacitance does not:
+2.18 fF on the extracted netlist against 1.49 fF in the kit's typical Liberty.
+Two further runs of the same deck, which the study does not keep, split the difference. The extracted devices
+without wiring give 1.24 fF, and the kit's schematic gives 1.72 fF. The
+extracted wiring on A adds about 0.94 fF, of which 0.35 fF couples A to the
+first inverter's output, which swings the other way and so counts about twice
+in charge over swing. Which netlist the kit's figure comes from is not known.
+
+The study's extraction was checked once against the project's flow with
+``study/kitcells/run.sh --check``. It builds dly2_1 from commit 919e4ad and
+runs the same deck on the netlist of ``signoff extract`` and on the study's
+own Magic netlist. Both gave 381 and 513 ps, 304 and 316 ps and 5.01 fF at the
+typical corner and 589 and 753 ps, 470 and 525 ps and 4.73 fF at the slow
+corner, equal to the committed Liberty of that commit. A cell without its own
+taps has a floating well and substrate in that extraction, so the study ties
+the device bodies to VDD and VSS as tap_1 would. Without that, dly2_1 came
+out 6 to 8% fast.
+
+The switching threshold of the new dly2_1 and its figures at the fast corner,
+under mismatch and with the kit's corner extraction styles were not run.

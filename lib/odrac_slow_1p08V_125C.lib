@@ -64,22 +64,22 @@ library (odrac_slow_1p08V_125C) {
     cell_leakage_power : 0;
   }
   cell (dly2_1) {
-    area : 9.6768;
+    area : 11.2896;
     cell_footprint : "dly2";
-    cell_leakage_power : 690.585;
+    cell_leakage_power : 791.394;
     leakage_power () {
-      value : 1133.86;
+      value : 1164.44;
       when : "!A";
     }
     leakage_power () {
-      value : 247.31;
+      value : 418.347;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00472754;
-      rise_capacitance : 0.00472829;
-      fall_capacitance : 0.00472679;
+      capacitance : 0.00447823;
+      rise_capacitance : 0.0044772;
+      fall_capacitance : 0.00447926;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -94,52 +94,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.155466, 0.285101, 0.361556, 0.486415, 0.694729, 1.04156, 1.61942", \
-            "0.1782, 0.307868, 0.384324, 0.50922, 0.717557, 1.06439, 1.64222", \
-            "0.205289, 0.334731, 0.411329, 0.536246, 0.744649, 1.09149, 1.6694", \
-            "0.253741, 0.386978, 0.463611, 0.588629, 0.797121, 1.14408, 1.72198", \
-            "0.309171, 0.455206, 0.534474, 0.660314, 0.86851, 1.21528, 1.79312", \
-            "0.363264, 0.52535, 0.605787, 0.733539, 0.94505, 1.29337, 1.87061", \
-            "0.39411, 0.583647, 0.668075, 0.797891, 1.00957, 1.35942, 1.94097" \
+            "0.215955, 0.357869, 0.437411, 0.564598, 0.774401, 1.12203, 1.70019", \
+            "0.241293, 0.383525, 0.462897, 0.589977, 0.799768, 1.14743, 1.72562", \
+            "0.268497, 0.410612, 0.489883, 0.616835, 0.826646, 1.17438, 1.75267", \
+            "0.325088, 0.466592, 0.545806, 0.672656, 0.882531, 1.23044, 1.80891", \
+            "0.406906, 0.559143, 0.639036, 0.765674, 0.975187, 1.32292, 1.90142", \
+            "0.493042, 0.659796, 0.743046, 0.872803, 1.08524, 1.43219, 2.00982", \
+            "0.558516, 0.748333, 0.835889, 0.967846, 1.18012, 1.52992, 2.11136" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.041021, 0.188071, 0.293272, 0.469788, 0.767109, 1.26335, 2.09058", \
-            "0.041016, 0.188661, 0.293687, 0.46998, 0.767188, 1.26346, 2.09065", \
-            "0.041049, 0.188576, 0.293678, 0.469971, 0.767278, 1.26343, 2.09064", \
-            "0.04846, 0.189747, 0.294188, 0.470141, 0.767295, 1.2634, 2.09065", \
-            "0.062444, 0.201844, 0.302745, 0.47495, 0.76861, 1.26345, 2.09064", \
-            "0.08555, 0.21585, 0.31445, 0.48601, 0.7785, 1.27025, 2.09283", \
-            "0.1194, 0.24286, 0.3353, 0.49999, 0.78915, 1.28172, 2.10326" \
+            "0.060277, 0.207245, 0.309858, 0.483023, 0.776542, 1.26804, 2.08806", \
+            "0.060375, 0.207674, 0.310183, 0.483113, 0.776658, 1.26814, 2.08811", \
+            "0.06033, 0.207801, 0.310162, 0.483205, 0.776681, 1.26812, 2.08813", \
+            "0.061436, 0.208123, 0.310316, 0.48329, 0.776687, 1.26811, 2.0881", \
+            "0.07829, 0.21782, 0.31611, 0.48549, 0.77711, 1.26816, 2.08812", \
+            "0.10542, 0.23901, 0.33503, 0.50187, 0.7877, 1.27354, 2.08859", \
+            "0.14834, 0.274, 0.36335, 0.52266, 0.80461, 1.28899, 2.10126" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.231429, 0.396667, 0.487904, 0.634522, 0.877921, 1.28267, 1.9568", \
-            "0.25313, 0.418515, 0.509629, 0.656158, 0.899486, 1.30417, 1.9783", \
-            "0.28321, 0.448319, 0.539463, 0.686036, 0.929405, 1.33416, 2.00831", \
-            "0.350118, 0.514844, 0.606043, 0.752741, 0.996278, 1.40115, 2.07536", \
-            "0.465961, 0.641242, 0.732788, 0.879487, 1.12304, 1.52792, 2.20215", \
-            "0.634544, 0.825169, 0.922069, 1.07481, 1.31918, 1.72347, 2.39734", \
-            "0.897439, 1.10808, 1.20818, 1.36183, 1.61147, 2.02377, 2.69878" \
+            "0.330889, 0.435562, 0.4795, 0.539866, 0.627116, 0.758626, 0.966317", \
+            "0.349015, 0.453571, 0.497457, 0.557845, 0.64509, 0.776559, 0.984199", \
+            "0.375714, 0.480145, 0.524046, 0.584408, 0.671657, 0.803118, 1.01077", \
+            "0.438908, 0.543208, 0.587056, 0.647438, 0.734704, 0.866204, 1.07385", \
+            "0.576243, 0.680452, 0.724392, 0.784852, 0.872192, 1.00374, 1.21143", \
+            "0.802094, 0.921604, 0.970017, 1.03506, 1.12612, 1.25917, 1.46702", \
+            "1.14942, 1.289, 1.34352, 1.41464, 1.51238, 1.65308, 1.86806" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05733, 0.21974, 0.333036, 0.524839, 0.85059, 1.39632, 2.30679", \
-            "0.057579, 0.220287, 0.333217, 0.524905, 0.850665, 1.3964, 2.30684", \
-            "0.057546, 0.220336, 0.333265, 0.524899, 0.850647, 1.3964, 2.30684", \
-            "0.057803, 0.220529, 0.333288, 0.524917, 0.850639, 1.39641, 2.30685", \
-            "0.07204, 0.22655, 0.33629, 0.52598, 0.85089, 1.39639, 2.30683", \
-            "0.09123, 0.24779, 0.35808, 0.54209, 0.85988, 1.398, 2.30686", \
-            "0.1211, 0.27054, 0.37582, 0.55964, 0.8808, 1.41716, 2.31844" \
+            "0.08185, 0.144498, 0.179755, 0.234982, 0.325663, 0.478421, 0.739571", \
+            "0.08214, 0.145868, 0.180702, 0.235936, 0.326132, 0.478659, 0.739697", \
+            "0.082108, 0.145622, 0.180996, 0.235819, 0.326287, 0.478752, 0.73964", \
+            "0.082149, 0.145926, 0.180681, 0.236074, 0.326207, 0.478601, 0.7397", \
+            "0.08579, 0.14709, 0.18186, 0.23657, 0.3265, 0.47876, 0.73977", \
+            "0.12216, 0.17635, 0.20812, 0.25882, 0.34293, 0.48874, 0.74381", \
+            "0.17272, 0.22232, 0.25134, 0.29951, 0.38177, 0.52504, 0.77538" \
           );
         }
       }
@@ -149,26 +149,26 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00104972, 0.00134445, 0.00136399, 0.00136407, 0.00135555, 0.00134718, 0.00133924", \
-            "0.000764031, 0.00102716, 0.0010661, 0.00107938, 0.00107546, 0.00107409, 0.00106815", \
-            "0.000642843, 0.000871777, 0.000925114, 0.000947791, 0.000954372, 0.000956005, 0.000957062", \
-            "0.000577788, 0.000752302, 0.000804439, 0.000842416, 0.000861196, 0.00087483, 0.000878886", \
-            "0.000705406, 0.00083295, 0.000882787, 0.000940464, 0.000976845, 0.000992478, 0.00100153", \
-            "0.00120218, 0.00125075, 0.00128748, 0.00131666, 0.00135314, 0.00138578, 0.00140483", \
-            "0.00240838, 0.00225594, 0.00227178, 0.00229636, 0.00232674, 0.00235637, 0.00238343" \
+            "0.00263826, 0.00293107, 0.00306279, 0.00319228, 0.00328774, 0.00333884, 0.003359", \
+            "0.00247615, 0.00280617, 0.00293189, 0.00305917, 0.00315463, 0.00321173, 0.0032419", \
+            "0.00238649, 0.00269557, 0.00280599, 0.00292147, 0.00302053, 0.00309063, 0.0031298", \
+            "0.00232512, 0.00254687, 0.00264079, 0.00274607, 0.00284433, 0.00293243, 0.0029976", \
+            "0.002426, 0.00251776, 0.00258548, 0.00266787, 0.00275993, 0.00284803, 0.0029262", \
+            "0.00290496, 0.00275736, 0.00279398, 0.00284136, 0.00291612, 0.00300123, 0.00308439", \
+            "0.00415309, 0.00357455, 0.00355577, 0.00356545, 0.00360451, 0.00366261, 0.00373578" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0070776, 0.00735302, 0.0073939, 0.00741173, 0.00741588, 0.00741427, 0.00741122", \
-            "0.00679475, 0.00705118, 0.00709179, 0.00711342, 0.00712182, 0.00712485, 0.00712432", \
-            "0.00670269, 0.00693403, 0.00697614, 0.00700328, 0.00701869, 0.00702592, 0.00702764", \
-            "0.00666864, 0.00684905, 0.00689598, 0.00693382, 0.00695987, 0.0069751, 0.00698299", \
-            "0.0068234, 0.00693008, 0.00697632, 0.00701939, 0.00705595, 0.0070816, 0.00709694", \
-            "0.00731091, 0.00731352, 0.00734787, 0.00738885, 0.0074275, 0.00745927, 0.00748196", \
-            "0.00846487, 0.00830486, 0.00832385, 0.00835478, 0.00839032, 0.00842472, 0.00845355" \
+            "0.00903632, 0.009022, 0.0090975, 0.0091509, 0.00917932, 0.00919091, 0.00919429", \
+            "0.00877844, 0.00875865, 0.00883155, 0.00888434, 0.00891221, 0.00892485, 0.00892898", \
+            "0.00865891, 0.00862807, 0.00869692, 0.00875039, 0.00878154, 0.00879744, 0.00880373", \
+            "0.00857038, 0.00850835, 0.00856937, 0.00862562, 0.00866557, 0.00869065, 0.00870397", \
+            "0.00868055, 0.00849009, 0.00853744, 0.00859122, 0.00864104, 0.00867993, 0.0087055", \
+            "0.00938147, 0.00879695, 0.00880165, 0.00883254, 0.00887427, 0.00891627, 0.00894977", \
+            "0.0108525, 0.00968454, 0.00961478, 0.00959331, 0.00960395, 0.00963196, 0.00966361" \
           );
         }
       }

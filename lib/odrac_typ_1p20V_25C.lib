@@ -64,22 +64,22 @@ library (odrac_typ_1p20V_25C) {
     cell_leakage_power : 0;
   }
   cell (dly2_1) {
-    area : 9.6768;
+    area : 11.2896;
     cell_footprint : "dly2";
-    cell_leakage_power : 152.825;
+    cell_leakage_power : 195.307;
     leakage_power () {
-      value : 161.794;
+      value : 205.819;
       when : "!A";
     }
     leakage_power () {
-      value : 143.855;
+      value : 184.795;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00501325;
-      rise_capacitance : 0.00501291;
-      fall_capacitance : 0.00501359;
+      capacitance : 0.00475142;
+      rise_capacitance : 0.00475109;
+      fall_capacitance : 0.00475174;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -94,52 +94,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0914959, 0.172167, 0.220761, 0.300399, 0.433416, 0.654937, 1.02407", \
-            "0.11539, 0.195823, 0.244565, 0.324362, 0.457369, 0.678929, 1.04807", \
-            "0.137973, 0.219971, 0.268808, 0.348603, 0.481667, 0.703234, 1.07238", \
-            "0.163654, 0.251738, 0.301642, 0.381467, 0.514574, 0.736113, 1.10523", \
-            "0.187409, 0.282921, 0.333021, 0.414247, 0.549192, 0.770657, 1.13959", \
-            "0.196442, 0.305275, 0.356901, 0.438265, 0.572648, 0.795893, 1.16687", \
-            "0.163724, 0.293455, 0.348789, 0.432681, 0.56893, 0.793358, 1.16442" \
+            "0.1265, 0.213247, 0.26312, 0.343412, 0.476215, 0.696481, 1.06291", \
+            "0.15158, 0.238297, 0.288059, 0.368315, 0.501114, 0.721487, 1.08798", \
+            "0.178143, 0.264557, 0.314207, 0.394404, 0.527216, 0.747654, 1.11428", \
+            "0.217496, 0.308452, 0.358231, 0.438171, 0.570931, 0.791302, 1.15796", \
+            "0.258758, 0.356458, 0.407556, 0.488999, 0.622593, 0.842457, 1.20883", \
+            "0.288219, 0.396416, 0.449151, 0.530667, 0.664243, 0.885835, 1.25324", \
+            "0.274251, 0.398234, 0.454545, 0.538332, 0.672726, 0.894016, 1.26141" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.023982, 0.119292, 0.187764, 0.302268, 0.494846, 0.816117, 1.35161", \
-            "0.024046, 0.120092, 0.188361, 0.302597, 0.49503, 0.816221, 1.35167", \
-            "0.027612, 0.12048, 0.18825, 0.302664, 0.495104, 0.816203, 1.35167", \
-            "0.0341, 0.125192, 0.191915, 0.304451, 0.495316, 0.816245, 1.35169", \
-            "0.045545, 0.13177, 0.19682, 0.309501, 0.499707, 0.81873, 1.35181", \
-            "0.06282, 0.14434, 0.2059, 0.31455, 0.50423, 0.82384, 1.35673", \
-            "0.08784, 0.16803, 0.22484, 0.32942, 0.51481, 0.83136, 1.36366" \
+            "0.034767, 0.12848, 0.194657, 0.306203, 0.494875, 0.8104, 1.3366", \
+            "0.034764, 0.129186, 0.19527, 0.306497, 0.495052, 0.810553, 1.33668", \
+            "0.035013, 0.129069, 0.195353, 0.306543, 0.495048, 0.810496, 1.33669", \
+            "0.042833, 0.13298, 0.197265, 0.307212, 0.495253, 0.810536, 1.33665", \
+            "0.055578, 0.142735, 0.206101, 0.313863, 0.499329, 0.81213, 1.3367", \
+            "0.07668, 0.15935, 0.21772, 0.32251, 0.50641, 0.8187, 1.34178", \
+            "0.10982, 0.18841, 0.24212, 0.34037, 0.51844, 0.82699, 1.34979" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.148307, 0.250156, 0.304971, 0.392343, 0.536896, 0.77707, 1.177", \
-            "0.172581, 0.274346, 0.329132, 0.416512, 0.561003, 0.801167, 1.20108", \
-            "0.204589, 0.306151, 0.360972, 0.448391, 0.592994, 0.833198, 1.23318", \
-            "0.265755, 0.370256, 0.425214, 0.512712, 0.657338, 0.897604, 1.29759", \
-            "0.354964, 0.469797, 0.528142, 0.617567, 0.762173, 1.00215, 1.40197", \
-            "0.498029, 0.62122, 0.680611, 0.771872, 0.92038, 1.1644, 1.56375", \
-            "0.734356, 0.872547, 0.935468, 1.02957, 1.17927, 1.42371, 1.82854" \
+            "0.212721, 0.277949, 0.305462, 0.343043, 0.396899, 0.477207, 0.602726", \
+            "0.232363, 0.297599, 0.325236, 0.362777, 0.4166, 0.496818, 0.62225", \
+            "0.261738, 0.326872, 0.354454, 0.392036, 0.445874, 0.526085, 0.651537", \
+            "0.327979, 0.392965, 0.420562, 0.458172, 0.512056, 0.59235, 0.717803", \
+            "0.447881, 0.518847, 0.548212, 0.587044, 0.641814, 0.722527, 0.848072", \
+            "0.632972, 0.712611, 0.744799, 0.787449, 0.846424, 0.93155, 1.0615", \
+            "0.936594, 1.02844, 1.06537, 1.11269, 1.1761, 1.26493, 1.39699" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03596, 0.133966, 0.201166, 0.315128, 0.509294, 0.835253, 1.37945", \
-            "0.035971, 0.13455, 0.201747, 0.315498, 0.509444, 0.835347, 1.37953", \
-            "0.036018, 0.134668, 0.201653, 0.315457, 0.509519, 0.835355, 1.37952", \
-            "0.042177, 0.136295, 0.202353, 0.315725, 0.509596, 0.835405, 1.37951", \
-            "0.05152, 0.149031, 0.21346, 0.32286, 0.51244, 0.83563, 1.37952", \
-            "0.06552, 0.15913, 0.22328, 0.33394, 0.52483, 0.84515, 1.38389", \
-            "0.08826, 0.17977, 0.24085, 0.34729, 0.53452, 0.85636, 1.39601" \
+            "0.051776, 0.091075, 0.112899, 0.146699, 0.20179, 0.293754, 0.4505", \
+            "0.051762, 0.091802, 0.113822, 0.148032, 0.202803, 0.294339, 0.450708", \
+            "0.051809, 0.091934, 0.114066, 0.147961, 0.202744, 0.29418, 0.450746", \
+            "0.051876, 0.092343, 0.114072, 0.148091, 0.202431, 0.294267, 0.450689", \
+            "0.068937, 0.10443, 0.12448, 0.15559, 0.2076, 0.29702, 0.45187", \
+            "0.09452, 0.12737, 0.14669, 0.1776, 0.22891, 0.31685, 0.46666", \
+            "0.13133, 0.16223, 0.17989, 0.20773, 0.25543, 0.33861, 0.48587" \
           );
         }
       }
@@ -149,26 +149,26 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00110762, 0.00149508, 0.00152528, 0.00152276, 0.00151184, 0.0014998, 0.00149074", \
-            "0.000698684, 0.000974072, 0.00102166, 0.00106995, 0.00108583, 0.00109079, 0.00109173", \
-            "0.000605671, 0.00080946, 0.000862851, 0.000927438, 0.000957815, 0.000972777, 0.000979713", \
-            "0.000697127, 0.000835535, 0.000863026, 0.000962113, 0.00101479, 0.00104275, 0.00105069", \
-            "0.00118606, 0.00121958, 0.00126888, 0.00130016, 0.00136474, 0.0014077, 0.00142964", \
-            "0.00246195, 0.00233648, 0.00228318, 0.00232886, 0.00237664, 0.0024216, 0.00246654", \
-            "0.00525625, 0.00472669, 0.00468628, 0.00468526, 0.00468644, 0.0047304, 0.00477834" \
+            "0.00316011, 0.00358218, 0.00375766, 0.00392874, 0.00404169, 0.0041086, 0.00413147", \
+            "0.00290526, 0.00324827, 0.00340495, 0.00357652, 0.00371067, 0.00380859, 0.00385945", \
+            "0.00282967, 0.00306775, 0.00320373, 0.0033654, 0.00350665, 0.00362057, 0.00370343", \
+            "0.00291537, 0.00297551, 0.003086, 0.00322057, 0.00335962, 0.00347854, 0.0035804", \
+            "0.00339254, 0.00328465, 0.00328833, 0.0033448, 0.00348255, 0.00359847, 0.00369733", \
+            "0.00474828, 0.00416441, 0.00411309, 0.00410736, 0.00417441, 0.00427233, 0.00435619", \
+            "0.00777276, 0.00620423, 0.00606482, 0.00598849, 0.00596214, 0.00598506, 0.00605092" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00890376, 0.00923876, 0.00929266, 0.00931834, 0.00932559, 0.00932532, 0.0093229", \
-            "0.00850764, 0.00879715, 0.00884992, 0.00888347, 0.00890304, 0.00891127, 0.00891508", \
-            "0.00845737, 0.00869529, 0.00875307, 0.00879842, 0.0088279, 0.00884615, 0.00885581", \
-            "0.00861676, 0.0087515, 0.00880994, 0.00886375, 0.0089054, 0.00893526, 0.00895231", \
-            "0.0091318, 0.00913612, 0.00918467, 0.00923596, 0.00928369, 0.00932168, 0.00934826", \
-            "0.010366, 0.0101697, 0.0101942, 0.0102343, 0.0102798, 0.0103211, 0.0103544", \
-            "0.0130506, 0.0124961, 0.0124863, 0.0125021, 0.012534, 0.0125717, 0.0126078" \
+            "0.0117678, 0.0114941, 0.011579, 0.0116412, 0.0116752, 0.0116892, 0.0116933", \
+            "0.0113286, 0.0110474, 0.0111271, 0.0111894, 0.0112237, 0.0112392, 0.0112495", \
+            "0.0112159, 0.010901, 0.0109741, 0.0110404, 0.0110818, 0.0111053, 0.01112", \
+            "0.0112579, 0.0108443, 0.0109039, 0.01097, 0.0110254, 0.0110644, 0.0110926", \
+            "0.0120642, 0.011164, 0.0111703, 0.0112083, 0.0112578, 0.0113019, 0.0113365", \
+            "0.0137751, 0.0121046, 0.0120169, 0.0119984, 0.0120109, 0.0120404, 0.0120753", \
+            "0.0170021, 0.0143095, 0.0140439, 0.0139061, 0.0138457, 0.0138329, 0.0138471" \
           );
         }
       }

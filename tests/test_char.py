@@ -373,8 +373,8 @@ def test_kit_index_of_a_corner_without_kit_file_fails():
 
 
 def test_cell_area():
-    # 2.88 um by 3.36 um
-    assert library.cell_area(ROOT / "lef" / "dly2_1.lef", "dly2_1") == pytest.approx(9.6768)
+    # 3.36 um by 3.36 um
+    assert library.cell_area(ROOT / "lef" / "dly2_1.lef", "dly2_1") == pytest.approx(11.2896)
     with pytest.raises(AccessError, match="no SIZE"):
         library.cell_area(CASES / "no_size.lef", "dly2_1")
     with pytest.raises(LibertyError, match="no MACRO dly3_1"):

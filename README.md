@@ -25,7 +25,7 @@ list (section 7).
 |-----------|--------------|---------------------------------------------------|-------|
 | tap_1     | VDD, VSS     | N+ tie in the NWell to VDD, P+ tie to VSS         | 2     |
 | fill_1    | VDD, VSS     | filler that carries the rails and wells           | 1     |
-| dly2_1    | A, X         | X = A, cascaded-inverter delay                    | 6     |
+| dly2_1    | A, X         | X = A, cascaded-inverter delay                    | 7     |
 | cms_rx_1  | A, Y         | Y = A, shorted-inverter termination and amplifier | 8     |
 | cms_wtx_1 | A, Z         | Z = A at reduced swing, weak driver               | 45    |
 | cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 39    |
@@ -195,7 +195,15 @@ its own folder under `build/study/`:
 study/drivers/run.sh      # driver sizing on the document line, about 8 min on 5 cores
 study/drivers/levels.sh   # DC levels of Z on the extracted drivers
 study/dlyp4/run.sh        # dlyp4_1 delays on its extracted netlist
+study/dly2/run.sh         # dly2_1 sizings at schematic level beside the kit delay gate
+study/kitcells/run.sh     # kit delay gates on their own Magic extraction, about 9 min
 ```
+
+`study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
+sg13g2_dlygate4sd3_1` writes the table kept in tests/cases/balance/kitcells.txt,
+against which tests/test_balance.py holds the fall slew of dly2_1 and dlyp4_1.
+With `--check` first it also runs dly2_1 of the last commit on both its
+netlists.
 
 ## 7 Sign-off
 
