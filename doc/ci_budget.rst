@@ -11,9 +11,9 @@ run and the machine allows 120.
 
 The next table sets the budget of each stage beside the time measured on the
 library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
-and dlyp4_1 with their Liberty at two corners, and the 24 primitive
+and dlyp4_1 with their Liberty at two corners, and the 48 primitive
 instances). The 8-core column is the clean-clone run of ``.ci/run`` on commit
-ce83e21, and the 2-core column is the same command on the same commit pinned
+c0cbb96, and the 2-core column is the same command on the same commit pinned
 with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
 
 .. list-table::
@@ -28,27 +28,27 @@ with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
      - note
    * - install (apt, venv)
      - 4 min
-     - 20 s
+     - 27 s
      - 4 min
-     - 24 s
+     - 25 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
-     - 6 s
+     - 10 s
      - 3 min
-     - 6 s
+     - 8 s
      - pytest, one process
    * - layout, LEF and pin access
      - 1 min
-     - 5 s
+     - 9 s
      - 2 min
-     - 6 s
+     - 8 s
      - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
-     - 75 s
+     - 122 s
      - 12 min
-     - 249 s
+     - 333 s
      - 36 ngspice runs, 1,624 transients
    * - block flow
      - 3 min
@@ -58,16 +58,16 @@ with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
      -
    * - signoff run, every check
      - 18 min
-     - 30 s
+     - 47 s
      - 48 min
-     - 70 s
+     - 96 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
    * - primitive instances
      - in the line above
-     - 7 s
+     - 12 s
      - in the line above
-     - 14 s
-     - 24 layouts drawn in 1 s, then ``signoff run signoff/primitives.toml``
+     - 23 s
+     - 48 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
    * - signoff spec benches
      - 8 min
      - not built
@@ -76,9 +76,9 @@ with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
      -
    * - total
      - 40 min
-     - 146 s
+     - 231 s
      - 100 min
-     - 372 s
+     - 498 s
      -
 
 The budget of the signoff run is the sum of the plan's budgets for the drawn
@@ -87,10 +87,16 @@ on 8 cores, 20, 18 and 10 on 2 cores), because signoff runs them side by side
 in one command. The characterisation is 1,568 transients of the 7 by 7 arcs
 and 56 of the select pins of dlyp4_1, with operating points besides, in 36
 decks. The longest deck is the arc of cms_otx_1 at the slow corner, 59 s when
-run alone, so on 8 cores the stage takes little more than that deck, and on 2
-cores it is bound by the total of about 9 minutes of processor time.
+run alone on commit ce83e21 and 73 s when run alone on commit c0cbb96 while the
+2-core run took two other cores, so on 8 cores the stage is bound by the
+longest decks and the runs queued behind them, and on 2 cores by the total of
+about 10 minutes of processor time. The stage took 75 s on commit ce83e21 and 122 s on c0cbb96
+on 8 cores. The ngspice runs of the stage alone (``make -f build/char/runs.mk``
+on 8 cores) then took 105 s on c0cbb96 and 106 s on 919e4ad, the commit before
+dly2_1 changed, one after the other on the same machine, so the change of cell
+did not slow the stage, and the spread between runs is the machine's.
 
-The primitive instances share the budget of the drawn checks. At 11 s for 24
+The primitive instances share the budget of the drawn checks. At 12 s for 48
 layouts they take about 2% of it, so the set can grow if a new parameter case
 needs an instance.
 
@@ -119,6 +125,7 @@ rebuilt    0.7 s           0.5 s           LEF, Liberty, termination report and 
 faults     22.6 s          44.9 s          dlyp4_swap and dly2_half_arc
 =========  ==============  ==============  ==========================================
 
-On 8 cores, drc of the 24 primitive instances alone took 8.3 s and lvs 1.2 s.
+On 8 cores, drc of the 24 primitive instances of commit e906d8a alone took 8.3 s and lvs
+1.2 s, and drc of the 48 instances of commit c363342 took 7 s within a whole run.
 The checks spec and routed only reported their missing inputs, so their times
 say nothing yet. They are measured again when the benches and the block exist.

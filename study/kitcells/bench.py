@@ -6,7 +6,7 @@ import argparse
 import pathlib
 import sys
 
-from odrac.char import cells, config, decks, figures, library, liberty
+from odrac.char import balance, cells, config, decks, figures, library, liberty
 from odrac.char.run import RunError, parse
 
 KIT_LIBERTY = decks.PDK_ROOT / config.KIT / library.KIT_LIBERTY
@@ -83,19 +83,13 @@ def measured(name, corner_name, folder):
 
 def tabulated(name, corner_name, path):
     """Figures of a Liberty file at the middle index point."""
-    group = liberty.read(path).one("cell", name)
-    inputs = [pin for pin in group.find("pin") if pin.attributes.get("direction") == "input"]
-    timing = [item for pin in group.find("pin") for item in pin.find("timing")]
-    if len(inputs) != 1 or len(timing) != 1:
+    top = liberty.read(path)
+    arcs = balance.edges(top, name)
+    inputs = [pin for pin in top.one("cell", name).find("pin") if pin.attributes.get("direction") == "input"]
+    if len(inputs) != 1 or len(arcs) != 1:
         raise BenchError(f"{path}: {name} has more than one input or arc")
-    slews, loads = library.kit_index(corner_name)
-    row = []
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        table = timing[0].one(kind)
-        if table.index(1)[MIDDLE] != slews[MIDDLE] or table.index(2)[MIDDLE] != loads[MIDDLE]:
-            raise BenchError(f"{path}: {name} {kind} has another index")
-        row.append(table.table()[MIDDLE][MIDDLE])
-    return (*row, float(inputs[0].attributes["capacitance"]))
+    rise, fall, rise_slew, fall_slew = arcs[0][2:]
+    return rise, fall, rise_slew, fall_slew, float(inputs[0].attributes["capacitance"])
 
 
 def print_row(name, corner_name, source, row):
