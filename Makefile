@@ -8,7 +8,7 @@ CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1 dlyp4_1
 JOBS     := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup views lib test signoff primitives clean
+.PHONY: all setup views lib block test signoff primitives clean
 
 # one signoff run at a time
 .NOTPARALLEL: all
@@ -35,13 +35,25 @@ lib: views
 	@$(STAGE) "verilog" $(PYTHON) -m odrac.views.verilog --out build/verilog
 
 # ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+
+block: views
+	@mkdir -p build/block
+	@$(STAGE) "block row" $(PYTHON) -m odrac.row --tcl build/block/row.tcl
+	@$(STAGE) "block flow" openroad -exit -no_init -log build/block/flow.log block/flow.tcl
+	@$(STAGE) "block stream" $(PYTHON) block/stream.py
+	@$(STAGE) "block report" openroad -python -exit odrac/blockreport.py \
+		build/block/link16.odb build/block/report.json
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
 test: setup
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests
 
-signoff: views lib
+signoff: views lib block
 	@$(STAGE) "signoff run" signoff run signoff/odrac.toml
 
 primitives: setup

@@ -94,11 +94,13 @@ covers each one and whether that test exists at this stage.
        the first one 36 um or 72 um from the row start. A P+ Activ at
        x = 0.5 um is then 35 um from the nearest tie, and the routed block
        fails LU.a.
-     - ``-distance`` is the greatest distance to a tie (18 um at most), and
-       tap_1 also serves as the end cap of each row.
-     - signoff routed on the block, and a placed block one site past the
-       limit that must show the LU.a marker
-     - not yet (block)
+     - ``-distance`` is half the greatest in-row tap pitch (20.16 um, taps
+       84 sites apart), read by the flow from ``python -m odrac.row --tcl``,
+       and tap_1 also serves as the end cap of each row.
+     - signoff routed on the 16-bit block (its DRC runs the kit's deck on
+       the routed GDS), and the hand-placed rows of tests/test_tie_rows.py,
+       where one site past the greatest pitch shows the LU.a marker
+     - exists (block)
    * - L3
      - high
      - Three ngspice failures were shown in a run folder. Without .spiceinit the
@@ -181,8 +183,8 @@ covers each one and whether that test exists at this stage.
 2 Second review
 ---------------
 
-The second reading of the plan found the slow-corner line case below. Its fix is
-the rule that the line model must follow, and nothing for the line is built yet.
+The second round covered the slow-corner line, the block flow and the order of
+work. Its cases are listed below with the test or run that covers each one.
 
 .. list-table::
    :header-rows: 1
@@ -196,22 +198,58 @@ the rule that the line model must follow, and nothing for the line is built yet.
      - status
    * - S1
      - high
-     - The slow-corner benches use the typical line at room temperature. An
-       ngspice resistor without a temperature coefficient keeps its value at
-       125 C, while aluminium wiring gains about 0.4% per kelvin, so the real
-       line has about 1.4 times the resistance. At about 210 ohm/mm the 6 mm
-       line rises from about 1.26 kohm to 1.76 kohm and its RC time grows by
-       40%. A lane reported at 1.2 Gb/s would reach only about 0.9 Gb/s.
-     - The line model must provide a separate slow-corner line with its
-       resistance taken at 125 C and the kit's greatest sheet resistance and
-       capacitance. The kit's parasitics folder holds only the typical ITF
-       (sg13g2_typ.itf), so the greatest values are read from the hrhc variant
-       of the kit's Magic extraction rules (Metal5 at 103 mohm/sq against
-       88 mohm/sq typical). The slow line is used in each slow-corner swing and
-       link bench, the voltage-mode reference included.
-     - line model test that the slow line has greater R and C per mm than the
-       typical line, and the slow-corner swing and link benches
-     - not built yet (pending ``odrac-line:slow_corner_line``)
+     - One set of per-mm values from the typical stack serves both corners,
+       and an ngspice resistor keeps its value at 125 C. The real line has
+       about 1.4 times the resistance there, so a lane reported at 1.2 Gb/s
+       at the slow corner would reach about 0.9 Gb/s on the real wire.
+     - A separate slow-corner line, with R and C scaled by the kit's maximum
+       over nominal OpenRCX rules and R taken at 125 C, in every slow-corner
+       bench with a line, the voltage-mode reference included.
+     - line model tests, and the swing and link benches at the slow corner
+     - not built yet (``odrac-line:slow_corner_line``)
+   * - S2
+     - high
+     - A test of taps one site past the old bound could not fail. The bound
+       18.54 um gave an in-row pitch of 38.40 um and a farthest Activ 18.90 um
+       from a tie, and the deck's first marker comes only at an 85-site pitch
+       (farthest Activ 20.10 um).
+     - The tie distance follows the deck's geometry (full reach sideways,
+       farthest Activ at half the pitch less half the tie), doc/row.rst
+       section 7. The greatest pitch is 84 sites and the tie distance
+       20.16 um.
+     - tests/test_tie_rows.py: rows of the project's cells between two
+       tap_1 at 84 and 85 sites through the kit's deck with its extra rules;
+       the first is clean and the second shows LU.a
+     - exists (block)
+   * - S3
+     - high
+     - ``signoff run --early`` on a cells configuration stops with SIGNOFF
+       ERROR, so a tap check before routing cannot run.
+     - Dropped. The routed check's DRC judges the taps of the finished
+       block.
+     - signoff routed on the 16-bit block
+     - exists (block)
+   * - S4
+     - medium
+     - The support cells were drawn before the benches and faults that
+       measure the central cells, and the link bench ran through buf_2, so a
+       central-cell row depended on a support cell.
+     - The benches and faults come before the support cells, and the link
+       bench drives both lanes from one source with the kit's middle input
+       slew.
+     - the order of the issues, and the link bench
+     - not yet (benches); no support cell is drawn
+   * - S5
+     - medium
+     - The Metal5 tables of the kit's OpenRCX rules hold width 0.2 um only,
+       so a lookup at 0.42 um finds no row, and a temperature coefficient
+       taken from the process specification falls back to 0.4% per kelvin.
+     - The max over nominal ratios are read at the tables' width and stated,
+       and the temperature coefficient is read from ``Rparasitic`` in the
+       kit's resistors_mod.lib.
+     - line model tests: a garbled rule entry fails, and the slow R per mm
+       is compared with a hand calculation
+     - not built yet (``odrac-line:kit_line``)
 
 3 Status keys
 -------------

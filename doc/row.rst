@@ -79,19 +79,33 @@ pSD encloses the P+ tie by less than pSD.c1.
 7 Tie distance
 --------------
 
-The block places tap_1 with the tapcell command of OpenROAD. Its -distance is
-the greatest distance from a device to a tie, and its checkerboard puts the
-taps of one row twice that distance apart. The rules LU.a and LU.b limit the
-distance from device Activ to the nearest tie, and the smaller of the two is
-used. The tie distance is
+The kit's deck checks LU.a by growing every N+ tie inside its NWell, in steps
+of 0.1 um, by the full 20 um reach, and flags any P+ Activ in the NWell that
+the grown tie does not cover. The growth is the same sideways as up and down,
+so the height of a device band above or below the tie in the same row costs
+nothing, and only the spacing of the taps along the row matters. With taps
+P apart in a row (tap left edge to tap left edge) and a tie Activ w wide, the
+farthest Activ lies halfway between two ties, at
 
-   distance = floor( sqrt(LU^2 - dy^2) - tap width - one site )
+   farthest = ( P − w ) / 2
 
-where dy is the greatest vertical offset between a device band and the tie in
-its row. The tap width is taken off because the tie may lie anywhere in the
-tap, and one site because tap positions round to whole sites. The result is
-floored to a whole micrometre, and the derivation fails if it comes out below
-1 um.
+from the nearer tie. The greatest pitch is the largest whole number of sites
+for which this stays within the smaller of LU.a and LU.b, and the tie
+distance is half of it. The deck holds LU.a only, and the rule table gives
+both at 20 um.
+
+The block places tap_1 with OpenROAD's tapcell, whose -distance puts the taps
+of one row twice that distance apart, rounded down to whole tap widths, and
+staggers them between rows. The tie distance is therefore passed to it as
+-distance, and the stagger between rows only adds margin. tap_1 is also the
+end cap of every row, so the first and last cells of a row have a tie beside
+them. The derivation fails if the pitch comes out under two tap widths.
+
+The flow reads the tie distance from a file written by ``python -m odrac.row
+--tcl``, never from a retyped value. Two hand-placed rows test the derivation
+in the kit's deck with its extra rules. The row at the greatest pitch, with
+PMOS and NMOS Activ across the midpoint between its taps, shows no LU.a
+marker, and the same row one site wider shows one.
 
 8 Derived values
 ----------------
@@ -183,8 +197,16 @@ source named above. All values are in micrometres.
      - Cnt.a, Cnt.c, pSD.c
      - two sites, tie Activ 0.96 − 2 × 0.18 = 0.60 holds one contact of
        Cnt.a + 2 Cnt.c = 0.30, where one site would leave 0.12
-   * - tie distance
-     - 18
+   * - tap pitch
+     - 40.32
      - LU.a, LU.b
-     - dy = 2.68 − 1.72 = 0.96 (NMOS side 1.10 − 0.64 = 0.46),
-       sqrt(20² − 0.96²) − 0.96 − 0.48 = 18.54, down to 18
+     - tie Activ w = 0.96 − 2 × 0.18 = 0.60, (2 × 20 + 0.60) / 0.48 = 84.58,
+       down to 84 sites
+   * - farthest Activ
+     - 19.86
+     - LU.a, LU.b
+     - (40.32 − 0.60) / 2, within 20; one site more gives 20.10
+   * - tie distance
+     - 20.16
+     - LU.a, LU.b
+     - 40.32 / 2, the -distance of tapcell

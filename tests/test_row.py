@@ -44,7 +44,8 @@ def test_kit_values(table):
         "side_inset": 0.18, "nwell_overhang": 0.13,
         "ptie": (0.30, 0.64), "ntie": (2.68, 3.02),
         "tap_psd_bottom": 0.155, "tap_psd_top": 3.05,
-        "tap_width": 0.96, "tie_distance": 18.0,
+        "tap_width": 0.96, "tap_pitch": 40.32, "farthest_activ": 19.86,
+        "tie_distance": 20.16,
     }
     for name, value in expected.items():
         assert getattr(template, name) == pytest.approx(value), name
@@ -97,20 +98,41 @@ def test_nwell_edge_check_unreachable(table):
 # ============================================================================
 # Tie distance
 # ============================================================================
-@pytest.mark.parametrize("reach, distance", [
-    ({"LU.b": 19.0}, 17.0),
-    ({"LU.a": 19.0, "LU.b": 20.0}, 17.0),
-    ({"LU.a": 20.0, "LU.b": 19.0}, 17.0),
-    ({"LU.b": 2.625}, 1.0),
+@pytest.mark.parametrize("reach, pitch", [
+    ({"LU.b": 19.0}, 38.40),
+    ({"LU.a": 19.0, "LU.b": 20.0}, 38.40),
+    ({"LU.a": 20.0, "LU.b": 19.0}, 38.40),
+    ({"LU.b": 19.86}, 40.32),
+    ({"LU.b": 19.85}, 39.84),
+    ({"LU.b": 0.66}, 1.92),
 ])
-def test_tie_distance(table, reach, distance):
-    assert row.derive(changed(table, reach)).tie_distance == distance
+def test_tap_pitch(table, reach, pitch):
+    template = row.derive(changed(table, reach))
+    assert template.tap_pitch == pytest.approx(pitch)
+    assert template.tie_distance == pytest.approx(pitch / 2)
+    assert template.farthest_activ == pytest.approx((pitch - 0.60) / 2)
+    assert template.farthest_activ <= min(reach.get("LU.a", 20.0), reach.get("LU.b", 20.0))
 
 
-@pytest.mark.parametrize("reach", [2.62, 0.9])
-def test_tie_distance_below_one_micrometre_fails(table, reach):
+def test_one_site_more_passes_the_reach(table):
+    template = row.derive(table)
+    wider = (template.tap_pitch + template.site_width - 0.60) / 2
+    assert wider > 20.0
+
+
+@pytest.mark.parametrize("reach", [0.65, 0.2])
+def test_tap_pitch_under_two_taps_fails(table, reach):
     with pytest.raises(RowError, match=r"LU\.b"):
         row.derive(changed(table, {"LU.b": reach}))
+
+
+def test_tcl_values(table, tmp_path):
+    path = tmp_path / "row.tcl"
+    row.write_tcl(row.derive(table), path)
+    values = dict(line.split()[1:3] for line in path.read_text().splitlines() if line.startswith("set "))
+    assert values == {"odrac_site_width": "0.48", "odrac_row_height": "3.36",
+                      "odrac_rail_width": "0.28", "odrac_tap_pitch": "40.32",
+                      "odrac_tie_distance": "20.16"}
 
 
 # ============================================================================

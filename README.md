@@ -13,13 +13,14 @@ Every row cell sits on `odrac_site`, 0.48 um by 3.36 um (8 Metal1 tracks of
 0.42 um). VSS and VDD are 0.28 um Metal1 rails centred on the cell's bottom and
 top edges, and every pin is on Metal1 with a Via1 landing on a Metal2 track.
 The cells carry no well or substrate ties and sit between tap_1 cells, placed
-so that no Activ lies more than 18 um from a tie. The edges and their rules are derived in `odrac/row.py`
-and explained in doc/row.rst.
+with taps at most 84 sites (40.32 um) apart in a row, so that no Activ lies
+more than 19.86 um from a tie. The edges and their rules are derived in
+`odrac/row.py` and explained in doc/row.rst.
 
 ## 2 Cells
 
 The cells built so far are listed below. The rest of the set is on the pending
-list (section 7).
+list (section 8).
 
 | cell      | pins         | function                                          | sites |
 |-----------|--------------|---------------------------------------------------|-------|
@@ -156,7 +157,23 @@ any measure that ngspice reports as failed and on a missing value. The runs are
 spread over every core with `make -j`. The Verilog models take their specify
 delays from the committed typical Liberty, at the middle of each table.
 
-## 5 Tools
+## 5 Link block
+
+`make block` places and routes `link16`, sixteen data lanes and a strobe lane
+of the central cells, with OpenROAD. The netlist `block/link16.v` is generated
+by `block/link16.py`. `block/flow.tcl` floorplans on `odrac_site` with the
+transmitters along the left edge and the receivers along the right edge, about
+200 um apart, places tap_1 as tap and end cap at the tie distance that
+`python -m odrac.row --tcl` writes, builds the project's own tracks
+(`block/tracks.tcl`) and power grid (`block/pdn.tcl`), and places, fills and
+routes the block. `block/stream.py` merges the cells' GDS into
+`build/block/link16.gds` with KLayout, and `odrac/blockreport.py` reads the
+size, the cells and each line's routed length from the database into
+`build/block/report.txt`. Everything stays under `build/block/`. The block is
+described in doc/block.rst, and the sign-off's `routed` check runs the kit's
+DRC and LVS on it.
+
+## 6 Tools
 
 The project needs these tools on the machine:
 
@@ -165,6 +182,7 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, models, benches, faults) |
 | KLayout 0.30 | the Python module `klayout` for the generators, from PyPI |
 | ngspice | the characterisation and the studies, and called by `signoff` |
+| OpenROAD | placement and routing of the link block, and reading its database |
 | Magic, Netgen | called by `signoff` |
 | the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, layers, models and the kit's DRC deck |
 
@@ -173,17 +191,23 @@ PDKMaster (pdkmaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3, both from PyPI).
 Rules that PDKMaster does not carry, and every rule when it cannot be imported,
 come from the kit's DRC deck defaults. Every build prints which source was read.
 
-## 6 Build and test
+## 7 Build and test
 
 Both commands set themselves up on a fresh machine. They install the Debian
 packages in `debian-packages.txt` where missing and a venv under `.venv` from
 `requirements.txt`.
 
 ```
-make          # every view, signoff run signoff/odrac.toml, then make primitives
+make          # every view, the block, signoff run signoff/odrac.toml, then make primitives
 make lib      # extraction, characterisation, Liberty and Verilog only
+make block    # the placed and routed link block under build/block
 make test     # unit tests
 ```
+
+The unit tests include two hand-placed rows of the project's cells between
+two tap_1, at the greatest tap pitch of doc/row.rst and one site wider, which
+tests/test_tie_rows.py runs through the kit's DRC deck with its extra rules
+(about 40 s). `python -m odrac.tierow` runs the same two rows on their own.
 
 `.ci/run` runs `make test` and then `make` with an empty HOME, and prints the
 pending list and `build/ci_times.txt`.
@@ -205,7 +229,7 @@ against which tests/test_balance.py holds the fall slew of dly2_1 and dlyp4_1.
 With `--check` first it also runs dly2_1 of the last commit on both its
 netlists.
 
-## 7 Sign-off
+## 8 Sign-off
 
 `signoff run signoff/odrac.toml` judges what `make` has just built. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
