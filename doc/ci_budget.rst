@@ -11,10 +11,11 @@ run and the machine allows 120.
 
 The next table sets the budget of each stage beside the time measured on the
 library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
-and dlyp4_1 with their Liberty at two corners, and the 48 primitive
-instances). The 8-core column is the clean-clone run of ``.ci/run`` on commit
-c0cbb96, and the 2-core column is the same command on the same commit pinned
-with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
+and dlyp4_1 with their Liberty at two corners, the 16-bit link block and the
+48 primitive instances). The 8-core column is the clean-clone run of
+``.ci/run`` on commit e92a99a, and the 2-core column is the same command on the
+same commit pinned with ``taskset -c 0,1``. Stages that do not exist yet are
+marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -28,46 +29,46 @@ with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
      - note
    * - install (apt, venv)
      - 4 min
-     - 27 s
+     - 42 s
      - 4 min
-     - 25 s
+     - 42 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
-     - 10 s
+     - 46 s
      - 3 min
-     - 8 s
-     - pytest, one process
+     - 51 s
+     - pytest, one process; the two tie rows through the kit's DRC take about 40 s of it
    * - layout, LEF and pin access
      - 1 min
-     - 9 s
+     - 10 s
      - 2 min
-     - 8 s
+     - 14 s
      - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
-     - 122 s
+     - 168 s
      - 12 min
-     - 333 s
+     - 562 s
      - 36 ngspice runs, 1,624 transients
    * - block flow
      - 3 min
-     - not built
+     - 10 s
      - 6 min
-     - not built
-     -
+     - 12 s
+     - row values, OpenROAD (5 s and 6 s), stream and report
    * - signoff run, every check
      - 18 min
-     - 47 s
+     - 82 s
      - 48 min
-     - 96 s
+     - 204 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
    * - primitive instances
      - in the line above
-     - 12 s
+     - 21 s
      - in the line above
-     - 23 s
-     - 48 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
+     - 37 s
+     - 48 layouts drawn in 4 s, then ``signoff run signoff/primitives.toml``
    * - signoff spec benches
      - 8 min
      - not built
@@ -76,9 +77,9 @@ with ``taskset -c 0,1``. Stages that do not exist yet are marked as such.
      -
    * - total
      - 40 min
-     - 231 s
+     - 385 s
      - 100 min
-     - 498 s
+     - 931 s
      -
 
 The budget of the signoff run is the sum of the plan's budgets for the drawn
@@ -94,18 +95,25 @@ about 10 minutes of processor time. The stage took 75 s on commit ce83e21 and 12
 on 8 cores. The ngspice runs of the stage alone (``make -f build/char/runs.mk``
 on 8 cores) then took 105 s on c0cbb96 and 106 s on 919e4ad, the commit before
 dly2_1 changed, one after the other on the same machine, so the change of cell
-did not slow the stage, and the spread between runs is the machine's.
+did not slow the stage, and the spread between runs is the machine's. On
+commit e92a99a, which changed no deck, the stage took 165 s on 8 cores and
+558 s on 2 cores, still within its budget.
 
-The primitive instances share the budget of the drawn checks. At 12 s for 48
-layouts they take about 2% of it, so the set can grow if a new parameter case
+The block flow of about 8,900 instances, most of them fill_1, takes a few
+seconds in OpenROAD with four threads. Its budget of 3 minutes was set for the
+plan's block of about 300 cells with the support cells and the CMS-Fpw lanes,
+and it leaves room for those.
+
+The primitive instances share the budget of the drawn checks. At 21 s for 48
+layouts on 8 cores they take about 4% of it, so the set can grow if a new parameter case
 needs an instance.
 
 2 Sign-off checks alone
 -----------------------
 
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
-CHECK``, the drawn checks on commit e906d8a and the others on commit ce83e21,
-on 8 cores and pinned to 2 cores. Each time includes the time signoff spends
+CHECK``, the drawn checks on commit e906d8a, routed on e92a99a and the others
+on commit ce83e21, on 8 cores and pinned to 2 cores. Each time includes the time signoff spends
 reading the configuration.
 
 =========  ==============  ==============  ==========================================
@@ -123,9 +131,11 @@ liberty    1.0 s           0.8 s           two Liberty files of seven cells
 arcs       6.8 s           12.1 s          five cells with arcs, two corners
 rebuilt    0.7 s           0.5 s           LEF, Liberty, termination report and Verilog
 faults     22.6 s          44.9 s          dlyp4_swap and dly2_half_arc
+routed     29 s            34 s            the 16-bit block, DRC with extra rules and LVS
 =========  ==============  ==============  ==========================================
 
 On 8 cores, drc of the 24 primitive instances of commit e906d8a alone took 8.3 s and lvs
 1.2 s, and drc of the 48 instances of commit c363342 took 7 s within a whole run.
-The checks spec and routed only reported their missing inputs, so their times
-say nothing yet. They are measured again when the benches and the block exist.
+routed was run alone on commit e92a99a, the first with the block. The check
+spec only reports its missing benches, so its time says nothing yet. It is
+measured again when the benches exist.

@@ -135,8 +135,9 @@ covers each one and whether that test exists at this stage.
        times each signoff check alone. A stage over budget loses sweep points,
        not checks. The specification's 60 min is met on 8 cores only, and the
        2-core figure is stated.
-     - build/ci_times.txt, printed by each CI run
-     - not yet (first CI run)
+     - build/ci_times.txt, printed by each CI run, and the stage table of
+       doc/ci_budget.rst
+     - exists (first cells)
    * - B3
      - high
      - A 6 mm Metal3 line 0.2 um wide is 2.64 kohm and 1.14 pF. Against a
