@@ -241,4 +241,3 @@ check_placement -verbose
 
 write_db      $out/$design.odb
 write_def     $out/$design.def
-write_verilog -remove_cells fill_1 $out/$design.v

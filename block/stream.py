@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import os
 import pathlib
 import re
 import sys
@@ -13,7 +12,7 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from odrac.rules import KIT  # noqa: E402
+from odrac import rules  # noqa: E402
 
 DESIGN    = "link16"
 DEF       = ROOT / "build" / "block" / "link16.def"
@@ -23,11 +22,9 @@ CELL_GDS  = ROOT / "build" / "gds"
 TECH_LEF  = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 
-# kit layers of the block's port labels (Metal1 to TopMetal2)
-METALS    = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
-             "TopMetal1": 126, "TopMetal2": 134}
-PIN       = 2
-TEXT      = 25
+# layers that may carry the block's ports, and the purposes each port gets
+METALS    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+PURPOSES  = ("drawing", "pin", "text")
 
 
 class StreamError(RuntimeError):
@@ -35,13 +32,22 @@ class StreamError(RuntimeError):
 
 
 def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StreamError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / KIT / relative
+    try:
+        path = rules.kit_file(relative)
+    except rules.RuleError as error:
+        raise StreamError(str(error)) from None
     if not path.is_file():
         raise StreamError(f"{path} is missing")
     return path
+
+
+def port_layers():
+    """{(metal, purpose): (layer, datatype)} from the kit's layer properties."""
+    names = {(metal, purpose): f"{metal}.{purpose}" for metal in METALS for purpose in PURPOSES}
+    try:
+        return rules.read_layers(kit_file(rules.LAYER_PROPERTIES), names)
+    except rules.RuleError as error:
+        raise StreamError(str(error)) from None
 
 
 # ============================================================================
@@ -132,15 +138,16 @@ def stream(def_path, out, cell_lef, cell_gds):
     # The reader's pin shapes and names follow the map file. They are
     # replaced by one shape on the metal, its pin layer and its text layer
     # for each port shape of the DEF, since the kit's LVS reads those layers.
-    for number in METALS.values():
-        for purpose in (PIN, TEXT):
-            top.shapes(layout.layer(number, purpose)).clear()
+    kit_layers = port_layers()
+    for metal in METALS:
+        for purpose in ("pin", "text"):
+            top.shapes(layout.layer(*kit_layers[(metal, purpose)])).clear()
     scale = layout.dbu * int(units[1])
     for net, metal, box in ports(text):
         box = db.Box(box.left / scale, box.bottom / scale, box.right / scale, box.top / scale)
-        top.shapes(layout.layer(METALS[metal], 0)).insert(box)
-        top.shapes(layout.layer(METALS[metal], PIN)).insert(box)
-        top.shapes(layout.layer(METALS[metal], TEXT)).insert(db.Text(net, db.Trans(box.center())))
+        top.shapes(layout.layer(*kit_layers[(metal, "drawing")])).insert(box)
+        top.shapes(layout.layer(*kit_layers[(metal, "pin")])).insert(box)
+        top.shapes(layout.layer(*kit_layers[(metal, "text")])).insert(db.Text(net, db.Trans(box.center())))
 
     for index in layout.layer_indexes():
         if layout.get_info(index).layer < 0:

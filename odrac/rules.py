@@ -185,7 +185,7 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def _kit_file(relative):
+def kit_file(relative):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuleError(f"PDK_ROOT is not set, so $PDK_ROOT/{KIT}/{relative} cannot be found")
@@ -217,7 +217,8 @@ def read_deck(path):
     return values
 
 
-def read_layers(path):
+def read_layers(path, names=LAYERS):
+    """(layer, datatype) of each name, from the kit's names in the properties."""
     view = klayout.lay.LayoutView()
     try:
         view.load_layer_props(str(path))
@@ -232,10 +233,10 @@ def read_layers(path):
             found.setdefault(node.name, (node.source_layer, max(node.source_datatype, 0)))
         iterator.next()
 
-    missing = [kit_name for kit_name in LAYERS.values() if kit_name not in found]
+    missing = [kit_name for kit_name in names.values() if kit_name not in found]
     if missing:
         raise RuleError(f"layer properties {path} lack {', '.join(missing)}")
-    return {name: found[kit_name] for name, kit_name in LAYERS.items()}
+    return {name: found[kit_name] for name, kit_name in names.items()}
 
 
 def _merge_pdkmaster(tech, label, deck):
@@ -263,9 +264,9 @@ def load(kit=KIT, source="auto", deck=None, layer_properties=None):
     if source not in ("auto", "pdkmaster", "deck"):
         raise RuleError(f"rule source {source!r} is not one of auto, pdkmaster, deck")
 
-    deck_path = Path(deck) if deck is not None else _kit_file(DECK)
+    deck_path = Path(deck) if deck is not None else kit_file(DECK)
     if layer_properties is None:
-        layer_properties = _kit_file(LAYER_PROPERTIES)
+        layer_properties = kit_file(LAYER_PROPERTIES)
     layer_path = Path(layer_properties)
     deck_values = read_deck(deck_path)
     layers = read_layers(layer_path)

@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import functools
-import os
 import pathlib
 import re
 import subprocess
@@ -14,7 +13,7 @@ import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
-from odrac import cells
+from odrac import cells, rules
 from odrac.layout import DBU, context
 
 TAP       = "tap_1"
@@ -26,7 +25,7 @@ FILLING   = ("dlyp4_1", "dly2_1", "cms_rx_1")
 
 # One deck process of one thread for each row, the two rows side by side.
 # --mp 2 starts one KLayout run per table and took 104 s for one row.
-DRC_DIR   = pathlib.PurePath("ihp-sg13g2/libs.tech/klayout/tech/drc")
+DRC_DIR   = pathlib.PurePath("libs.tech/klayout/tech/drc")
 WORKERS   = 1
 THREADS   = 1
 
@@ -129,10 +128,10 @@ LATCHUP = ("LU.a", "LU.b")
 
 
 def runner():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TieRowError("PDK_ROOT is not set")
-    script = pathlib.Path(root) / DRC_DIR / "run_drc.py"
+    try:
+        script = rules.kit_file(DRC_DIR / "run_drc.py")
+    except rules.RuleError as error:
+        raise TieRowError(str(error)) from None
     if not script.is_file():
         raise TieRowError(f"kit DRC runner {script} is missing")
     return script
