@@ -53,8 +53,12 @@ block: views
 test: setup
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -q tests
 
+# the time of each check, the benches and faults among them, goes into
+# build/ci_times.txt even when the run fails
 signoff: views lib block
-	@$(STAGE) "signoff run" signoff run signoff/odrac.toml
+	@$(STAGE) "signoff run" signoff run signoff/odrac.toml; status=$$?; \
+	$(PYTHON) -m odrac.citimes build/signoff/odrac/report.json --require spec,faults \
+		>> build/ci_times.txt || status=1; exit $$status
 
 primitives: setup
 	@$(STAGE) "primitive layouts" $(PYTHON) -m odrac.instances

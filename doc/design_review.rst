@@ -86,8 +86,9 @@ covers each one and whether that test exists at this stage.
      - The cut input is tied to VSS in generator and CDL. A figure
        settled_swing in the short swing bench (both drivers over the weak
        driver alone, at most 1.25) catches the strong PMOS held on.
-     - fault feedback_cut must fail spec:settled_swing
-     - not yet (benches)
+     - fault feedback_cut, which fails spec:settled_swing (2.78 typical,
+       2.84 slow) in ``signoff run``; doc/proof.rst section 4
+     - exists (benches)
    * - L1
      - high
      - ``tapcell -distance 36`` on odrac_site rows placed taps 72 um apart and
@@ -150,8 +151,9 @@ covers each one and whether that test exists at this stage.
      - the schematic-level sizing study of the drivers at the slow corner
        (``study/drivers/run.sh``, doc/drivers.rst), then the swing and link
        benches at the slow corner
-     - exists (drivers) for the study on the document line; not yet
-       (benches) for the kit line
+     - exists (drivers) for the study on the document line; exists
+       (benches) for the swing bench on the kit line at both corners,
+       doc/proof.rst section 2; not yet (link bench)
    * - B4
      - medium
      - Without a time window the receiver chain resolves +2.1/−2.3 mV at DC.
@@ -159,8 +161,10 @@ covers each one and whether that test exists at this stage.
        hardly constrain anything.
      - The step is held for 500 ps, and Y must come within 10% of the rail
        inside that window.
-     - rx bench, and a test in which a step that settles in 600 ps fails
-     - not yet (benches)
+     - rx bench in ``signoff run`` at both corners (doc/proof.rst
+       section 1), and tests/test_bench_rx.py, in which a receiver whose
+       output arrives 600 ps after the step finds no bracket and fails
+     - exists (benches)
    * - B5
      - medium
      - Equal wire and buf_8 delay gives segments of 1.38 mm (typ) and 1.94 mm
@@ -206,8 +210,11 @@ work. Its cases are listed below with the test or run that covers each one.
      - A separate slow-corner line, with R and C scaled by the kit's maximum
        over nominal OpenRCX rules and R taken at 125 C, in every slow-corner
        bench with a line, the voltage-mode reference included.
-     - line model tests, and the swing and link benches at the slow corner
-     - not built yet (``odrac-line:slow_corner_line``)
+     - line model tests (tests/test_line.py), and the swing bench at the
+       slow corner on the slow line (tests/test_bench_swing.py checks that
+       the corner's settings choose it); the link benches follow
+     - exists (benches) for the line and the swing bench; not yet (link
+       bench)
    * - S2
      - high
      - A test of taps one site past the old bound could not fail. The bound
@@ -248,9 +255,10 @@ work. Its cases are listed below with the test or run that covers each one.
      - The max over nominal ratios are read at the tables' width and stated,
        and the temperature coefficient is read from ``Rparasitic`` in the
        kit's resistors_mod.lib.
-     - line model tests: a garbled rule entry fails, and the slow R per mm
-       is compared with a hand calculation
-     - not built yet (``odrac-line:kit_line``)
+     - line model tests in tests/test_line.py: garbled and truncated rule
+       entries fail, and the slow R per mm (331.8 ohm) is compared with a
+       hand calculation; ratios and width stated in doc/line.rst section 5
+     - exists (benches)
 
 3 Status keys
 -------------

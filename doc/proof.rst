@@ -1,0 +1,200 @@
+Receiver and swing benches
+==========================
+
+Two benches measure what the specification asks of the receiver and of the
+line level that the drivers hold. ``rx`` finds the least step at the input of
+cms_rx_1 that brings its output to the rail in time, and ``swing`` measures
+the settled line swing at the far end of the 6 mm kit line, first with
+cms_wtx_1 alone and then with cms_otx_1 beside it. Both are Python commands
+(``python3 -m odrac.bench rx`` and ``python3 -m odrac.bench swing``) that
+``signoff run`` calls once for each corner on the netlists that it has
+extracted from the layouts. The line is the one of doc/line.rst for the
+corner, the typical line at typ_1p20V_25C and the slow line at
+slow_1p08V_125C.
+
+The figures in this document come from ``signoff run signoff/odrac.toml`` on
+the commit that added this document.
+
+1 Receiver step
+---------------
+
+A replica of cms_rx_1 with its input open gives the termination point. Two
+more receivers have their input forced by a source to the termination point,
+and at 0.5 ns one input steps up and the other down by the step under test,
+with a 10 ps edge. Each output Y carries 5 fF. The step is held for 500 ps,
+and a direction resolves the step when Y comes within 10% of the rail of that
+direction inside this window (at least 0.9 VDD for a step up, at most
+0.1 VDD for a step down). The greatest and least value of Y in the window
+decide it, so no measure can miss.
+
+The least step is found by bisection in each direction between 0 and 300 mV
+down to 0.25 mV, with both directions simulated in one run. The bounds are
+simulated first: a step of 0 mV that resolves, or a step of 300 mV that does
+not, stops the bench with an error, because the search then has no bracket.
+The bench prints the worse of the two directions as step_mv, and both
+directions beside it. The results are given below.
+
+.. list-table:: Table 1. Least step resolved inside 500 ps
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - specification
+   * - step up, mV
+     - 6.30
+     - 12.89
+     -
+   * - step down, mV
+     - 6.74
+     - 12.89
+     -
+   * - step_mv, the worse, mV
+     - 6.74
+     - 12.89
+     - at most 30
+
+The schematic-level study of doc/drivers.rst section 4 found 10 and 15 mV on
+its grid of 5 mV, which agrees with these figures.
+
+2 Line swing
+------------
+
+The swing bench drives A low at 2 ns and high again 150 ns later, with ramps of
+0.33 ns, into two lanes. One lane has cms_wtx_1 alone, the other cms_wtx_1 and
+cms_otx_1 on the same A and line pin, and both drive the 6 mm line into
+cms_rx_1 with 5 fF on Y. The far-end voltage is read at the end of each hold,
+and its difference is the settled peak-to-peak swing. settled_ratio is the
+swing of the lane with both drivers over that of the weak driver alone, so it
+is near 1 when the strong driver releases the line. The bench also prints the
+largest change of any of the four levels over the last 20 ns of its hold
+(drift_mv), which shows whether the levels had settled. The results are listed
+below.
+
+.. list-table:: Table 2. Settled swing at the receiver end of the 6 mm line
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - specification
+   * - line
+     - kit typical
+     - kit slow
+     -
+   * - weak_mv, weak driver alone, mV
+     - 138.36
+     - 128.76
+     - 60 to 250
+   * - both drivers, mV
+     - 138.36
+     - 128.77
+     -
+   * - settled_ratio
+     - 1.000
+     - 1.000
+     - at most 1.25
+   * - drift_mv, mV
+     - 0.000
+     - 0.001
+     -
+
+3 Swing from the operating point
+--------------------------------
+
+The settled swing is the weak driver's static current times R_L of the
+termination (Current Mode Interconnect, section 1.7.3). ``python3 -m
+odrac.bench swing_static`` computes it a second way, from ngspice operating
+points of the weak lane on the same line. The current through the line is
+read at either level of A, and R_L is the change of the termination point of
+a replica cms_rx_1 under a test current of plus and minus 1 uA. The next table
+gives this computation on the extracted netlists of the run above.
+
+.. list-table:: Table 3. Swing from the operating point against the transient
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - quantity
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - unit
+   * - weak current, A high
+     - 22.24
+     - 10.49
+     - uA
+   * - weak current, A low
+     - 25.50
+     - 12.32
+     - uA
+   * - R_L of the termination
+     - 2.93
+     - 5.77
+     - kohm
+   * - both currents times R_L
+     - 139.88
+     - 131.65
+     - mV
+   * - far-end levels of the same operating points
+     - 138.36
+     - 128.77
+     - mV
+   * - weak_mv from the transient (Table 2)
+     - 138.36
+     - 128.76
+     - mV
+
+The product of current and R_L is 1.1% and 2.2% above the transient swing,
+because R_L is a small-signal value and the termination is less steep over a
+swing of about 65 mV each way. tests/test_bench_swing.py runs both
+computations on the schematics at the typical corner and holds them within
+15% of each other, and holds the transient to the operating points' far-end
+levels within 1%.
+
+4 Planted faults
+----------------
+
+Two planted faults must make the swing bench fail. Each is a patch under
+tests/faults/ that signoff applies to a copy of the project, whose layout is
+then remade without a new characterisation, and signoff then runs only the
+named row. The next table gives the figures of each faulty copy.
+
+.. list-table:: Table 4. Swing bench on the faulty copies
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - fault
+     - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - limit
+   * - termination_cut
+     - weak_mv, mV
+     - 579.5
+     - 495.7
+     - at most 250
+   * - feedback_cut
+     - settled_ratio
+     - 2.784
+     - 2.835
+     - at most 1.25
+
+termination_cut removes the strap between the input and the output of the
+termination inverter of cms_rx_1, so the line is unterminated and the weak
+driver pulls it close to its own limits. The levels then still creep by 5.8
+and 7.2 mV over the last 20 ns of each hold, which does not change the
+verdict. feedback_cut ties the input of the feedback inverter of cms_otx_1 to
+VSS, so the strong PMOS stays on while A is high and the high level of the
+lane with both drivers rises by 247 mV (typical) and 236 mV (slow). The weak lane is unchanged.
+Both faults are caught by the rows named in signoff/odrac.toml,
+spec:line_swing_max and spec:settled_swing.
+
+5 Run time
+----------
+
+On 8 cores the two benches at both corners took 27 s run alone with
+``signoff run signoff/odrac.toml --only spec``, and 30 s pinned to 2 cores,
+of which the slow-corner swing transient is the longest run. The four faults
+together took 81 s alone on 8 cores and 159 s on 2 cores. doc/ci_budget.rst
+has these beside their budgets.

@@ -1,0 +1,84 @@
+# ============================================================================
+# setting.py  Corner, netlists and run folders of one bench run
+# ============================================================================
+
+import dataclasses
+import os
+import pathlib
+
+from odrac.char import decks, run
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    folder: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_RES", "SIGNOFF_CAP")
+
+
+def from_environment(environment=None):
+    """The setting that signoff gives a command bench through its environment."""
+    environment = os.environ if environment is None else environment
+    missing = [name for name in VARIABLES if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the benches run under signoff")
+    values = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            values[name] = float(environment[name])
+        except ValueError:
+            raise BenchError(f"{name} = {environment[name]!r} is not a number") from None
+    setting = Setting(
+        folder=pathlib.Path(environment["SIGNOFF_DIR"]).resolve(),
+        header=pathlib.Path(environment["SIGNOFF_HEADER"]).resolve(),
+        netlist=pathlib.Path(environment["SIGNOFF_NETLIST"]).resolve(),
+        vdd=values["SIGNOFF_VDD"],
+        temp=values["SIGNOFF_TEMP"],
+        res=environment["SIGNOFF_RES"],
+        cap=environment["SIGNOFF_CAP"],
+    )
+    for path in (setting.header, setting.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if setting.vdd <= 0:
+        raise BenchError(f"supply {setting.vdd:g} V is not positive")
+    return setting
+
+
+def head(setting, title):
+    """Title line, models and netlists of a bench deck."""
+    return [
+        f"* {title}",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        decks.OPTIONS,
+    ]
+
+
+def simulate(setting, name, lines, expected):
+    """Run one deck in its own folder under the bench's folder; its values by name."""
+    folder = setting.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text("\n".join(lines) + "\n")
+    (folder / "expected.txt").write_text("\n".join(expected) + "\n")
+    (folder / ".spiceinit").write_text(decks.spiceinit())
+    try:
+        return run.run(folder)
+    except run.RunError as error:
+        raise BenchError(str(error)) from None
+
+
+def echo(name, vector):
+    return f'echo "odrac {name} = $&{vector}"'

@@ -20,7 +20,7 @@ more than 19.86 um from a tie. The edges and their rules are derived in
 ## 2 Cells
 
 The cells built so far are listed below. The rest of the set is on the pending
-list (section 8).
+list (section 9).
 
 | cell      | pins         | function                                          | sites |
 |-----------|--------------|---------------------------------------------------|-------|
@@ -173,7 +173,28 @@ size, the cells and each line's routed length from the database into
 described in doc/block.rst, and the sign-off's `routed` check runs the kit's
 DRC and LVS on it.
 
-## 6 Tools
+## 6 Line and benches
+
+The link benches drive a 6 mm line of Metal5, 0.42 um wide, between grounded
+Metal5 shields over a Metal4 plane. `python -m odrac.line` computes its R, L
+and C per mm from the kit's typical ITF, scales R and C for the slow corner by
+the kit's maximum over nominal OpenRCX rules and R to 125 C with the
+temperature coefficient of the kit's metal resistor model, and prints the
+three lines (kit typical, kit slow and the document line) side by side.
+`--out DIR` writes each as a 60-section ngspice subcircuit. The arithmetic is
+in doc/line.rst.
+
+`python3 -m odrac.bench rx` and `python3 -m odrac.bench swing` are the
+receiver-step and line-swing benches. `signoff run` calls them at each corner
+on the netlists it extracts, through the `[[bench]]` entries of
+`signoff/odrac.toml`, and they print the figures that the specification
+limits. `python3 -m odrac.bench swing_static` computes the settled swing a
+second way, from operating points. The benches and their results are
+described in doc/proof.rst. Both study scripts of doc/line.rst section 7,
+`study/line/run.sh` (a field solve of the line's cross-section) and
+`study/line/rcx.sh` (OpenRCX on a probe layout), run apart from CI.
+
+## 7 Tools
 
 The project needs these tools on the machine:
 
@@ -191,7 +212,7 @@ PDKMaster (pdkmaster 0.12.1 with c4m-pdk-ihpsg13g2 0.1.3, both from PyPI).
 Rules that PDKMaster does not carry, and every rule when it cannot be imported,
 come from the kit's DRC deck defaults. Every build prints which source was read.
 
-## 7 Build and test
+## 8 Build and test
 
 Both commands set themselves up on a fresh machine. They install the Debian
 packages in `debian-packages.txt` where missing and a venv under `.venv` from
@@ -229,7 +250,7 @@ against which tests/test_balance.py holds the fall slew of dly2_1 and dlyp4_1.
 With `--check` first it also runs dly2_1 of the last commit on both its
 netlists.
 
-## 8 Sign-off
+## 9 Sign-off
 
 `signoff run signoff/odrac.toml` judges what `make` has just built. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends in
