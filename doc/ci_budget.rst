@@ -12,10 +12,12 @@ run and the machine allows 120.
 The next table sets the budget of each stage beside the time measured on the
 library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
 and dlyp4_1 with their Liberty at two corners, the 16-bit link block and the
-48 primitive instances). The 8-core column is the clean-clone run of
-``.ci/run`` on commit e92a99a, and the 2-core column is the same command on the
-same commit pinned with ``taskset -c 0,1``. Stages that do not exist yet are
-marked as such.
+48 primitive instances, with the rx and swing benches and four planted faults
+in the signoff run). The 8-core column is the clean-clone run of ``.ci/run``
+on commit 326012a, and the 2-core column is the same command on the same
+commit pinned with ``taskset -c 0,1``. The benches and the faults run inside
+``signoff run``, and their lines give the times of the spec and faults checks
+that build/ci_times.txt takes from the run's report.json.
 
 .. list-table::
    :header-rows: 1
@@ -29,57 +31,63 @@ marked as such.
      - note
    * - install (apt, venv)
      - 4 min
-     - 42 s
+     - 37 s
      - 4 min
-     - 42 s
+     - 30 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
-     - 46 s
+     - 62 s
      - 3 min
      - 51 s
-     - pytest, one process; the two tie rows through the kit's DRC take about 40 s of it
+     - pytest, one process; the two tie rows through the kit's DRC take about 40 s of it, the swing bench on the schematics about 25 s
    * - layout, LEF and pin access
      - 1 min
-     - 10 s
+     - 9 s
      - 2 min
-     - 14 s
+     - 11 s
      - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
-     - 168 s
+     - 133 s
      - 12 min
-     - 562 s
+     - 434 s
      - 36 ngspice runs, 1,624 transients
    * - block flow
      - 3 min
-     - 10 s
+     - 7 s
      - 6 min
-     - 12 s
-     - row values, OpenROAD (5 s and 6 s), stream and report
+     - 8 s
+     - row values, OpenROAD, stream and report
    * - signoff run, every check
      - 18 min
-     - 82 s
+     - 70 s
      - 48 min
-     - 204 s
+     - 196 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
-   * - primitive instances
-     - in the line above
-     - 21 s
-     - in the line above
-     - 37 s
-     - 48 layouts drawn in 4 s, then ``signoff run signoff/primitives.toml``
    * - signoff spec benches
      - 8 min
-     - not built
+     - 34 s
      - 25 min
-     - not built
-     -
+     - 83 s
+     - within the line above: rx and swing at two corners
+   * - signoff faults
+     - 4 min
+     - 35 s
+     - 10 min
+     - 99 s
+     - within the signoff run: dlyp4_swap, dly2_half_arc, termination_cut and feedback_cut
+   * - primitive instances
+     - in the signoff run
+     - 11 s
+     - in the signoff run
+     - 18 s
+     - 48 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
    * - total
      - 40 min
-     - 385 s
+     - 332 s
      - 100 min
-     - 931 s
+     - 751 s
      -
 
 The budget of the signoff run is the sum of the plan's budgets for the drawn
@@ -97,23 +105,25 @@ on 8 cores) then took 105 s on c0cbb96 and 106 s on 919e4ad, the commit before
 dly2_1 changed, one after the other on the same machine, so the change of cell
 did not slow the stage, and the spread between runs is the machine's. On
 commit e92a99a, which changed no deck, the stage took 165 s on 8 cores and
-558 s on 2 cores, still within its budget.
+558 s on 2 cores, and on commit 326012a, which changed none either, 133 s and
+434 s, still within its budget.
 
 The block flow of about 8,900 instances, most of them fill_1, takes a few
 seconds in OpenROAD with four threads. Its budget of 3 minutes was set for the
 plan's block of about 300 cells with the support cells and the CMS-Fpw lanes,
 and it leaves room for those.
 
-The primitive instances share the budget of the drawn checks. At 21 s for 48
-layouts on 8 cores they take about 4% of it, so the set can grow if a new parameter case
+The primitive instances share the budget of the drawn checks. At 11 s for 48
+layouts on 8 cores they take about 2% of it, so the set can grow if a new parameter case
 needs an instance.
 
 2 Sign-off checks alone
 -----------------------
 
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
-CHECK``, the drawn checks on commit e906d8a, routed on e92a99a and the others
-on commit ce83e21, on 8 cores and pinned to 2 cores. Each time includes the time signoff spends
+CHECK``, the drawn checks on commit e906d8a, routed on e92a99a, spec and
+faults on 326012a and the others on commit ce83e21, on 8 cores and pinned to
+2 cores. Each time includes the time signoff spends
 reading the configuration.
 
 =========  ==============  ==============  ==========================================
@@ -130,12 +140,15 @@ logic      4.5 s           5.3 s           five cells with outputs, two corners
 liberty    1.0 s           0.8 s           two Liberty files of seven cells
 arcs       6.8 s           12.1 s          five cells with arcs, two corners
 rebuilt    0.7 s           0.5 s           LEF, Liberty, termination report and Verilog
-faults     22.6 s          44.9 s          dlyp4_swap and dly2_half_arc
+spec       25.6 s          34.6 s          rx and swing, two corners each
+faults     63.2 s          163.2 s         dlyp4_swap, dly2_half_arc, termination_cut, feedback_cut
 routed     29 s            34 s            the 16-bit block, DRC with extra rules and LVS
 =========  ==============  ==============  ==========================================
 
 On 8 cores, drc of the 24 primitive instances of commit e906d8a alone took 8.3 s and lvs
 1.2 s, and drc of the 48 instances of commit c363342 took 7 s within a whole run.
-routed was run alone on commit e92a99a, the first with the block. The check
-spec only reports its missing benches, so its time says nothing yet. It is
-measured again when the benches exist.
+routed was run alone on commit e92a99a, the first with the block. On commit
+ce83e21 faults held dlyp4_swap and dly2_half_arc only and took 22.6 s and
+44.9 s. The two faults of the swing bench each remake one layout and run the
+swing bench at both corners. The remaining rows of spec wait for the link benches, which
+the plan budgets at about 10 PRBS7 runs of 2 minutes for each rate search.

@@ -12,8 +12,9 @@ extracted from the layouts. The line is the one of doc/line.rst for the
 corner, the typical line at typ_1p20V_25C and the slow line at
 slow_1p08V_125C.
 
-The figures in this document come from ``signoff run signoff/odrac.toml`` on
-the commit that added this document.
+The figures in this document come from ``signoff run signoff/odrac.toml`` in
+the clean-clone CI run of commit 326012a, whose cells are those of commit
+cc7d2ac.
 
 1 Receiver step
 ---------------
@@ -110,7 +111,8 @@ odrac.bench swing_static`` computes it a second way, from ngspice operating
 points of the weak lane on the same line. The current through the line is
 read at either level of A, and R_L is the change of the termination point of
 a replica cms_rx_1 under a test current of plus and minus 1 uA. The next table
-gives this computation on the extracted netlists of the run above.
+gives this computation on the netlists that ``signoff sim signoff/odrac.toml
+swing`` extracted from the same layouts.
 
 .. list-table:: Table 3. Swing from the operating point against the transient
    :header-rows: 1
@@ -193,8 +195,9 @@ spec:line_swing_max and spec:settled_swing.
 5 Run time
 ----------
 
-On 8 cores the two benches at both corners took 27 s run alone with
-``signoff run signoff/odrac.toml --only spec``, and 30 s pinned to 2 cores,
-of which the slow-corner swing transient is the longest run. The four faults
-together took 81 s alone on 8 cores and 159 s on 2 cores. doc/ci_budget.rst
-has these beside their budgets.
+On commit 326012a the two benches at both corners took 25.6 s run alone with
+``signoff run signoff/odrac.toml --only spec`` on 8 cores and 34.6 s pinned
+to 2 cores. In the CI run of that commit, with the other checks beside them,
+the four runs took 12 to 28 s (rx) and 26 to 33 s (swing).
+The four faults together took 63.2 s alone on 8 cores and 163.2 s on 2 cores.
+doc/ci_budget.rst has these beside their budgets.
