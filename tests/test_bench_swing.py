@@ -11,6 +11,8 @@ from odrac import line
 from odrac.bench import swing
 from odrac.bench.setting import BenchError, Setting
 
+from cdl import spice_subcircuit
+
 ROOT = pathlib.Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
 LANE = ("cms_wtx_1", "cms_otx_1", "cms_rx_1")
@@ -120,12 +122,8 @@ def schematic(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(f"* typical\n.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
                       ".temp 25\n.param vdd=1.2\n")
-    text = []
-    for cell in LANE:
-        for row in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
-            text.append("X" + row if row.startswith("M") else row)
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(text) + "\n")
+    netlist.write_text("".join(spice_subcircuit(ROOT / "cells" / f"{cell}.cdl") for cell in LANE))
     return header, netlist
 
 

@@ -14,6 +14,8 @@ from odrac.char import decks, liberty
 from odrac.char.liberty import LibertyError
 from odrac.char.run import run
 
+from cdl import spice_subcircuit
+
 ROOT        = Path(__file__).parent.parent
 CASES       = Path(__file__).parent / "cases" / "second"
 CELLS       = ROOT / "cells"
@@ -243,16 +245,6 @@ def test_capacitance_band_catches_factor_two(capacitance_ratio):
 # ============================================================================
 # Termination of cms_rx_1 A
 # ============================================================================
-def spice_subcircuit(path):
-    """CDL text for ngspice: the kit devices are subcircuits, so M lines become X lines."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if re.match(r"[mM]\S", line):
-            line = "X" + re.sub(r"\s+ng=\S+", "", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def device_path(device, instance="xdut"):
     inner = device["model"].lower()
     return f"@n.{instance}.x{device['name'].lower()}.n{inner}"

@@ -20,8 +20,6 @@ def deck(setting, up_mv, down_mv):
     edge = start + EDGE_PS * 1e-12
     lines = head(setting, f"cms_rx_1 steps of +{up_mv:g} mV and -{down_mv:g} mV from its termination point")
     lines += [
-        f"vvdd VDD 0 {setting.vdd:g}",
-        "vvss VSS 0 0",
         "xreplica vm vm_y VDD VSS cms_rx_1",
         f"vstep step 0 pwl(0 0 {start:.6g} 0 {edge:.6g} 1 1 1)",
         "",

@@ -58,12 +58,14 @@ def from_environment(environment=None):
 
 
 def head(setting, title):
-    """Title line, models and netlists of a bench deck."""
+    """Title line, models, netlists and supplies of a bench deck."""
     return [
         f"* {title}",
         f".include {setting.header}",
         f".include {setting.netlist}",
         decks.OPTIONS,
+        f"vvdd VDD 0 {setting.vdd:g}",
+        "vvss VSS 0 0",
     ]
 
 

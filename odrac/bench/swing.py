@@ -28,10 +28,6 @@ def _line_lines(setting):
     return line.subcircuit(line_for(setting), LINE, LENGTH_MM, SECTIONS).splitlines()
 
 
-def _supplies(setting):
-    return [f"vvdd VDD 0 {setting.vdd:g}", "vvss VSS 0 0"]
-
-
 # ----------------------------------------------------------------------------
 # Settled swing
 # ----------------------------------------------------------------------------
@@ -45,7 +41,6 @@ def deck(setting):
     high_at = rise + RAMP_NS + HOLD_NS
     lines = head(setting, "settled swing of cms_wtx_1 alone and with cms_otx_1 on the 6 mm line")
     lines += _line_lines(setting)
-    lines += _supplies(setting)
     lines += [
         f"vdata A 0 pwl(0 {vdd:g} {fall}n {vdd:g} {fall + RAMP_NS:g}n 0 "
         f"{rise}n 0 {rise + RAMP_NS:g}n {vdd:g})",
@@ -100,7 +95,6 @@ def static_deck(setting):
     """Weak current into the terminated line at either level of A, and R_L of a termination."""
     lines = head(setting, "weak driver current and termination resistance from operating points")
     lines += _line_lines(setting)
-    lines += _supplies(setting)
     lines += [
         f"vdata A 0 dc {setting.vdd:g}",
         "xweak A near VDD VSS cms_wtx_1",
