@@ -113,6 +113,7 @@ def environment(tmp_path):
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "header.spice"),
         "SIGNOFF_NETLIST": str(CASES / "no_rx.spice"), "SIGNOFF_VDD": "1.2",
         "SIGNOFF_TEMP": "25", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
+        "SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_PROCESS": "tt",
     }
 
 

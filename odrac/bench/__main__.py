@@ -12,6 +12,8 @@ BENCHES = {
     "rx": ("rx", "measure"),
     "swing": ("swing", "measure"),
     "swing_static": ("swing", "measure_static"),
+    "link": ("link", "measure"),
+    "link_doc": ("link", "measure_doc"),
 }
 
 

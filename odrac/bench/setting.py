@@ -22,10 +22,12 @@ class Setting:
     temp: float
     res: str
     cap: str
+    corner: str = "typ_1p20V_25C"
+    process: str = "tt"
 
 
 VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-             "SIGNOFF_RES", "SIGNOFF_CAP")
+             "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_CORNER", "SIGNOFF_PROCESS")
 
 
 def from_environment(environment=None):
@@ -48,6 +50,8 @@ def from_environment(environment=None):
         temp=values["SIGNOFF_TEMP"],
         res=environment["SIGNOFF_RES"],
         cap=environment["SIGNOFF_CAP"],
+        corner=environment["SIGNOFF_CORNER"],
+        process=environment["SIGNOFF_PROCESS"],
     )
     for path in (setting.header, setting.netlist):
         if not path.is_file():

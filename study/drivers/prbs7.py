@@ -3,19 +3,14 @@
 # prbs7.py  PRBS7 piecewise-linear sources for the link decks
 # ============================================================================
 import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from odrac.bench.pattern import prbs7  # noqa: E402
 
 PASSES = 2
 TAIL_BITS = 4
-
-
-def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def points(bits, period, edge, high):

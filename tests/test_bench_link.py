@@ -1,0 +1,485 @@
+# ============================================================================
+# test_bench_link.py  Pattern, eye, rate search and figures of the link bench
+# ============================================================================
+
+import pathlib
+
+import pytest
+
+from odrac import line
+from odrac.bench import chain, eye, link, pattern, waves
+from odrac.bench.setting import BenchError, Setting
+from odrac.char import liberty
+from odrac.char.liberty import LibertyError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "bench"
+PERIOD = 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------------
+
+def test_prbs7_repeats_after_127_bits():
+    bits = pattern.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert "1" * 7 in "".join(map(str, bits[:127]))
+    assert "0" * 7 not in "".join(map(str, bits[:127] * 2))
+
+
+def test_measured_pass_is_the_second():
+    assert list(pattern.measured(5)) == list(range(132, 259))
+
+
+def test_source_reaches_the_rail_inside_a_long_bit():
+    points = pattern.source_points([0, 1, 1, 0], PERIOD, 0.5e-9, 1.2)
+    expected = [(0.0, 0.0), (1e-9, 0.0), (1.5e-9, 1.2), (3e-9, 1.2), (3.5e-9, 0.0)]
+    assert [time for time, _ in points] == pytest.approx([time for time, _ in expected])
+    assert [value for _, value in points] == [value for _, value in expected]
+
+
+def test_source_turns_back_inside_a_short_bit():
+    points = pattern.source_points([0, 1, 0, 0], PERIOD, 2e-9, 1.2)
+    assert points[2] == (2e-9, pytest.approx(0.6))
+    assert points[-1] == (pytest.approx(3e-9), 0.0)
+    times = [time for time, _ in points]
+    assert times == sorted(set(times))
+    assert all(0.0 <= value <= 1.2 for _, value in points)
+
+
+@pytest.mark.parametrize("rate", [0.5, 1.0, 1.82, 2.0625, 2.4375, 4.5])
+def test_source_breakpoints_increase_as_written(rate):
+    period = 1e-9 / rate
+    bits = pattern.prbs7(254)
+    lines = pattern.pwl("vdata", "data", pattern.source_points(bits, period, 0.3294e-9 / 0.6, 1.2))
+    times = [float(text.split()[1]) for text in lines[1:-1]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("levels, period, ramp", [
+    ([0, 2, 1], PERIOD, 0.5e-9),
+    ([], PERIOD, 0.5e-9),
+    ([0, 1], 0.0, 0.5e-9),
+    ([0, 1], PERIOD, -1e-12),
+])
+def test_source_garbled(levels, period, ramp):
+    with pytest.raises(BenchError):
+        pattern.source_points(levels, period, ramp, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Waveform tables
+# ----------------------------------------------------------------------------
+
+def table(tmp_path, text, name="waves.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+GOOD = " time v(a) v(b)\n 0 0 1\n 1e-9 1 0\n 2e-9 0.5 0.25\n"
+
+
+def test_table_read(tmp_path):
+    read = waves.read(table(tmp_path, GOOD), ["v(a)", "v(b)"])
+    assert read.at("v(a)", 1.5e-9) == pytest.approx(0.75)
+    assert read.at("v(b)", 2e-9) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(a)\n 0 0\n 1e-9 1\n", "columns"),
+    (" time v(a) v(b)\n 0 0 1\n 1e-9 x 0\n", "not a row of numbers"),
+    (" time v(a) v(b)\n 0 0 1\n 1e-9 1\n", "fields"),
+    (" time v(a) v(b)\n 0 0 1\n 0 1 0\n", "does not increase"),
+    (" time v(a) v(b)\n 0 0 1\n 1e-9 nan 0\n", "not finite"),
+    (" time v(a) v(b)\n 0 0 1\n", "too few"),
+])
+def test_table_garbled(tmp_path, text, message):
+    with pytest.raises(BenchError, match=message):
+        waves.read(table(tmp_path, text), ["v(a)", "v(b)"])
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(BenchError):
+        waves.read(tmp_path / "waves.txt", ["v(a)"])
+
+
+def test_sample_outside_the_run_fails(tmp_path):
+    read = waves.read(table(tmp_path, GOOD), ["v(a)", "v(b)"])
+    with pytest.raises(BenchError, match="outside"):
+        read.at("v(a)", 2.1e-9)
+    with pytest.raises(BenchError, match="no vector"):
+        read.at("v(c)", 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Delays
+# ----------------------------------------------------------------------------
+
+def square(levels, delay, high=1.2, edge=20e-12):
+    """Times and values of a square wave of bit levels, delayed, with straight edges."""
+    time, values = [0.0], [high * levels[0]]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * PERIOD + delay
+            time += [start, start + edge]
+            values += [high * levels[index - 1], high * levels[index]]
+    time.append(len(levels) * PERIOD + 1e-9)
+    values.append(values[-1])
+    return time, values
+
+
+def test_delays_worse_edge_in_both_orders():
+    inputs = [(1e-9, 1), (2e-9, -1), (4e-9, 1), (5e-9, -1)]
+    slow_rise = [(1.3e-9, 1), (2.2e-9, -1), (4.25e-9, 1), (5.2e-9, -1)]
+    slow_fall = [(1.2e-9, 1), (2.3e-9, -1), (4.2e-9, 1), (5.25e-9, -1)]
+    rise, fall = waves.delays(inputs, slow_rise, 0, 6e-9)
+    assert (rise, fall) == (pytest.approx(0.3e-9), pytest.approx(0.2e-9))
+    assert waves.worse_edge(rise, fall) == (rise, "rise")
+    rise, fall = waves.delays(inputs, slow_fall, 0, 6e-9)
+    assert (rise, fall) == (pytest.approx(0.2e-9), pytest.approx(0.3e-9))
+    assert waves.worse_edge(rise, fall) == (fall, "fall")
+
+
+def test_delays_only_inside_the_window():
+    inputs = [(1e-9, 1), (2e-9, -1), (4e-9, 1), (5e-9, -1)]
+    outputs = [(1.9e-9, 1), (2.2e-9, -1), (4.2e-9, 1), (5.2e-9, -1)]
+    rise, _ = waves.delays(inputs, outputs, 3e-9, 6e-9)
+    assert rise == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("outputs, message", [
+    ([(1.2e-9, 1), (2.2e-9, -1)], "crosses 2 times"),
+    ([(1.2e-9, -1), (2.2e-9, 1), (4.2e-9, 1), (5.2e-9, -1)], "does not follow"),
+    ([(0.9e-9, 1), (2.2e-9, -1), (4.2e-9, 1), (5.2e-9, -1)], "does not follow"),
+])
+def test_output_that_misses_an_edge_fails(outputs, message):
+    inputs = [(1e-9, 1), (2e-9, -1), (4e-9, 1), (5e-9, -1)]
+    with pytest.raises(BenchError, match=message):
+        waves.delays(inputs, outputs, 0, 6e-9)
+
+
+def test_crossings_of_a_square_wave():
+    time, values = square([0, 1, 1, 0, 1], 0.1e-9)
+    found = waves.crossings(waves.Waves(time, {"v(y)": values}), "v(y)", 0.6)
+    assert [sense for _, sense in found] == [1, -1, 1]
+    assert found[0][0] == pytest.approx(1.1e-9 + 10e-12)
+
+
+# ----------------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------------
+
+def test_slope_on_the_grid_ignores_close_breakpoint_points():
+    # a 1 mA/ns ramp with two simulator points 0.1 ps apart on it
+    time = [0.0, 1e-9, 1e-9 + 1e-16, 2e-9]
+    current = [0.0, 1e-3, 1e-3 + 1e-8, 2e-3]
+    raw = max(abs(b - a) / (t2 - t1) for a, b, t1, t2 in zip(current, current[1:], time, time[1:]))
+    assert raw > 50 * 1e6
+    slope = waves.steepest(waves.grid(time, current, 5e-12), 5e-12)
+    assert slope == pytest.approx(1e6, rel=0.01)
+
+
+def test_steepest_in_both_orders():
+    assert waves.steepest([0, 1, 3, 3.5], 1.0) == 2.0
+    assert waves.steepest([3.5, 3, 1, 0], 1.0) == 2.0
+
+
+def test_mean_of_a_triangle():
+    assert waves.mean([0.0, 1.0, 2.0], [0.0, 2.0, 0.0]) == pytest.approx(1.0)
+
+
+def supply_table(vdd_peak, vss_peak):
+    time = [index * 1e-11 for index in range(101)]
+    vdd = [-vdd_peak if index == 50 else -1e-5 for index in range(101)]
+    vss = [vss_peak if index == 60 else 1e-5 for index in range(101)]
+    return waves.Waves(time, {"i(vdd)": vdd, "i(vss)": vss})
+
+
+@pytest.mark.parametrize("vdd_peak, vss_peak", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_peak_is_the_greater_rail_in_both_orders(vdd_peak, vss_peak):
+    peak, slope, power = link.supply(supply_table(vdd_peak, vss_peak), "i(vdd)", "i(vss)", 0, 1e-9, 1.2)
+    assert peak == pytest.approx(2e-3)
+    assert slope == pytest.approx((2e-3 - 1e-5) / 1e-11, rel=0.01)
+    assert power > 0
+
+
+def test_current_drawn_from_the_supply_is_positive_power():
+    table = supply_table(1e-3, 1e-3)
+    _, _, power = link.supply(table, "i(vdd)", "i(vss)", 0, 1e-9, 1.2)
+    expected = 1.2 * waves.mean(table.time, [-value for value in table["i(vdd)"]])
+    assert power == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Eye against the termination point (design review L4)
+# ----------------------------------------------------------------------------
+
+STEP = 25e-3
+VDD = 1.2
+TERMINATION = 0.6
+
+
+def eye_table(bits, high_mv, low_mv, y_miss=None, open_from=0.0):
+    """Far end at the termination point plus high_mv for a 1 and minus low_mv for a 0,
+    settled from open_from of each bit on; Y full swing, with bit y_miss wrong."""
+    time, far, y = [], [], []
+    for index in range(len(bits)):
+        for share in (0.0, open_from, 0.999):
+            instant = (index + share) * PERIOD
+            if time and instant <= time[-1]:
+                continue
+            settled = share >= open_from
+            level = (high_mv if bits[index] else -low_mv) * 1e-3 if settled else 0.0
+            time.append(instant)
+            far.append(TERMINATION + level)
+            wrong = index == y_miss
+            y.append(VDD if bits[index] != wrong else 0.0)
+    tail = len(bits) * PERIOD + eye.LATENCY + PERIOD
+    time.append(tail)
+    far.append(far[-1])
+    y.append(y[-1])
+    return waves.Waves(time, {"v(far)": far, "v(vm)": [TERMINATION] * len(time), "v(y)": y})
+
+
+BITS = pattern.prbs7(254) + [0] * 8
+JUDGED = {index: BITS[index] for index in pattern.measured(0)}
+
+
+def verdict(table):
+    line_eye = eye.line_eye(table, JUDGED, 0.0, PERIOD)
+    margin = eye.output_margin(table, JUDGED, 0.0, PERIOD, VDD)
+    return line_eye, margin, eye.opens(line_eye, STEP, margin)
+
+
+def test_open_eye_passes():
+    line_eye, margin, opened = verdict(eye_table(BITS, 30, 30))
+    assert opened
+    assert line_eye.margin == pytest.approx(0.030)
+    assert margin == pytest.approx(0.1 * VDD)
+
+
+def test_small_centred_eye_fails():
+    line_eye, _, opened = verdict(eye_table(BITS, 13, 13))
+    assert line_eye.margin == pytest.approx(0.013)
+    assert not opened
+
+
+def test_offset_eye_fails():
+    line_eye, _, opened = verdict(eye_table(BITS, 28, -2))
+    assert line_eye.high == pytest.approx(0.028)
+    assert line_eye.low == pytest.approx(-0.002)
+    assert not opened
+
+
+def test_closed_eye_fails():
+    line_eye, _, opened = verdict(eye_table(BITS, -5, -5))
+    assert line_eye.margin < 0
+    assert not opened
+
+
+def test_open_eye_whose_y_misses_a_bit_fails():
+    line_eye, margin, opened = verdict(eye_table(BITS, 60, 60, y_miss=200))
+    assert line_eye.margin == pytest.approx(0.060)
+    assert margin < 0
+    assert not opened
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(25.0, 24.9), (24.9, 25.0)])
+def test_edge_just_under_the_step_fails_in_both_orders(high_mv, low_mv):
+    _, _, opened = verdict(eye_table(BITS, high_mv, low_mv))
+    assert not opened
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(40.0, 26.0), (26.0, 40.0)])
+def test_worse_edge_sets_the_margin_in_both_orders(high_mv, low_mv):
+    line_eye, _, opened = verdict(eye_table(BITS, high_mv, low_mv))
+    assert line_eye.margin == pytest.approx(0.026)
+    assert opened
+
+
+def test_best_instant_is_found_late_in_the_bit():
+    line_eye, _, opened = verdict(eye_table(BITS, 30, 30, open_from=0.6))
+    assert opened
+    assert line_eye.instant % PERIOD >= 0.6 * PERIOD
+
+
+def test_no_bits_or_no_step_fails():
+    table = eye_table(BITS, 30, 30)
+    with pytest.raises(BenchError):
+        eye.line_eye(table, {}, 0.0, PERIOD)
+    with pytest.raises(BenchError):
+        eye.line_eye(table, {index: 1 for index in range(130, 140)}, 0.0, PERIOD)
+    with pytest.raises(BenchError):
+        eye.opens(eye.Eye(0.03, 0.03, 0.03, 0.0), 0.0, 0.1)
+
+
+# ----------------------------------------------------------------------------
+# Rate search
+# ----------------------------------------------------------------------------
+
+def lane(limit, holes=()):
+    calls = []
+
+    def judge(rates):
+        calls.append(list(rates))
+        return {rate: rate <= limit and rate not in holes for rate in rates}
+    return judge, calls
+
+
+def test_search_brackets_the_rate():
+    judge, calls = lane(2.17)
+    passed, failed = link.search(judge)
+    assert passed <= 2.17 < failed
+    assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 64)
+    assert [len(rates) for rates in calls] == [9, 1, 1, 1]
+    assert link.FIGURE_RATE in calls[0]
+
+
+def test_search_at_the_lowest_rate():
+    passed, failed = link.search(lane(0.5)[0])
+    assert passed == 0.5
+    assert failed == pytest.approx(0.5625)
+
+
+def test_search_without_lower_bracket_fails():
+    with pytest.raises(BenchError, match="lower bracket"):
+        link.search(lane(0.49)[0])
+
+
+def test_search_without_upper_bracket_fails():
+    with pytest.raises(BenchError, match="upper bracket"):
+        link.search(lane(4.5)[0])
+
+
+def test_search_keeps_the_highest_pass_below_the_lowest_fail():
+    passed, failed = link.search(lane(3.2, holes=(1.5,))[0])
+    assert passed < 1.5
+    assert failed == 1.5
+
+
+# ----------------------------------------------------------------------------
+# Reference chain
+# ----------------------------------------------------------------------------
+
+def setting(tmp_path, res, temp, corner):
+    return Setting(folder=tmp_path, header=CASES / "header.spice", netlist=CASES / "no_rx.spice",
+                   vdd=1.2, temp=temp, res=res, cap=res, corner=corner)
+
+
+def buffers(lines):
+    return sum(1 for text in lines if text.split()[-1:] == [chain.BUFFER] and text.startswith("x"))
+
+
+def test_same_segment_count_at_both_corners(tmp_path):
+    typical = setting(tmp_path, "typ", 25.0, "typ_1p20V_25C")
+    slow = setting(tmp_path, "wcs", 125.0, "slow_1p08V_125C")
+    counts = []
+    for corner in (typical, slow):
+        lines, _, _ = link.chain_deck(corner, link.line_for(corner), 1.0)
+        counts.append(buffers(lines))
+    assert counts == [chain.SEGMENTS, chain.SEGMENTS]
+    lines, _, _ = link.chain_deck(slow, line.document_line(), 1.0)
+    assert buffers(lines) == chain.SEGMENTS
+
+
+def test_hand_estimate_within_one_segment():
+    length, count = chain.hand_segments()
+    assert 0 < length <= chain.LONGEST_MM
+    assert abs(count - chain.SEGMENTS) <= 1
+
+
+def test_segment_length_needs_a_bracket():
+    with pytest.raises(BenchError, match="lower bracket"):
+        chain.equal_delay_length(lambda length: 1.0)
+    with pytest.raises(BenchError, match="upper bracket"):
+        chain.equal_delay_length(lambda length: -1.0)
+    assert chain.equal_delay_length(lambda length: length - 2.0) == pytest.approx(2.0, abs=0.005)
+
+
+def test_solved_count_is_held_at_the_typical_corner_only():
+    chain.check_count(chain.SOLVED_AT, 3.72)
+    chain.check_count("slow_1p08V_125C", 4.1)
+    with pytest.raises(BenchError, match="round to 1"):
+        chain.check_count(chain.SOLVED_AT, 4.1)
+    with pytest.raises(BenchError, match="round to 3"):
+        chain.check_count(chain.SOLVED_AT, 2.3)
+
+
+def test_rounded_segments():
+    assert chain.rounded(3.72) == 2
+    assert chain.rounded(4.1) == 1
+    with pytest.raises(BenchError):
+        chain.rounded(0.0)
+
+
+def test_kit_cell_missing():
+    with pytest.raises(LibertyError, match="no cell nokit_buf"):
+        chain.kit_cell("library (kit) { }", "nokit_buf")
+    with pytest.raises(LibertyError, match="closing brace"):
+        chain.kit_cell("library (kit) { cell (nokit_buf) { area : 1; ", "nokit_buf")
+
+
+def test_lookup_inside_and_outside_the_table():
+    table = liberty.parse("""library (kit) { cell_rise (t) {
+        index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("1, 2", "3, 5"); } }""").one("cell_rise")
+    assert chain.lookup(table, 0.2, 0.02) == pytest.approx(2.75)
+    assert chain.lookup(table, 0.3, 0.03) == pytest.approx(5.0)
+    with pytest.raises(LibertyError):
+        chain.lookup(table, 0.31, 0.02)
+    with pytest.raises(LibertyError):
+        chain.lookup(table, 0.2, 0.009)
+
+
+# ----------------------------------------------------------------------------
+# Second computations
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, second", [(1.049, 1.0), (0.951, 1.0)])
+def test_agreement_inside_the_share(measured, second):
+    link.agree(measured, second, 0.05, "power")
+
+
+@pytest.mark.parametrize("measured, second", [(1.051, 1.0), (0.949, 1.0), (2.0, 1.0), (0.5, 1.0)])
+def test_agreement_just_past_the_share_fails(measured, second):
+    with pytest.raises(BenchError, match="differs"):
+        link.agree(measured, second, 0.05, "power")
+
+
+def test_agreement_without_a_second_figure_fails():
+    with pytest.raises(BenchError, match="not positive"):
+        link.agree(1.0, 0.0, 0.05, "power")
+
+
+def test_hand_power_of_the_chain():
+    # 32 rising edges in 127 bits, 6 mm of 200 fF/mm, 5 fF of load and one driven input of 10 fF
+    wire = line.Line("test", 200.0, 1.0, 200.0, "")
+    period, all_levels, first = 1e-9, pattern.prbs7(254), 0
+    power = link.hand_power(wire, all_levels, first, period, 1.2, 0.010, segments=2)
+    assert power == pytest.approx(32 / 127e-9 * 1215e-15 * 1.44)
+
+
+# ----------------------------------------------------------------------------
+# Runs on behavioural cells
+# ----------------------------------------------------------------------------
+
+def behavioural(tmp_path, netlist="lane.spice"):
+    return Setting(folder=tmp_path, header=CASES / "header.spice", netlist=CASES / netlist,
+                   vdd=1.2, temp=25.0, res="typ", cap="typ")
+
+
+def test_lane_without_a_cell_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice exit"):
+        link.rate_run(behavioural(tmp_path, "no_rx.spice"), line.typical_line(), 4.5)
+
+
+def test_failed_measure_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(link, "window", lambda first, period: (1e-6, 2e-6))
+    with pytest.raises(BenchError, match="failed|missing"):
+        link.rate_run(behavioural(tmp_path), line.typical_line(), 4.5)
+
+
+def test_receiver_step_with_the_rx_code(tmp_path):
+    assert link.receiver_step(behavioural(tmp_path)) == pytest.approx(0.020, abs=0.5e-3)
