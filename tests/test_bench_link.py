@@ -333,15 +333,24 @@ def test_search_brackets_the_rate():
     judge, calls = lane(2.17)
     passed, failed = link.search(judge)
     assert passed <= 2.17 < failed
-    assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 64)
-    assert [len(rates) for rates in calls] == [9, 1, 1, 1]
+    assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 32)
+    assert [len(rates) for rates in calls] == [9, 3]
     assert link.FIGURE_RATE in calls[0]
+
+
+@pytest.mark.parametrize("depths", [(3, 2), (1, 1, 1, 1, 1), (2, 2, 1)])
+def test_search_resolution_follows_the_levels(depths):
+    judge, calls = lane(1.93)
+    passed, failed = link.search(judge, depths=depths)
+    assert passed <= 1.93 < failed
+    assert failed - passed == pytest.approx(4.0 / 2 ** sum(depths))
+    assert [len(rates) for rates in calls] == [2 ** depths[0] + 1] + [2 ** depth - 1 for depth in depths[1:]]
 
 
 def test_search_at_the_lowest_rate():
     passed, failed = link.search(lane(0.5)[0])
     assert passed == 0.5
-    assert failed == pytest.approx(0.5625)
+    assert failed == pytest.approx(0.625)
 
 
 def test_search_without_lower_bracket_fails():

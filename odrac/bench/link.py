@@ -23,9 +23,9 @@ STEP = 5e-12
 FIGURE_RATE = 1.0
 LOWEST_RATE = 0.5
 HIGHEST_RATE = 4.5
-# bisection levels of each round: the first round's rates run side by side
-# and hold the figure rate, the later rounds refine one level at a time
-DEPTHS = (3, 1, 1, 1)
+# bisection levels of each round, whose rates run side by side; the first
+# round holds the figure rate
+DEPTHS = (3, 2)
 
 # The figure run starts with A low, then holds A high and low for the
 # static current, which is read over the last bits of each hold.

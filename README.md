@@ -190,7 +190,20 @@ on the netlists it extracts, through the `[[bench]]` entries of
 `signoff/odrac.toml`, and they print the figures that the specification
 limits. `python3 -m odrac.bench swing_static` computes the settled swing a
 second way, from operating points. The benches and their results are
-described in doc/proof.rst. Both study scripts of doc/line.rst section 7,
+described in doc/proof.rst.
+
+`python3 -m odrac.bench link` runs the CMS-Fb lane (cms_wtx_1, cms_otx_1, the
+line and cms_rx_1) and a chain of two sg13g2_buf_8 on the same line from one
+PRBS7 source. It searches the highest rate at which both eye edges clear the
+termination point by the receiver step and Y carries every bit, and it prints
+the delay, peak supply current, steepest slope and power at 1 Gb/s of both
+circuits and their ratios. `link_doc` does the same on the document line.
+Both run under `signoff run` at each corner, and each uses as many ngspice
+processes as the machine has cores. `python3 -m odrac.bench.eyeplot` draws
+an eye diagram from a run's waveform table with ImageMagick. The results are
+in doc/link.rst.
+
+Both study scripts of doc/line.rst section 7,
 `study/line/run.sh` (a field solve of the line's cross-section) and
 `study/line/rcx.sh` (OpenRCX on a probe layout), run apart from CI.
 
@@ -205,6 +218,7 @@ The project needs these tools on the machine:
 | ngspice | the characterisation and the studies, and called by `signoff` |
 | OpenROAD | placement and routing of the link block, and reading its database |
 | Magic, Netgen | called by `signoff` |
+| ImageMagick 7 (`magick`) | the eye diagrams of doc/link.rst, from the Debian package imagemagick-7.q16 |
 | the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, layers, models and the kit's DRC deck |
 
 The rule values are read from the `c4m-pdk-ihpsg13g2` technology object of
