@@ -334,7 +334,7 @@ def test_search_brackets_the_rate():
     passed, failed = link.search(judge)
     assert passed <= 2.17 < failed
     assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 32)
-    assert [len(rates) for rates in calls] == [9, 3]
+    assert [len(rates) for rates in calls] == [9, 1, 1]
     assert link.FIGURE_RATE in calls[0]
 
 
@@ -492,3 +492,68 @@ def test_failed_measure_fails_the_run(tmp_path, monkeypatch):
 
 def test_receiver_step_with_the_rx_code(tmp_path):
     assert link.receiver_step(behavioural(tmp_path)) == pytest.approx(0.020, abs=0.5e-3)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the bench from its parts
+# ----------------------------------------------------------------------------
+
+def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0):
+    """A link bench whose runs are replaced by fixed figures."""
+    opened = eye.Eye(0.05, 0.05, 0.06, 1e-9)
+    closed = eye.Eye(-0.01, -0.01, 0.02, 1e-9)
+    wire = line.typical_line()
+    corner = setting(tmp_path, "typ", 25.0, "typ_1p20V_25C")
+    period, all_levels, first, _ = link.source(corner, link.FIGURE_RATE, True)
+    hand = link.hand_power(wire, all_levels, first, period, 1.2, chain.input_capacitance(corner.corner))
+
+    def rate_run(setting_, wire_, rate):
+        return link.RateRun(rate, opened if rate <= 1.7 else closed, 0.1)
+
+    monkeypatch.setattr(link, "rate_run", rate_run)
+    monkeypatch.setattr(link, "lane_figures", lambda setting_, wire_: {
+        "run": link.RateRun(1.0, opened, 0.1), "delay_rise": 900e-12, "delay_fall": 800e-12,
+        "peak": 0.8e-3, "slope": 7.5e6, "power": 135e-6, "static": 50e-6 * static_share,
+        "termination": 0.62})
+    monkeypatch.setattr(link, "chain_figures", lambda setting_, wire_: {
+        "delay_rise": 700e-12, "delay_fall": 1000e-12, "peak": 2.0e-3, "slope": 30e6,
+        "power": hand * chain_power_share})
+    monkeypatch.setattr(link, "receiver_step", lambda setting_: 0.012)
+    monkeypatch.setattr(link, "static_parts", lambda setting_, wire_: {
+        "weak": 10e-6 / 1.2, "strong": 5e-6 / 1.2, "rx": 35e-6 / 1.2})
+    monkeypatch.setattr(chain, "solve", lambda setting_, wire_, ramp: (3.7, (280e-12, 279e-12)))
+    return corner, wire
+
+
+def test_bench_figures_from_their_parts(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path)
+    figures = link.measure_on(corner, wire, solve=True)
+    assert figures["max_rate_gbps"] == pytest.approx(1.625)
+    assert figures["rate_fail_gbps"] == pytest.approx(1.75)
+    assert figures["step_mv"] == pytest.approx(12.0)
+    assert figures["delay_ps"] == pytest.approx(900.0)
+    assert figures["vm_delay_ps"] == pytest.approx(1000.0)
+    assert figures["delay_ratio"] == pytest.approx(0.9)
+    assert figures["peak_idd_ma"] == pytest.approx(0.8)
+    assert figures["peak_idd_ratio"] == pytest.approx(0.4)
+    assert figures["didt_ma_per_ns"] == pytest.approx(7.5)
+    assert figures["didt_ratio"] == pytest.approx(0.25)
+    assert figures["static_op_uw"] == pytest.approx(50.0)
+    assert figures["vm_segment_mm"] == pytest.approx(3.7)
+    assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 11
+
+
+def test_bench_stops_when_a_second_computation_disagrees(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path, static_share=1.06)
+    with pytest.raises(BenchError, match="static power"):
+        link.measure_on(corner, wire, solve=True)
+    corner, wire = faked(monkeypatch, tmp_path, chain_power_share=0.5)
+    with pytest.raises(BenchError, match="chain's power"):
+        link.measure_on(corner, wire, solve=True)
+
+
+def test_bench_stops_when_the_typical_solve_rounds_otherwise(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path)
+    monkeypatch.setattr(chain, "solve", lambda setting_, wire_, ramp: (2.2, (280e-12, 279e-12)))
+    with pytest.raises(BenchError, match="round to 3"):
+        link.measure_on(corner, wire, solve=True)

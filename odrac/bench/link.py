@@ -25,7 +25,7 @@ LOWEST_RATE = 0.5
 HIGHEST_RATE = 4.5
 # bisection levels of each round, whose rates run side by side; the first
 # round holds the figure rate
-DEPTHS = (3, 2)
+DEPTHS = (3, 1, 1)
 
 # The figure run starts with A low, then holds A high and low for the
 # static current, which is read over the last bits of each hold.
@@ -317,7 +317,8 @@ def search(judge, low=LOWEST_RATE, high=HIGHEST_RATE, depths=DEPTHS):
 # ----------------------------------------------------------------------------
 
 def workers():
-    return max(1, os.cpu_count() or 1)
+    """The cores this process may run on, so a pinned run does not overload them."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _part(setting, name):
@@ -341,11 +342,13 @@ def ratio(lane, reference, name):
 
 def measure_on(setting, wire, solve):
     """Every link figure of the lane and the chain on one line."""
+    log_path = setting.folder / "rates.txt"
+    log_path.unlink(missing_ok=True)
     pool = concurrent.futures.ThreadPoolExecutor(workers())
     try:
         lowest = pool.submit(rate_run, setting, wire, LOWEST_RATE)
-        lane = pool.submit(lane_figures, setting, wire)
-        reference = pool.submit(chain_figures, setting, wire)
+        lane_run = pool.submit(lane_figures, setting, wire)
+        chain_run = pool.submit(chain_figures, setting, wire)
         step = pool.submit(receiver_step, setting)
         parts = pool.submit(static_parts, setting, wire)
         solved = pool.submit(chain.solve, _part(setting, "solve"), line_for(setting), ramp(setting) * 1e9) \
@@ -362,10 +365,10 @@ def measure_on(setting, wire, solve):
                 else:
                     futures[rate] = pool.submit(rate_run, setting, wire, rate)
             for rate, future in futures.items():
-                runs[rate] = lane.result()["run"] if future is None else future.result()
+                runs[rate] = lane_run.result()["run"] if future is None else future.result()
             threshold = step.result()
             verdicts = {rate: eye.opens(runs[rate].eye, threshold, runs[rate].y_margin) for rate in rates}
-            with open(setting.folder / "rates.txt", "a") as log:
+            with open(log_path, "a") as log:
                 for rate in rates:
                     found = runs[rate]
                     log.write(f"{rate:8.4f} Gb/s  high {1e3 * found.eye.high:8.2f} mV  "
@@ -375,7 +378,7 @@ def measure_on(setting, wire, solve):
             return verdicts
 
         passed, failed = search(judge)
-        lane, reference, threshold = lane.result(), reference.result(), step.result()
+        lane, reference, threshold = lane_run.result(), chain_run.result(), step.result()
         parts = parts.result()
         solved = solved.result() if solved else None
     finally:
