@@ -334,14 +334,21 @@ def test_search_brackets_the_rate():
     passed, failed = link.search(judge)
     assert passed <= 2.17 < failed
     assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 32)
-    assert [len(rates) for rates in calls] == [9, 1, 1]
+    assert [len(rates) for rates in calls] == [6, 3, 1]
     assert link.FIGURE_RATE in calls[0]
+
+
+def test_figure_rate_refines_the_first_round():
+    judge, calls = lane(1.2)
+    passed, failed = link.search(judge)
+    assert passed <= 1.2 < failed
+    assert failed - passed == pytest.approx(0.0625)
 
 
 @pytest.mark.parametrize("depths", [(3, 2), (1, 1, 1, 1, 1), (2, 2, 1)])
 def test_search_resolution_follows_the_levels(depths):
     judge, calls = lane(1.93)
-    passed, failed = link.search(judge, depths=depths)
+    passed, failed = link.search(judge, depths=depths, extra=())
     assert passed <= 1.93 < failed
     assert failed - passed == pytest.approx(4.0 / 2 ** sum(depths))
     assert [len(rates) for rates in calls] == [2 ** depths[0] + 1] + [2 ** depth - 1 for depth in depths[1:]]
@@ -350,7 +357,7 @@ def test_search_resolution_follows_the_levels(depths):
 def test_search_at_the_lowest_rate():
     passed, failed = link.search(lane(0.5)[0])
     assert passed == 0.5
-    assert failed == pytest.approx(0.625)
+    assert failed == pytest.approx(0.5625)
 
 
 def test_search_without_lower_bracket_fails():
@@ -367,6 +374,9 @@ def test_search_keeps_the_highest_pass_below_the_lowest_fail():
     passed, failed = link.search(lane(3.2, holes=(1.5,))[0])
     assert passed < 1.5
     assert failed == 1.5
+    passed, failed = link.search(lane(3.2, holes=(2.5,))[0])
+    assert passed < 2.5
+    assert failed == 2.5
 
 
 # ----------------------------------------------------------------------------
@@ -540,7 +550,7 @@ def test_bench_figures_from_their_parts(monkeypatch, tmp_path):
     assert figures["didt_ratio"] == pytest.approx(0.25)
     assert figures["static_op_uw"] == pytest.approx(50.0)
     assert figures["vm_segment_mm"] == pytest.approx(3.7)
-    assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 11
+    assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 10
 
 
 def test_bench_stops_when_a_second_computation_disagrees(monkeypatch, tmp_path):

@@ -24,8 +24,8 @@ FIGURE_RATE = 1.0
 LOWEST_RATE = 0.5
 HIGHEST_RATE = 4.5
 # bisection levels of each round, whose rates run side by side; the first
-# round holds the figure rate
-DEPTHS = (3, 1, 1)
+# round also judges the figure rate, whose run is made in any case
+DEPTHS = (2, 2, 1)
 
 # The figure run starts with A low, then holds A high and low for the
 # static current, which is read over the last bits of each hold.
@@ -293,14 +293,16 @@ def narrowed(verdicts, low, high):
     raise BenchError(f"no rate from {low:g} to {high:g} Gb/s fails")
 
 
-def search(judge, low=LOWEST_RATE, high=HIGHEST_RATE, depths=DEPTHS):
+def search(judge, low=LOWEST_RATE, high=HIGHEST_RATE, depths=DEPTHS, extra=(FIGURE_RATE,)):
     """Bisection over rate; judge(rates) gives {rate: passed} for rates run side by side.
 
     A round of depth d judges every rate that d levels of bisection could
-    visit, and keeps the highest pass below the lowest fail, so a lane that
-    fails at some rate is never credited with a higher one.
+    visit, the first round the extra rates besides, and each round keeps the
+    highest pass below the lowest fail, so a lane that fails at some rate is
+    never credited with a higher one.
     """
-    verdicts = dict(judge([low, high, *interior(low, high, depths[0])]))
+    first = sorted({low, high, *interior(low, high, depths[0]), *(rate for rate in extra if low < rate < high)})
+    verdicts = dict(judge(first))
     if not verdicts[low]:
         raise BenchError(f"the eye does not open at {low:g} Gb/s, so the search has no lower bracket")
     if verdicts[high]:
