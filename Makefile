@@ -8,7 +8,7 @@ CELLS    := tap_1 fill_1 dly2_1 cms_rx_1 cms_wtx_1 cms_otx_1 dlyp4_1
 JOBS     := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup views lib block test signoff primitives clean
+.PHONY: all setup views lib block test signoff primitives eyes clean
 
 # one signoff run at a time
 .NOTPARALLEL: all
@@ -63,6 +63,18 @@ signoff: views lib block
 primitives: setup
 	@$(STAGE) "primitive layouts" $(PYTHON) -m odrac.instances
 	@$(STAGE) "signoff primitives" signoff run signoff/primitives.toml
+
+# eye diagrams of doc/link.rst from the 1 Gb/s runs of the last signoff run
+SPEC  := build/signoff/odrac/spec
+EYES  := link/typ_1p20V_25C:kit_typ:1.2 link/slow_1p08V_125C:kit_slow:1.08 \
+         link_doc/typ_1p20V_25C:doc_typ:1.2 link_doc/slow_1p08V_125C:doc_slow:1.08
+FIRST  = $(shell $(PYTHON) -c "from odrac.bench import link; print(link.levels(1e-9, True)[1])")
+eyes:
+	@first=$(FIRST); for eye in $(EYES); do \
+		set -- $$(echo $$eye | tr : ' '); \
+		$(PYTHON) -m odrac.bench.eyeplot $(SPEC)/$$1/lane/waves.txt doc/link/eye_$$2.png \
+			--rate 1 --first $$first --vdd $$3 --title "$$1, 1 Gb/s" || exit 1; \
+	done
 
 clean:
 	rm -rf build

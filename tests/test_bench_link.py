@@ -333,8 +333,8 @@ def test_search_brackets_the_rate():
     judge, calls = lane(2.17)
     passed, failed = link.search(judge)
     assert passed <= 2.17 < failed
-    assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 32)
-    assert [len(rates) for rates in calls] == [6, 3, 1]
+    assert failed - passed == pytest.approx((link.HIGHEST_RATE - link.LOWEST_RATE) / 16)
+    assert [len(rates) for rates in calls] == [6, 3]
     assert link.FIGURE_RATE in calls[0]
 
 
@@ -342,7 +342,7 @@ def test_figure_rate_refines_the_first_round():
     judge, calls = lane(1.2)
     passed, failed = link.search(judge)
     assert passed <= 1.2 < failed
-    assert failed - passed == pytest.approx(0.0625)
+    assert failed - passed == pytest.approx(0.125)
 
 
 @pytest.mark.parametrize("depths", [(3, 2), (1, 1, 1, 1, 1), (2, 2, 1)])
@@ -357,7 +357,7 @@ def test_search_resolution_follows_the_levels(depths):
 def test_search_at_the_lowest_rate():
     passed, failed = link.search(lane(0.5)[0])
     assert passed == 0.5
-    assert failed == pytest.approx(0.5625)
+    assert failed == pytest.approx(0.625)
 
 
 def test_search_without_lower_bracket_fails():
@@ -434,6 +434,39 @@ def test_rounded_segments():
         chain.rounded(0.0)
 
 
+def flat_buffer(delay, transition, capacitance):
+    """A made-up buffer whose tables hold one value each."""
+    tables = "".join(f"""{kind} (t) {{ index_1 ("0.01, 3"); index_2 ("0.001, 3");
+        values ("{value}, {value}", "{value}, {value}"); }}"""
+                     for kind, value in (("cell_rise", delay), ("rise_transition", transition),
+                                         ("cell_fall", delay), ("fall_transition", transition)))
+    text = f"""library (kit) {{ cell (nokit_buf) {{ pin (A) {{ capacitance : {capacitance}; }}
+        pin (X) {{ timing () {{ {tables} }} }} }} }}"""
+    return liberty.parse(text).one("cell", "nokit_buf")
+
+
+def test_hand_delay_of_the_chain():
+    # two 3 mm segments of 100 ohm and 100 fF per mm: 0.38 x 300 ohm x 0.3 pF each,
+    # 0.69 x 300 ohm into 10 fF of input, then into the 5 fF load
+    wire = line.Line("test", 100.0, 1.0, 100.0, "")
+    delay = chain.hand_delay(wire, flat_buffer(0.1, 0.05, 0.010), 0.3294, segments=2)
+    expected = 0.2 + (2 * 0.38 * 300 * 0.3 + 0.69 * 300 * 0.010 + 0.69 * 300 * 0.005) * 1e-3
+    assert delay == pytest.approx(expected * 1e-9)
+
+
+def test_hand_delay_takes_the_worse_edge():
+    wire = line.Line("test", 100.0, 1.0, 100.0, "")
+    cell = flat_buffer(0.1, 0.05, 0.010)
+    timing = cell.one("pin", "X").one("timing")
+    timing.one("cell_fall").attributes["values"] = ["0.3, 0.3", "0.3, 0.3"]
+    slow_fall = chain.hand_delay(wire, cell, 0.3294, segments=1)
+    timing.one("cell_fall").attributes["values"] = ["0.1, 0.1", "0.1, 0.1"]
+    timing.one("cell_rise").attributes["values"] = ["0.3, 0.3", "0.3, 0.3"]
+    slow_rise = chain.hand_delay(wire, cell, 0.3294, segments=1)
+    assert slow_fall == pytest.approx(slow_rise)
+    assert slow_fall > chain.hand_delay(wire, flat_buffer(0.1, 0.05, 0.010), 0.3294, segments=1)
+
+
 def test_kit_cell_missing():
     with pytest.raises(LibertyError, match="no cell nokit_buf"):
         chain.kit_cell("library (kit) { }", "nokit_buf")
@@ -508,7 +541,7 @@ def test_receiver_step_with_the_rx_code(tmp_path):
 # Figures of the bench from its parts
 # ----------------------------------------------------------------------------
 
-def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0):
+def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0, chain_delay_share=1.0):
     """A link bench whose runs are replaced by fixed figures."""
     opened = eye.Eye(0.05, 0.05, 0.06, 1e-9)
     closed = eye.Eye(-0.01, -0.01, 0.02, 1e-9)
@@ -526,8 +559,9 @@ def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0):
         "peak": 0.8e-3, "slope": 7.5e6, "power": 135e-6, "static": 50e-6 * static_share,
         "termination": 0.62})
     monkeypatch.setattr(link, "chain_figures", lambda setting_, wire_: {
-        "delay_rise": 700e-12, "delay_fall": 1000e-12, "peak": 2.0e-3, "slope": 30e6,
+        "delay_rise": 700e-12, "delay_fall": 1000e-12 * chain_delay_share, "peak": 2.0e-3, "slope": 30e6,
         "power": hand * chain_power_share})
+    monkeypatch.setattr(chain, "hand_delay", lambda wire_, cell, slew, segments=2: 1000e-12)
     monkeypatch.setattr(link, "receiver_step", lambda setting_: 0.012)
     monkeypatch.setattr(link, "static_parts", lambda setting_, wire_: {
         "weak": 10e-6 / 1.2, "strong": 5e-6 / 1.2, "rx": 35e-6 / 1.2})
@@ -538,7 +572,7 @@ def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0):
 def test_bench_figures_from_their_parts(monkeypatch, tmp_path):
     corner, wire = faked(monkeypatch, tmp_path)
     figures = link.measure_on(corner, wire, solve=True)
-    assert figures["max_rate_gbps"] == pytest.approx(1.625)
+    assert figures["max_rate_gbps"] == pytest.approx(1.5)
     assert figures["rate_fail_gbps"] == pytest.approx(1.75)
     assert figures["step_mv"] == pytest.approx(12.0)
     assert figures["delay_ps"] == pytest.approx(900.0)
@@ -550,7 +584,7 @@ def test_bench_figures_from_their_parts(monkeypatch, tmp_path):
     assert figures["didt_ratio"] == pytest.approx(0.25)
     assert figures["static_op_uw"] == pytest.approx(50.0)
     assert figures["vm_segment_mm"] == pytest.approx(3.7)
-    assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 10
+    assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 9
 
 
 def test_bench_stops_when_a_second_computation_disagrees(monkeypatch, tmp_path):
@@ -559,6 +593,9 @@ def test_bench_stops_when_a_second_computation_disagrees(monkeypatch, tmp_path):
         link.measure_on(corner, wire, solve=True)
     corner, wire = faked(monkeypatch, tmp_path, chain_power_share=0.5)
     with pytest.raises(BenchError, match="chain's power"):
+        link.measure_on(corner, wire, solve=True)
+    corner, wire = faked(monkeypatch, tmp_path, chain_delay_share=2.0)
+    with pytest.raises(BenchError, match="chain's delay"):
         link.measure_on(corner, wire, solve=True)
 
 

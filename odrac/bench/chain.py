@@ -147,7 +147,7 @@ def check_count(corner, length_mm):
 
 
 # ----------------------------------------------------------------------------
-# Segment length by hand: Elmore wire delay, kit Liberty buffer delay
+# Segment length from the Elmore delay and the kit Liberty
 # ----------------------------------------------------------------------------
 
 def kit_cell(text, name):
@@ -209,6 +209,31 @@ def hand_length(wire, cell, slew_ns):
         return elmore - buffer
 
     return equal_delay_length(difference)
+
+
+def hand_delay(wire, cell, slew_ns, segments=SEGMENTS):
+    """Chain delay in s from the Liberty buffer delays and the segments' RC, the worse edge.
+
+    Each segment adds 0.38 R C of its own wire and 0.69 R times the
+    capacitance at its end, the next buffer's input or the load. The first
+    buffer sees slew_ns, each later one the previous buffer's transition.
+    """
+    capacitance = float(cell.one("pin", "A").attributes["capacitance"])  # pF
+    timing = cell.one("pin", "X").one("timing")
+    length = LENGTH_MM / segments
+    wire_pf = wire.c_ff_per_mm * 1e-3 * length
+    resistance = wire.r_ohm_per_mm * length
+    worst = 0.0
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        slew, total = slew_ns, 0.0
+        for index in range(segments):
+            end_pf = capacitance if index < segments - 1 else LOAD_FF * 1e-3
+            load = wire_pf + end_pf
+            total += lookup(timing.one(delay), slew, load)
+            total += (0.38 * resistance * wire_pf + 0.69 * resistance * end_pf) * 1e-3  # ns
+            slew = lookup(timing.one(transition), slew, load)
+        worst = max(worst, total)
+    return worst * 1e-9
 
 
 def kit_buffer(corner):

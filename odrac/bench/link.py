@@ -25,7 +25,7 @@ LOWEST_RATE = 0.5
 HIGHEST_RATE = 4.5
 # bisection levels of each round, whose rates run side by side; the first
 # round also judges the figure rate, whose run is made in any case
-DEPTHS = (2, 2, 1)
+DEPTHS = (2, 2)
 
 # The figure run starts with A low, then holds A high and low for the
 # static current, which is read over the last bits of each hold.
@@ -223,6 +223,7 @@ def chain_figures(setting, wire):
 
 STATIC_AGREEMENT = 0.05
 POWER_AGREEMENT = 0.20
+DELAY_AGREEMENT = 0.20
 PARTS = ("weak", "strong", "rx")
 
 
@@ -392,9 +393,12 @@ def measure_on(setting, wire, solve):
     power_hand = hand_power(wire, all_levels, first, period, setting.vdd,
                             chain.input_capacitance(setting.corner))
     agree(reference["power"], power_hand, POWER_AGREEMENT, "the chain's power")
+    slews, _ = library.kit_index(setting.corner)
+    delay_hand = chain.hand_delay(wire, chain.kit_buffer(setting.corner), slews[len(slews) // 2])
 
     delay, _ = waves.worse_edge(lane["delay_rise"], lane["delay_fall"])
     vm_delay, _ = waves.worse_edge(reference["delay_rise"], reference["delay_fall"])
+    agree(vm_delay, delay_hand, DELAY_AGREEMENT, "the chain's delay")
     figures = {
         "max_rate_gbps": passed,
         "rate_fail_gbps": failed,
@@ -413,6 +417,7 @@ def measure_on(setting, wire, solve):
         "driver_ua": 1e6 * (parts["weak"] + parts["strong"]),
         "vm_segments": chain.SEGMENTS,
         "vm_delay_ps": 1e12 * vm_delay,
+        "vm_delay_hand_ps": 1e12 * delay_hand,
         "vm_peak_idd_ma": 1e3 * reference["peak"],
         "vm_didt_ma_per_ns": 1e3 * 1e-9 * reference["slope"],
         "vm_power_uw": 1e6 * reference["power"],

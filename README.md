@@ -199,7 +199,7 @@ termination point by the receiver step and Y carries every bit, and it prints
 the delay, peak supply current, steepest slope and power at 1 Gb/s of both
 circuits and their ratios. `link_doc` does the same on the document line.
 Both run under `signoff run` at each corner, and each uses as many ngspice
-processes as the machine has cores. `python3 -m odrac.bench.eyeplot` draws
+processes as it has cores to run on. `python3 -m odrac.bench.eyeplot` draws
 an eye diagram from a run's waveform table with ImageMagick. The results are
 in doc/link.rst.
 
@@ -237,6 +237,7 @@ make          # every view, the block, signoff run signoff/odrac.toml, then make
 make lib      # extraction, characterisation, Liberty and Verilog only
 make block    # the placed and routed link block under build/block
 make test     # unit tests
+make eyes     # eye diagrams of doc/link.rst from the last signoff run
 ```
 
 The unit tests include two hand-placed rows of the project's cells between
