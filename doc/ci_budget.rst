@@ -12,10 +12,10 @@ run and the machine allows 120.
 The next table sets the budget of each stage beside the time measured on the
 library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
 and dlyp4_1 with their Liberty at two corners, the 16-bit link block and the
-48 primitive instances, with the rx and swing benches and four planted faults
-in the signoff run). The 8-core column is the clean-clone run of ``.ci/run``
-on commit 326012a, and the 2-core column is the same command on the same
-commit pinned with ``taskset -c 0,1``. The benches and the faults run inside
+48 primitive instances, with the rx, swing, link and link_doc benches and four
+planted faults in the signoff run). The 8-core column is the clean-clone run
+of ``.ci/run`` on commit 1d3a8a0, and the 2-core column is the same command on
+the same commit pinned with ``taskset -c 0,1``. The benches and the faults run inside
 ``signoff run``, and their lines give the times of the spec and faults checks
 that build/ci_times.txt takes from the run's report.json.
 
@@ -31,69 +31,102 @@ that build/ci_times.txt takes from the run's report.json.
      - note
    * - install (apt, venv)
      - 4 min
-     - 37 s
+     - 26 s
      - 4 min
-     - 30 s
+     - 35 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
-     - 62 s
+     - 56 s
      - 3 min
-     - 51 s
+     - 69 s
      - pytest, one process; the two tie rows through the kit's DRC take about 40 s of it, the swing bench on the schematics about 25 s
    * - layout, LEF and pin access
      - 1 min
-     - 9 s
+     - 10 s
      - 2 min
-     - 11 s
+     - 9 s
      - seven cells, three of them routed on the grid
    * - extraction and characterisation
      - 4 min
-     - 133 s
+     - 113 s
      - 12 min
-     - 434 s
+     - 414 s
      - 36 ngspice runs, 1,624 transients
    * - block flow
      - 3 min
-     - 7 s
+     - 6 s
      - 6 min
      - 8 s
      - row values, OpenROAD, stream and report
    * - signoff run, every check
-     - 18 min
-     - 70 s
-     - 48 min
-     - 196 s
+     - 26 min
+     - 393 s
+     - 73 min
+     - 1511 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
    * - signoff spec benches
      - 8 min
-     - 34 s
+     - 351 s
      - 25 min
-     - 83 s
-     - within the line above: rx and swing at two corners
+     - 1414 s
+     - within the line above: rx, swing, link and link_doc at two corners
    * - signoff faults
      - 4 min
-     - 35 s
+     - 42 s
      - 10 min
-     - 99 s
+     - 97 s
      - within the signoff run: dlyp4_swap, dly2_half_arc, termination_cut and feedback_cut
    * - primitive instances
      - in the signoff run
-     - 11 s
+     - 13 s
      - in the signoff run
-     - 18 s
+     - 19 s
      - 48 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
    * - total
      - 40 min
-     - 332 s
+     - 617 s
      - 100 min
-     - 751 s
+     - 2065 s
      -
 
 The budget of the signoff run is the sum of the plan's budgets for the drawn
-checks, for logic, liberty and arcs, and for the faults (8, 6 and 4 minutes
-on 8 cores, 20, 18 and 10 on 2 cores), because signoff runs them side by side
-in one command. The characterisation is 1,568 transients of the 7 by 7 arcs
+checks, for logic, liberty and arcs, for the spec benches and for the faults
+(8, 6, 8 and 4 minutes on 8 cores, 20, 18, 25 and 10 on 2 cores), because
+signoff runs them side by side in one command.
+
+The link benches take most of the spec check, and their rate search was cut
+four times, as section 10 of the plan asks for a sweep over its budget. The
+table below gives each form of the search with the time of spec in the
+clean-clone CI runs of its commit.
+
+=========  ================================================  ==========  ===========  ===========
+commit     rounds of the rate search                         step, Gb/s  spec, 8      spec, 2
+=========  ================================================  ==========  ===========  ===========
+bf16887    9 rates side by side, then 1, 1 and 1             0.0625      537 s        not run
+58fc409    9 rates side by side, then 3                      0.125       430 s        1530 s
+098749a    9 rates side by side, then 1 and 1                0.125       567 s        not run
+28ca084    6 rates (1 Gb/s among them), then 3 and 1         0.125       430 s        1530 s
+1d3a8a0    6 rates (1 Gb/s among them), then 3               0.25        351 s        1414 s
+=========  ================================================  ==========  ===========  ===========
+
+On 58fc409 each of the four bench runs started eight ngspice processes on the
+two cores, and logic and arcs, which run beside spec, took 1528 s and 1545 s.
+From 098749a on, a bench starts only as many processes as the cores it may
+run on. Single steps at the end of the search leave cores idle while each
+bench waits for one run, and rates run side by side cost processor time that
+a 2-core machine does not have, so 28ca084 takes the quarter rates and the
+1 Gb/s run that the bench makes in any case as its first round. That still
+took 1530 s on 2 cores, so 1d3a8a0 drops the last step, and the rate is known
+to 0.25 Gb/s above 1.5 Gb/s and to 0.125 Gb/s below. On 2 cores logic and
+arcs then took 806 s and 1398 s beside spec, over the plan's 18 minutes for
+logic, liberty and arcs, although alone on commit ce83e21 they took 5.3 s and
+12.1 s there (section 2). They wait for the cores that the link benches hold,
+and the signoff run as a whole stays inside its budget. The four link runs
+start at once, so on 8 cores too they share the machine with the drawn checks
+and arcs.
+
+The characterisation is 1,568 transients of the 7 by 7 arcs
 and 56 of the select pins of dlyp4_1, with operating points besides, in 36
 decks. The longest deck is the arc of cms_otx_1 at the slow corner, 59 s when
 run alone on commit ce83e21 and 73 s when run alone on commit c0cbb96 while the
@@ -106,7 +139,7 @@ dly2_1 changed, one after the other on the same machine, so the change of cell
 did not slow the stage, and the spread between runs is the machine's. On
 commit e92a99a, which changed no deck, the stage took 165 s on 8 cores and
 558 s on 2 cores, and on commit 326012a, which changed none either, 133 s and
-434 s, still within its budget.
+434 s, still within its budget. On commit 1d3a8a0 it took 113 s and 414 s.
 
 The block flow of about 8,900 instances, most of them fill_1, takes a few
 seconds in OpenROAD with four threads. Its budget of 3 minutes was set for the
@@ -123,7 +156,8 @@ needs an instance.
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
 CHECK``, the drawn checks on commit e906d8a, routed on e92a99a, spec and
 faults on 326012a and the others on commit ce83e21, on 8 cores and pinned to
-2 cores. Each time includes the time signoff spends
+2 cores. spec with the link benches was not run alone, and the CI runs of
+section 1 give its time beside the other checks. Each time includes the time signoff spends
 reading the configuration.
 
 =========  ==============  ==============  ==========================================
@@ -150,5 +184,4 @@ On 8 cores, drc of the 24 primitive instances of commit e906d8a alone took 8.3 s
 routed was run alone on commit e92a99a, the first with the block. On commit
 ce83e21 faults held dlyp4_swap and dly2_half_arc only and took 22.6 s and
 44.9 s. The two faults of the swing bench each remake one layout and run the
-swing bench at both corners. The remaining rows of spec wait for the link benches, which
-the plan budgets at about 10 PRBS7 runs of 2 minutes for each rate search.
+swing bench at both corners. No fault re-runs the link benches.

@@ -87,7 +87,8 @@ covers each one and whether that test exists at this stage.
        settled_swing in the short swing bench (both drivers over the weak
        driver alone, at most 1.25) catches the strong PMOS held on.
      - fault feedback_cut, which fails spec:settled_swing (2.78 typical,
-       2.84 slow) in ``signoff run``; doc/proof.rst section 4
+       2.84 slow) in ``signoff run``; doc/proof.rst section 4. No fault
+       re-runs link or link_doc (doc/link.rst section 9)
      - exists (benches)
    * - L1
      - high
@@ -124,9 +125,12 @@ covers each one and whether that test exists at this stage.
        bracket can print its lower bound as the result.
      - Each eye edge is measured against the termination point of the same
        run, and a search that does not bracket fails.
-     - link bench tests in which a small centred eye, an offset eye and a
-       closed eye each fail
-     - not yet (benches)
+     - tests/test_bench_link.py, in which a 26 mV eye centred on the
+       termination point, an eye at +28/-2 mV, a closed eye and an open eye
+       whose Y misses a bit each fail at a 25 mV step, and a search with no
+       lower or no upper bracket fails; the link bench judges each edge
+       against the replica of the same run (doc/link.rst section 3)
+     - exists (link bench)
    * - L5, B1
      - high
      - The plan's 52 min on 8 cores scales to about 150 min on 2 cores, over
@@ -172,8 +176,11 @@ covers each one and whether that test exists at this stage.
        chain of non-integer length.
      - The chain is solved once at the typical corner, rounded to whole equal
        segments, and used at both corners and on both lines.
-     - line model test that the segment count is the same at both corners
-     - not yet (line model)
+     - tests/test_bench_link.py (the same two segments at both corners and
+       on both lines, and a hand estimate within one of them); the link
+       bench fails at the typical corner when its solve rounds to another
+       count (3.722 mm, two segments, doc/link.rst section 6)
+     - exists (link bench)
    * - R1
      - medium
      - A 0.44 um Metal1 rail counts as wide metal under M1.e. A 0.16 um wire
@@ -212,9 +219,9 @@ work. Its cases are listed below with the test or run that covers each one.
        bench with a line, the voltage-mode reference included.
      - line model tests (tests/test_line.py), and the swing bench at the
        slow corner on the slow line (tests/test_bench_swing.py checks that
-       the corner's settings choose it); the link benches follow
-     - exists (benches) for the line and the swing bench; not yet (link
-       bench)
+       the corner's settings choose it); the link bench on the slow line at
+       the slow corner, lane and chain alike (doc/link.rst)
+     - exists (benches)
    * - S2
      - high
      - A test of taps one site past the old bound could not fail. The bound
@@ -245,8 +252,9 @@ work. Its cases are listed below with the test or run that covers each one.
      - The benches and faults come before the support cells, and the link
        bench drives both lanes from one source with the kit's middle input
        slew.
-     - the order of the issues, and the link bench
-     - not yet (benches); no support cell is drawn
+     - the order of the issues, and the link bench, whose lane and chain
+       share one source (doc/link.rst section 1)
+     - exists (benches); no support cell is drawn
    * - S5
      - medium
      - The Metal5 tables of the kit's OpenRCX rules hold width 0.2 um only,

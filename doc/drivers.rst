@@ -636,7 +636,9 @@ from the kit's CDL, each driving 1.5 mm of the same line, on the same source,
 with 5 fF at the end. The segment length is the rough estimate of equal wire
 and buffer delay (about 1.4 mm) rounded to four equal segments, and it was
 not solved here. Neither the source's power nor its current is counted for the lane
-or the chain.
+or the chain. The link bench of doc/link.rst measures the extracted cells
+on the kit line against a chain whose segment is solved there (two segments of
+3 mm).
 
 The sizes were chosen from exploratory runs of these decks with other sizes,
 which are not kept. Table 3 repeats the comparisons that decided them with

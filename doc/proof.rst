@@ -10,7 +10,8 @@ cms_wtx_1 alone and then with cms_otx_1 beside it. Both are Python commands
 ``signoff run`` calls once for each corner on the netlists that it has
 extracted from the layouts. The line is the one of doc/line.rst for the
 corner, the typical line at typ_1p20V_25C and the slow line at
-slow_1p08V_125C.
+slow_1p08V_125C. The link benches, which measure the receiver step with the
+code of ``rx``, are described in doc/link.rst.
 
 The figures in this document come from ``signoff run signoff/odrac.toml`` in
 the clean-clone CI run of commit 326012a, whose cells are those of commit
