@@ -6,13 +6,11 @@ import bisect
 import re
 
 from odrac import line
-from odrac.bench.setting import BenchError, echo, head, simulate
+from odrac.bench.setting import LOAD_FF, BenchError, echo, head, simulate
 from odrac.char import config, decks, liberty, library
 
 BUFFER = "sg13g2_buf_8"
-LENGTH_MM = 6.0
-SECTIONS_PER_MM = 10
-LOAD_FF = 5
+SECTIONS_PER_MM = line.SECTIONS / line.LENGTH
 
 # Solved at typ_1p20V_25C on the kit typical line by the link bench: equal
 # delays at 3.722 mm (link.vm_segment_mm), and 6 mm / 3.722 mm rounds to 2.
@@ -41,7 +39,7 @@ def chain_lines(wire, source, output, supply, ground, segments=SEGMENTS, prefix=
     if not isinstance(segments, int) or segments < 1:
         raise BenchError(f"{segments} segments cannot be drawn")
     segment = f"{prefix}_segment"
-    lines = segment_subcircuit(wire, segment, LENGTH_MM / segments)
+    lines = segment_subcircuit(wire, segment, line.LENGTH / segments)
     node = source
     for index in range(1, segments + 1):
         driven = f"{prefix}_s{index}"
@@ -136,14 +134,14 @@ def rounded(length_mm):
     """Whole number of equal segments over the line."""
     if not length_mm > 0:
         raise BenchError(f"segment length {length_mm:g} mm is not positive")
-    return max(1, round(LENGTH_MM / length_mm))
+    return max(1, round(line.LENGTH / length_mm))
 
 
 def check_count(corner, length_mm):
     """At the corner of the solve, the solved length must round to SEGMENTS."""
     if corner == SOLVED_AT and rounded(length_mm) != SEGMENTS:
         raise BenchError(f"segments of {length_mm:.3f} mm round to {rounded(length_mm)} over "
-                         f"{LENGTH_MM:g} mm at {SOLVED_AT}, but the chain holds {SEGMENTS}")
+                         f"{line.LENGTH:g} mm at {SOLVED_AT}, but the chain holds {SEGMENTS}")
 
 
 # ----------------------------------------------------------------------------
@@ -220,7 +218,7 @@ def hand_delay(wire, cell, slew_ns, segments=SEGMENTS):
     """
     capacitance = float(cell.one("pin", "A").attributes["capacitance"])  # pF
     timing = cell.one("pin", "X").one("timing")
-    length = LENGTH_MM / segments
+    length = line.LENGTH / segments
     wire_pf = wire.c_ff_per_mm * 1e-3 * length
     resistance = wire.r_ohm_per_mm * length
     worst = 0.0

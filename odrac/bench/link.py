@@ -9,15 +9,10 @@ import os
 
 from odrac import line
 from odrac.bench import chain, eye, pattern, rx, waves
-from odrac.bench.setting import BenchError, echo, head, simulate
-from odrac.bench.swing import line_for
+from odrac.bench.setting import LINE, LOAD_FF, BenchError, echo, head, line_for, line_lines, simulate
 from odrac.char import library
 from odrac.char.decks import RAMP_PER_SLEW
 
-LENGTH_MM = 6.0
-SECTIONS = 60
-LINE = "line_6mm"
-LOAD_FF = 5
 STEP = 5e-12
 
 FIGURE_RATE = 1.0
@@ -97,7 +92,7 @@ def lane_deck(setting, wire, rate, holds=False):
     period, all_levels, first, data = source(setting, rate, holds)
     start, end = window(first, period)
     lines = head(setting, f"CMS-Fb lane on the {wire.name} line, PRBS7 at {rate:g} Gb/s")
-    lines += line.subcircuit(wire, LINE, LENGTH_MM, SECTIONS).splitlines()
+    lines += line_lines(wire)
     lines += data
     lines += [
         f"vlane_vdd lane_vdd 0 {setting.vdd:g}",
@@ -230,7 +225,7 @@ PARTS = ("weak", "strong", "rx")
 def static_deck(setting, wire):
     """Operating points of the lane at either level of A, each cell on its own supply."""
     lines = head(setting, f"CMS-Fb lane on the {wire.name} line, operating points")
-    lines += line.subcircuit(wire, LINE, LENGTH_MM, SECTIONS).splitlines()
+    lines += line_lines(wire)
     lines += [f"v{part}_vdd {part}_vdd 0 {setting.vdd:g}" for part in PARTS]
     lines += [
         f"vdata data 0 dc {setting.vdd:g}",
@@ -261,7 +256,7 @@ def static_parts(setting, wire):
 def hand_power(wire, all_levels, first, period, vdd, input_pf, segments=chain.SEGMENTS):
     """Chain power from the capacitance it switches: the line, the driven buffer inputs and the load, W."""
     rises = sum(1 for index in pattern.measured(first) if all_levels[index] and not all_levels[index - 1])
-    capacitance = (wire.c_ff_per_mm * LENGTH_MM + chain.LOAD_FF + 1e3 * input_pf * (segments - 1)) * 1e-15
+    capacitance = (wire.c_ff_per_mm * line.LENGTH + LOAD_FF + 1e3 * input_pf * (segments - 1)) * 1e-15
     return rises / (pattern.LENGTH * period) * capacitance * vdd ** 2
 
 
@@ -349,6 +344,7 @@ def measure_on(setting, wire, solve):
     log_path.unlink(missing_ok=True)
     pool = concurrent.futures.ThreadPoolExecutor(workers())
     try:
+        # the lowest rate is the longest run, so it starts first
         lowest = pool.submit(rate_run, setting, wire, LOWEST_RATE)
         lane_run = pool.submit(lane_figures, setting, wire)
         chain_run = pool.submit(chain_figures, setting, wire)

@@ -2,13 +2,12 @@
 # rx.py  Least step that cms_rx_1 resolves inside the window
 # ============================================================================
 
-from odrac.bench.setting import BenchError, echo, head, simulate
+from odrac.bench.setting import LOAD_FF, BenchError, echo, head, simulate
 
 WINDOW_PS = 500
 SHARE = 0.1
 START_PS = 500
 EDGE_PS = 10
-LOAD_FF = 5
 HIGH_MV = 300.0
 RESOLUTION_MV = 0.25
 

@@ -6,7 +6,12 @@ import dataclasses
 import os
 import pathlib
 
+from odrac import line
 from odrac.char import decks, run
+
+# every bench output carries LOAD_FF, and every line is the 6 mm test line
+LOAD_FF = 5
+LINE = "line_6mm"
 
 
 class BenchError(RuntimeError):
@@ -59,6 +64,19 @@ def from_environment(environment=None):
     if setting.vdd <= 0:
         raise BenchError(f"supply {setting.vdd:g} V is not positive")
     return setting
+
+
+def line_for(setting):
+    """The kit line of the corner's resistance, capacitance and temperature."""
+    try:
+        return line.kit_line(setting.res, setting.cap, setting.temp)
+    except line.LineError as error:
+        raise BenchError(f"line: {error}") from None
+
+
+def line_lines(wire):
+    """The test line of odrac.line's length and sections as subcircuit LINE."""
+    return line.subcircuit(wire, LINE).splitlines()
 
 
 def head(setting, title):

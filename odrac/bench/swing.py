@@ -2,30 +2,13 @@
 # swing.py  Settled line swing, weak driver alone and with cms_otx_1
 # ============================================================================
 
-from odrac import line
-from odrac.bench.setting import BenchError, echo, head, simulate
+from odrac.bench.setting import LINE, LOAD_FF, BenchError, echo, head, line_for, line_lines, simulate
 from odrac.char.decks import TEST_CURRENT
 
-LENGTH_MM = 6.0
-SECTIONS = 60
 HOLD_NS = 150.0
 EARLY_NS = 20.0
 FIRST_NS = 2.0
 RAMP_NS = 0.33
-LOAD_FF = 5
-LINE = "line_6mm"
-
-
-def line_for(setting):
-    """The kit line of the corner's resistance, capacitance and temperature."""
-    try:
-        return line.kit_line(setting.res, setting.cap, setting.temp)
-    except line.LineError as error:
-        raise BenchError(f"line: {error}") from None
-
-
-def _line_lines(setting):
-    return line.subcircuit(line_for(setting), LINE, LENGTH_MM, SECTIONS).splitlines()
 
 
 # ----------------------------------------------------------------------------
@@ -40,7 +23,7 @@ def deck(setting):
     low_at = rise
     high_at = rise + RAMP_NS + HOLD_NS
     lines = head(setting, "settled swing of cms_wtx_1 alone and with cms_otx_1 on the 6 mm line")
-    lines += _line_lines(setting)
+    lines += line_lines(line_for(setting))
     lines += [
         f"vdata A 0 pwl(0 {vdd:g} {fall}n {vdd:g} {fall + RAMP_NS:g}n 0 "
         f"{rise}n 0 {rise + RAMP_NS:g}n {vdd:g})",
@@ -94,7 +77,7 @@ def measure(setting):
 def static_deck(setting):
     """Weak current into the terminated line at either level of A, and R_L of a termination."""
     lines = head(setting, "weak driver current and termination resistance from operating points")
-    lines += _line_lines(setting)
+    lines += line_lines(line_for(setting))
     lines += [
         f"vdata A 0 dc {setting.vdd:g}",
         "xweak A near VDD VSS cms_wtx_1",
