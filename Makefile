@@ -24,6 +24,7 @@ setup:
 views: setup
 	@$(STAGE) "layout and lef" $(PYTHON) -m odrac.build gds lef --cells $(CELLS)
 	@$(STAGE) "pin access" $(PYTHON) -m odrac.views.access build/lef/*.lef
+	@$(STAGE) "magic ports" $(PYTHON) -m odrac.views.ports --cells $(CELLS)
 
 # Liberty from ngspice runs on the netlists of signoff extract, one ngspice
 # a core; the Verilog takes its delays from the committed typical Liberty.
@@ -67,7 +68,9 @@ primitives: setup
 # eye diagrams of doc/link.rst from the 1 Gb/s runs of the last signoff run
 SPEC  := build/signoff/odrac/spec
 EYES  := link/typ_1p20V_25C:kit_typ:1.2 link/slow_1p08V_125C:kit_slow:1.08 \
-         link_doc/typ_1p20V_25C:doc_typ:1.2 link_doc/slow_1p08V_125C:doc_slow:1.08
+         link/fast_1p32V_m40C:kit_fast:1.32 \
+         link_doc/typ_1p20V_25C:doc_typ:1.2 link_doc/slow_1p08V_125C:doc_slow:1.08 \
+         link_doc/fast_1p32V_m40C:doc_fast:1.32
 FIRST  = $(shell $(PYTHON) -c "from odrac.bench import link; print(link.levels(1e-9, True)[1])")
 eyes:
 	@first=$(FIRST); for eye in $(EYES); do \

@@ -268,7 +268,70 @@ work. Its cases are listed below with the test or run that covers each one.
        hand calculation; ratios and width stated in doc/line.rst section 5
      - exists (benches)
 
-3 Status keys
+3 Third review
+--------------
+
+The third round covered the fast corner, the pin shapes and the dense central
+cells, after the central cells had been drawn and characterised at two
+corners. Its cases are listed below with the test or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 32 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - T1
+     - high
+     - Redrawn with shared gate columns at its present sizes, cms_wtx_1
+       cannot route: its 0.80 um NMOS and 1.33 um PMOS fingers fill their
+       bands, so Metal1 row 3 lies 0.16 um from the NMOS Activ, where a gate
+       contact needs 0.22 um, and row 4 0.04 um from the PMOS Activ.
+     - Narrower fingers with the driver study re-run, or gate contacts off
+       the router's rows, with the width target checked against a drawn
+       trial.
+     - the LEF widths of the redrawn cells and every signoff check on them
+     - not yet (dense cells); the cells keep their present widths
+   * - T2
+     - medium
+     - dly2_1 at the fast corner rose in 288 ps and fell in 347 ps at the
+       middle index point, 20% apart, where typical and slow were within 5%,
+       and the balance test read typical and slow only.
+     - The fast corner joins the balance test and the kit comparison, and
+       dly2_1 is redesigned so that its stages' imbalances cancel.
+     - tests/test_balance.py on the committed Liberty of all three corners,
+       against sg13g2_dlygate4sd1_1 extracted and run at each corner;
+       doc/drivers.rst section 11
+     - exists (fast corner); dly2_1 spreads 1.3% at most over the three
+       corners (doc/drivers.rst section 11)
+   * - T3
+     - medium
+     - With a third corner the link benches run at three corners, and a rate
+       search of about ten runs one after another would take 27 to 34
+       minutes on 8 cores against a budget of 8, and more than the machine's
+       120 minutes on 2 cores.
+     - The rate search runs its points side by side, and the budget is
+       measured again from the first CI run with three corners.
+     - build/ci_times.txt of the clean-clone CI runs on 8 and 2 cores, and
+       doc/ci_budget.rst
+     - exists (fast corner)
+
+The same round moved the signal pins to one rectangle on the pin layer under
+each label (architecture section 5), because Magic made no port of a pin drawn
+as the merged polygon of its net. tests/test_ports.py holds each label of every
+built cell to one Metal1.pin box on Metal1, and the ``magic ports`` stage of
+``make`` reads each built GDS into Magic with the kit's magicrc and holds its
+ports to the pins of the cell's schematic.
+
+The reviewer also noted that the pending row of the input capacitance of
+cms_rx_1 named the slow corner only. The fast corner fails the same item of
+the arcs check, and it has its own row in signoff/pending.
+
+4 Status keys
 -------------
 
 The status column takes one of the values in the next table.

@@ -878,15 +878,18 @@ points with 1 uA into and out of A (lib/odrac_termination.txt). The sum of gm
 and gds of the four termination devices at the same point of the schematic
 gives 2.93 kohm (tests/test_char_second.py).
 
-signoff's arcs check passes every item of the three cells but one. For the
-input capacitance of cms_rx_1 at the slow corner it finds 4.2 fF in ngspice
-against 17.7 fF in the table, less than the 10.5 fF of oxide under the gates
-on A alone, while it finds 23 fF against 19.2 fF at the typical corner. Its
-charge over swing depends on how the DC current of the termination is taken
-out. The item is a 'tool:' row of signoff/pending, and in its place
-tests/test_char_second.py integrates the ac capacitance of A over the levels
-(19.8 fF slow, 21.7 fF typical, schematic without wiring) and holds the table
-to it within a factor of 1.35.
+signoff's arcs check passes every item of the three cells at the typical and
+slow corners but one. For the input capacitance of cms_rx_1 at the slow corner
+it finds 4.2 fF in ngspice against 17.7 fF in the table, less than the 10.5 fF
+of oxide under the gates on A alone, while it finds 23 fF against 19.2 fF at
+the typical corner. Its charge over swing depends on how the DC current of the
+termination is taken out. The item is a 'tool:' row of signoff/pending, and in
+its place tests/test_char_second.py integrates the ac capacitance of A over
+the levels (19.8 fF slow, 21.7 fF typical, schematic without wiring) and holds
+the table to it within a factor of 1.35. With the fast Liberty the same item
+fails at the fast corner the other way, 60.7 fF in ngspice against 19.9 fF in
+the table. It has its own 'tool:' row of signoff/pending, and the same test
+holds the fast table to the ac capacitance over the levels there (22.9 fF).
 
 The dlyp4_1 tables agree with Table 9 within 1 ps at the same point, for
 example 673 and 667 ps in state 00 at the typical corner, although the two
@@ -899,51 +902,60 @@ A delay whose rising and falling edges take different times narrows or widens
 every pulse that passes it, which matters for the strobe lane of the block and
 for the overdrive pulse of CMS-Fpw. At the middle index point of the kit's
 tables (0.3294 ns input slew, 64.8 fF load) the project holds dly2_1 and every
-select state of dlyp4_1 to two limits at both corners. The longer of the rise
-and fall delays exceeds the shorter by at most 10%, and the fall slew is no
-slower than that of sg13g2_dlygate4sd1_1 on its own extracted netlist.
-tests/test_balance.py applies both limits to the committed Liberty files.
+select state of dlyp4_1 to two limits at the typical, slow and fast corners.
+The longer of the rise and fall delays exceeds the shorter by at most 10%, and
+the fall slew is no slower than that of sg13g2_dlygate4sd1_1 on its own
+extracted netlist at the same corner. tests/test_balance.py applies both
+limits to the committed Liberty files.
 
-dly2_1 first had a long-channel stage of 0.30 um NMOS and 0.60 um PMOS at
-0.50 um and a single-finger output stage of 0.50 um NMOS and 1.00 um PMOS. Its
-fall was 34% longer than its rise at the typical corner, and its fall slew was
-316 ps. The output NMOS was too weak for the load and the long-channel PMOS
-too strong for the long-channel NMOS. The devices now drawn are listed below.
+dly2_1 is a chain of four inverters in two strips, seven sites (3.36 um) wide.
+The input stage and the second stage are narrow and share the rail column of
+the left strip. The third stage and the output stage are wide and share that
+of the right strip. Only the third stage has a long channel. The devices are
+listed below.
 
 .. list-table:: Table 12. Devices of dly2_1
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 30 30
 
    * - stage
      - NMOS W/L, um
      - PMOS W/L, um
-     - fingers
-   * - long-channel stage, A to mid
-     - 0.30/0.55
-     - 0.46/0.55
-     - 1
-   * - output stage, mid to X
+   * - input stage, A to n1
+     - 0.30/0.13
+     - 0.60/0.13
+   * - second stage, n1 to n2
+     - 0.30/0.13
+     - 0.60/0.13
+   * - third stage, n2 to n3
+     - 0.80/0.275
+     - 1.25/0.275
+   * - output stage, n3 to X
      - 0.80/0.13
-     - 0.50/0.13
-     - 2
+     - 1.25/0.13
 
-The two output NMOS fingers set the fall slew. The output PMOS is narrower
-than the NMOS, so that the output rise, which follows the slower fall of mid,
-is not early. The NMOS of the long-channel stage is already the least
-contacted width, so the balance of that stage is set through its PMOS. A
-two-finger output stage fits six sites only with a long-channel length of
-0.31 um or less, which makes the delay about 370 ps, so the cell grew to seven
-sites and keeps its mean delay.
+In the left strip the contact of A lies below that of n1, and A reaches Metal2
+track 2 (0.96 um). n2 reaches the gate of the third stage on a poly strap that
+passes under the n3 column, from a contact beside the n2 column, and X meets
+track 6 (2.88 um) over its NMOS strap. The third stage's 0.275 um is the
+longest channel that leaves Metal1 space between that landing and the rail
+strap of the right strip in seven sites.
 
-The sizes were chosen with ``study/dly2/run.sh``, which runs each sizing of
-its list at schematic level beside the kit cell's schematic. At every sizing
-of that list the difference of fall and rise at the slow corner lay 8 to 10
-points of the mean below the one at the typical corner, so a single sizing
-can balance the two corners to about 4% each and not closer.
+dly2_1 was first drawn as two stages, a long-channel stage of 0.30 um NMOS and
+0.60 um PMOS at 0.50 um and an output stage of 0.50 um NMOS and 1.00 um PMOS.
+Its fall was 34% longer than its rise at the typical corner, and its fall slew
+was 316 ps. Commit c0cbb96 resized it to a long-channel stage of 0.30 um and
+0.46 um at 0.55 um and a two-finger output stage of 2 x 0.80 um and 2 x 0.50
+um. That cell, dly2_1 before in the next table, spreads 4.6% at the typical
+corner and 3.9% at the slow corner but 20.5% at the fast corner.
 
-The figures below are read at the middle index point from the Liberty files
-of ``make lib`` (commit 919e4ad for dly2_1 before the change). The kit cells
-were run by ``study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
+The figures below are read at the middle index point. Those of dly2_1 and
+dlyp4_1 come from the Liberty files of ``make lib`` at commit RUN16.
+Those of dly2_1 before come from the committed Liberty of commit c0cbb96 at
+the typical and slow corners and, at the fast corner, for which that commit
+has no Liberty, from ``study/kitcells/run.sh --check`` run on the tree of
+commit RUN16 (section 11.2). The kit cells were run on the same tree by
+``study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
 sg13g2_dlygate4sd3_1``, whose output is tests/cases/balance/kitcells.txt. Each
 kit cell is extracted from the kit's GDS by Magic with the kit's set-up, the
 nominal ngspice style and capacitance only, as the project's own cells are,
@@ -964,20 +976,20 @@ the longer delay over the shorter, less one.
      - A, fF
    * - dly2_1 before
      - typ
-     - 381
-     - 513
-     - 34.4%
-     - 304
-     - 316
-     - 5.01
-   * - dly2_1
-     - typ
      - 438
      - 458
      - 4.6%
      - 307
      - 148
      - 4.75
+   * - dly2_1
+     - typ
+     - 400
+     - 396
+     - 1.2%
+     - 242
+     - 188
+     - 2.06
    * - dlyp4_1, S1 S0 = 00
      - typ
      - 673
@@ -1036,20 +1048,20 @@ the longer delay over the shorter, less one.
      - 2.24
    * - dly2_1 before
      - slow
-     - 589
-     - 753
-     - 27.9%
-     - 470
-     - 525
-     - 4.73
-   * - dly2_1
-     - slow
      - 673
      - 647
      - 3.9%
      - 483
      - 236
      - 4.48
+   * - dly2_1
+     - slow
+     - 606
+     - 614
+     - 1.3%
+     - 375
+     - 310
+     - 2.01
    * - dlyp4_1, S1 S0 = 00
      - slow
      - 1070
@@ -1106,30 +1118,255 @@ the longer delay over the shorter, less one.
      - 427
      - 354
      - 2.19
+   * - dly2_1 before
+     - fast
+     - 288
+     - 347
+     - 20.5%
+     - 199
+     - 105
+     - 5.11
+   * - dly2_1
+     - fast
+     - 267
+     - 267
+     - 0.3%
+     - 156
+     - 129
+     - 2.12
+   * - dlyp4_1, S1 S0 = 00
+     - fast
+     - 457
+     - 454
+     - 0.7%
+     - 189
+     - 127
+     - 2.71
+   * - dlyp4_1, 01
+     - fast
+     - 512
+     - 521
+     - 1.7%
+     - 189
+     - 127
+     - 2.71
+   * - dlyp4_1, 10
+     - fast
+     - 608
+     - 611
+     - 0.6%
+     - 189
+     - 128
+     - 2.71
+   * - dlyp4_1, 11
+     - fast
+     - 649
+     - 657
+     - 1.2%
+     - 188
+     - 128
+     - 2.71
+   * - sg13g2_dlygate4sd1_1
+     - fast
+     - 254
+     - 268
+     - 5.5%
+     - 173
+     - 138
+     - 2.24
+   * - sg13g2_dlygate4sd2_1
+     - fast
+     - 301
+     - 323
+     - 7.3%
+     - 174
+     - 141
+     - 2.26
+   * - sg13g2_dlygate4sd3_1
+     - fast
+     - 452
+     - 471
+     - 4.2%
+     - 177
+     - 149
+     - 2.30
 
-dly2_1 and all four states of dlyp4_1 meet both limits at both corners. dlyp4_1
-met them before this change and was not altered. The rise slew of dly2_1
-remains slower than the kit cell's (307 against 270 ps typical), and its input
-capacitance is about twice the kit cell's; neither is held to a limit.
+dly2_1 and all four states of dlyp4_1 meet both limits at all three corners.
+The spread of dly2_1 is 1.3% at most, and its fall slew lies 6 to 7% under the
+kit gate's at every corner. dlyp4_1 was not altered, and at the fast corner
+its states spread 1.7% at most. The mean delay of dly2_1 is 398 ps at the
+typical corner, 11% under that of the two-stage cell (448 ps) and 2% over the
+kit gate's (389 ps). Its rise slew (242 ps typical) is now faster than the kit
+gate's (270 ps), and its input capacitance fell from 4.75 fF to 2.06 fF, near
+the kit gate's 2.18 fF. Neither is held to a limit. The kit gates themselves
+spread 4.2 to 7.3% at the fast corner.
+
+11.1 Sizing study
+~~~~~~~~~~~~~~~~~
+
+The design was chosen with ``study/dly2/run.sh``, which runs each sizing of
+its list at the three corners at schematic level beside the kit cell's
+schematic. For each sizing it prints fall less rise as a share of the mean
+delay (the skew) at each corner and the range of the skew over the corners.
+The next table gives part of its list from the run at commit RUN16.
+Stages are given as NMOS width/PMOS width/length in um, input stage first.
+
+.. list-table:: Table 14. Skew of dly2_1 sizings at schematic level
+   :header-rows: 1
+   :widths: 16 36 8 8 8 8 8 8
+
+   * - sizing
+     - stages
+     - typ
+     - slow
+     - fast
+     - range
+     - mean typ, ps
+     - fall slew / kit's
+   * - today
+     - 0.30/0.46/0.55, 2 x 0.80/0.50/0.13
+     - +3.8%
+     - -5.2%
+     - +18.2%
+     - 23.4
+     - 440
+     - 0.75
+   * - first_l80_p30
+     - 0.30/0.30/0.80, 2 x 0.80/0.50/0.13
+     - +30.3%
+     - +27.3%
+     - +39.3%
+     - 12.0
+     - 568
+     - 1.02
+   * - first_l30_p120
+     - 0.30/1.20/0.30, 2 x 0.80/0.50/0.13
+     - -41.3%
+     - -49.6%
+     - -33.6%
+     - 16.0
+     - 333
+     - 0.56
+   * - both_long_25
+     - 0.30/0.46/0.45, 2 x 0.80/0.80/0.25
+     - -0.3%
+     - -4.9%
+     - +7.2%
+     - 12.1
+     - 537
+     - 0.88
+   * - long_first
+     - 0.30/0.60/0.44 twice, 0.80/1.00/0.13 twice
+     - -1.6%
+     - -5.5%
+     - +7.8%
+     - 13.3
+     - 546
+     - 0.92
+   * - long_middle
+     - 0.80/1.33/0.13, 0.30/0.40/0.20 twice, 0.80/1.33/0.13
+     - -0.0%
+     - +2.2%
+     - -0.7%
+     - 2.9
+     - 361
+     - 0.98
+   * - wide_last_20
+     - 0.30/0.50/0.13, 0.30/0.50/0.20, 0.80/1.25/0.20, 0.80/1.25/0.13
+     - -10.1%
+     - -7.6%
+     - -9.0%
+     - 2.5
+     - 402
+     - 0.93
+   * - wide_last_p50
+     - 0.30/0.50/0.13 twice, 0.80/1.25/0.275, 0.80/1.25/0.13
+     - +0.0%
+     - +1.5%
+     - +2.6%
+     - 2.6
+     - 396
+     - 0.94
+   * - wide_last_q115
+     - 0.30/0.60/0.13 twice, 0.80/1.15/0.275, 0.80/1.15/0.13
+     - -3.2%
+     - -1.0%
+     - -2.0%
+     - 2.2
+     - 396
+     - 0.94
+   * - wide_last_q133
+     - 0.30/0.60/0.13 twice, 0.80/1.33/0.275, 0.80/1.33/0.13
+     - +1.4%
+     - +3.8%
+     - +2.4%
+     - 2.4
+     - 389
+     - 0.94
+   * - chosen
+     - 0.30/0.60/0.13 twice, 0.80/1.25/0.275, 0.80/1.25/0.13
+     - -0.5%
+     - +1.9%
+     - +0.6%
+     - 2.4
+     - 392
+     - 0.94
+
+The fall slew column is the greatest ratio over the three corners of the
+cell's fall slew to that of the kit gate's schematic. At every two-stage
+sizing of the list the skew moves by 12 to 27 points of the mean over the
+corners, with the fast corner above the slow one, so no resize of the
+two-stage cell holds 10% at all three. Two causes add up. The input stage's
+switching threshold moves with the corner against an input ramp whose slew is
+the same at every corner, and a long-channel input stage moves it most. With a
+20 ps ramp (``SLEW=20p study/dly2/run.sh``, the same list) the range of the
+two-stage cell falls from 23.4 to 10.0 points and that of the long-channel
+first pair from 13.3 to 2.3 points. The rest is the long-channel stage's own
+balance, which a short output stage does not cancel, and two long stages leave
+12 to 16 points.
+
+Four stages whose input stage has a short channel hold the range to about 3
+points. The kit gate's arrangement, a long pair between two short stages, fits
+seven sites only with the outer stages in one strip and so with one set of
+widths. Its sizing with the least skew (long_middle) has a mean delay of 361
+ps and a fall slew within 2% of the kit gate's. The drawn design puts the two
+narrow short stages in one strip and the wide third and output stages in the
+other, so that three of the four stages have short channels and the one long
+stage is wide and drives only the output gate. Moving channel length from the
+second stage to the third, from wide_last_20 to wide_last_p50, raises the skew
+by about 10 points at about the same mean delay, and the width of the output
+PMOS places it near zero. From 1.15 um to 1.33 um that width moves the skew by
+about 5 points without changing its range.
+
+11.2 Checks and limits
+~~~~~~~~~~~~~~~~~~~~~~
 
 The kit cells' delays and slews lie within 2% of the kit's own Liberty files
-at both corners (the same run prints both). Their input capacitance does not:
-2.18 fF on the extracted netlist against 1.49 fF in the kit's typical Liberty.
-Two further runs of the same deck, which the study does not keep, split the difference. The extracted devices
-without wiring give 1.24 fF, and the kit's schematic gives 1.72 fF. The
-extracted wiring on A adds about 0.94 fF, of which 0.35 fF couples A to the
-first inverter's output, which swings the other way and so counts about twice
-in charge over swing. Which netlist the kit's figure comes from is not known.
+at all three corners (the same run prints both). Their input capacitance does
+not: 2.18 fF on the extracted netlist against 1.49 fF in the kit's typical
+Liberty. Two further runs of the same deck, which the study does not keep,
+split the difference. The extracted devices without wiring give 1.24 fF, and
+the kit's schematic gives 1.72 fF. The extracted wiring on A adds about 0.94
+fF, of which 0.35 fF couples A to the first inverter's output, which swings
+the other way and so counts about twice in charge over swing. Which netlist
+the kit's figure comes from is not known.
 
-The study's extraction was checked once against the project's flow with
-``study/kitcells/run.sh --check``. It builds dly2_1 from commit 919e4ad and
+The study's extraction was checked against the project's flow with
+``study/kitcells/run.sh --check``, which builds dly2_1 of the last commit and
 runs the same deck on the netlist of ``signoff extract`` and on the study's
-own Magic netlist. Both gave 381 and 513 ps, 304 and 316 ps and 5.01 fF at the
-typical corner and 589 and 753 ps, 470 and 525 ps and 4.73 fF at the slow
-corner, equal to the committed Liberty of that commit. A cell without its own
-taps has a floating well and substrate in that extraction, so the study ties
-the device bodies to VDD and VSS as tap_1 would. Without that, dly2_1 came
-out 6 to 8% fast.
+own Magic netlist. On commit 919e4ad both gave 381 and 513 ps, 304 and 316 ps
+and 5.01 fF at the typical corner and 589 and 753 ps, 470 and 525 ps and 4.73
+fF at the slow corner, equal to the committed Liberty of that commit. Run on
+the tree of commit RUN16, with f097489 as the last commit and so the
+two-stage cell of c0cbb96, both gave the committed Liberty's figures of Table
+13 at the typical and slow corners, and 288 and 347 ps, 199 and 105 ps and
+5.11 fF at the fast corner. A cell without its own taps has a floating well
+and substrate in that extraction, so the study ties the device bodies to VDD
+and VSS as tap_1 would. Without that, dly2_1 came out 6 to 8% fast.
 
-The switching threshold of the new dly2_1 and its figures at the fast corner,
-under mismatch and with the kit's corner extraction styles were not run.
+The switching threshold of dly2_1 and its figures under mismatch and with the
+kit's corner extraction styles were not run. The link16 block (Link block,
+section 2) was placed and routed again with this dly2_1, whose pins moved from
+tracks 1 and 5 to tracks 2 and 6, and signoff's routed check passed on it in
+the sign-off run of commit RUN16. The cell's area is unchanged, and so are the
+block's cell counts and line lengths.

@@ -90,13 +90,14 @@ Metal4 plane is taken to carry none of the return current. Any share it takes
 at high frequency lowers the loop inductance, so the value is an upper
 estimate.
 
-5 Slow corner
--------------
+5 Slow and fast corners
+-----------------------
 
 The kit has one ITF, for the typical stack at 25 C, and OpenRCX rules for its
 minimum, nominal and maximum corners
 (libs.tech/librelane/openrcx/ihp-sg13g2.{min,nom,max}.magic.rules). The slow
 line scales the typical R and C each by the ratio of the maximum rules to the
+nominal ones, and the fast line by the ratio of the minimum rules to the
 nominal ones. The Metal5 tables of those rules hold a width of 0.2 um only, so
 both ratios are read at 0.2 um and not at the line's width. The resistance
 ratio does not depend on width. The capacitance ratio is read at the line's
@@ -109,83 +110,94 @@ gives a wire both the coupling and the fringe of a row once for each side, as
 its own extraction of a probe layout shows (section 7), so a shielded wire
 has twice the sum of the two columns.
 
-.. list-table:: Table 2. Slow-corner ratios at width 0.2 um
+.. list-table:: Table 2. Corner ratios at width 0.2 um
    :header-rows: 1
-   :widths: 16 24 20 20 20
+   :widths: 14 22 16 16 16 16
 
    * - quantity
      - rule table
      - nominal
-     - maximum
-     - ratio
+     - maximum, slow ratio
+     - minimum, fast ratio
    * - R
      - Metal 5 RESOVER 0, res
      - 0.000444444 kohm/um
-     - 0.000520202 kohm/um
-     - 1.1705
+     - 0.000520202 kohm/um, 1.1705
+     - 0.000368687 kohm/um, 0.8295
    * - C
      - Metal 5 OVER 4, s = 0.42 um
      - 0.000550330 pF/um
-     - 0.000611926 pF/um
-     - 1.1119
+     - 0.000611926 pF/um, 1.1119
+     - 0.000499437 pF/um, 0.9075
 
 The resistance is then scaled to the temperature T with the linear
 coefficient of the kit's metal resistance model, TC1 = 3.53e-3 per kelvin,
 read from the Rparasitic subcircuit in
 libs.tech/ngspice/models/resistors_mod.lib. R(T) = R (1 + TC1 (T - 25 C)),
-which is a factor of 1.353 at 125 C. A resistor in ngspice keeps its value at
+which is a factor of 1.353 at 125 C and 0.7705 at -40 C. A resistor in ngspice keeps its value at
 any temperature, so the temperature is applied here and never left to the
 simulator. L is the same at every corner.
 
 kit_line() takes the corner's SIGNOFF_RES and SIGNOFF_CAP settings. The
-setting typ keeps the typical value and wcs applies the ratio, and any other
-setting is refused. The typical line is typ, typ at 25 C, and the slow line is
-wcs, wcs at 125 C.
+setting typ keeps the typical value, wcs applies the maximum ratio and bcs the
+minimum ratio, and any other setting is refused. The typical line is typ, typ
+at 25 C, the slow line wcs, wcs at 125 C, and the fast line bcs, bcs at -40 C.
+tests/test_line.py holds the slow and the fast line each to a hand
+calculation from the rule entries of Table 2 and TC1.
 
 6 Lines
 -------
 
-The three lines used by the benches are listed below per mm and for 6 mm. The
+The four lines used by the benches are listed below per mm and for 6 mm, as
+``python -m odrac.line`` prints them. The
 document line is the one of Current Mode Interconnect, section 2.7, and is run
 as a comparison only.
 
 .. list-table:: Table 3. Lines per mm and for 6 mm
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 24 19 19 19 19
 
    * - quantity
      - kit typical
      - kit slow
+     - kit fast
      - document
    * - R, ohm/mm
      - 209.5
      - 331.8
+     - 133.9
      - 244.0
    * - L, nH/mm
+     - 0.356
      - 0.356
      - 0.356
      - 1.5
    * - C, fF/mm
      - 185.2
      - 206.0
+     - 168.1
      - 201.0
    * - R, 6 mm, ohm
      - 1257
      - 1991
+     - 804
      - 1464
    * - L, 6 mm, nH
+     - 2.14
      - 2.14
      - 2.14
      - 9.0
    * - C, 6 mm, pF
      - 1.111
      - 1.236
+     - 1.009
      - 1.206
 
-``python -m odrac.line --out DIR`` writes the three lines as ngspice
-subcircuits line_typ, line_slow and line_doc (files line_typ.inc,
-line_slow.inc and line_doc.inc), each with the ports near and far. Each of the
-60 sections is a series R and L with C/2 to ground at either end.
+``python -m odrac.line --out DIR`` writes the four lines as ngspice
+subcircuits line_typ, line_slow, line_fast and line_doc (files line_typ.inc,
+line_slow.inc, line_fast.inc and line_doc.inc), each with the ports near and
+far. Each of the 60 sections is a series R and L with C/2 to ground at either
+end.
 
 7 Closed form against the rules
 -------------------------------
@@ -239,7 +251,7 @@ the field solve and 42 fF/mm for the sidewalls alone as parallel plates, and
 its coupling column is the same in every Metal 5 table whatever lies above or
 below. Magic's own sidewall coefficient for Metal5 gives about 120 fF/mm. The
 cause has not been found. The benches take C from the closed form and use the
-rules only for the slow-corner ratio, which does not depend on the factor of
-two per side. The settled swing does not depend on the line's capacitance,
+rules only for the slow-corner and fast-corner ratios, which do not depend on
+the factor of two per side. The settled swing does not depend on the line's capacitance,
 but the link bench's rate does, so a link run on a line with the rule's
 capacitance would show how much the choice matters.

@@ -5,15 +5,18 @@ A CMS-Fb lane (cms_wtx_1 and cms_otx_1 on one line pin, 6 mm of line and
 cms_rx_1 at the far end) is compared with a voltage-mode chain of
 sg13g2_buf_8 buffers on the same line, driven by the same PRBS7 source. The
 ``link`` bench runs both on the kit line of doc/line.rst (the typical line at
-typ_1p20V_25C, the slow line at slow_1p08V_125C), and ``link_doc`` runs both
-on the line of Current Mode Interconnect, section 2.7, at both corners. Each
-is a Python command (``python3 -m odrac.bench link`` and ``link_doc``) that
-``signoff run`` calls once for each corner on the netlists it extracts from
-the layouts, the kit's sg13g2_buf_8 among them.
+typ_1p20V_25C, the slow line at slow_1p08V_125C and the fast line at
+fast_1p32V_m40C), and ``link_doc`` runs both on the line of Current Mode
+Interconnect, section 2.7, at the same three corners. Each is a Python
+command (``python3 -m odrac.bench link`` and ``link_doc``) that ``signoff
+run`` calls once for each corner on the netlists it extracts from the
+layouts, the kit's sg13g2_buf_8 among them.
 
-Every figure in this document comes from ``signoff run signoff/odrac.toml``
-in the clean-clone CI run of commit 1d3a8a0, unless its table names another
-run.
+Every figure in this document comes from ``signoff run signoff/odrac.toml``,
+unless its table names another run. Those at typ_1p20V_25C and
+slow_1p08V_125C are from the clean-clone CI run of commit 1d3a8a0, and those
+at fast_1p32V_m40C are from the clean-clone CI run of commit RUN16. A table
+that gives all three corners therefore holds figures of both runs.
 
 1 Lane and reference
 --------------------
@@ -54,7 +57,7 @@ The conditions below hold for every run of both benches.
      - value
    * - line
      - 6 mm in 60 RLC sections, the corner's kit line in ``link`` and 244 ohm,
-       1.5 nH and 201 fF per mm at both corners in ``link_doc``
+       1.5 nH and 201 fF per mm at every corner in ``link_doc``
    * - pattern
      - PRBS7 (x^7 + x^6 + 1 from the all-ones state), two passes of 127 bits,
        the second judged, then the last level held for at least 4 ns and two
@@ -142,13 +145,29 @@ folder.
      - 19.0
      - -284.2
      - fail
+   * - fast_1p32V_m40C
+     - 2.25
+     - 4.69
+     - 57.1
+     - 54.9
+     - 132.0
+     - pass
+   * - fast_1p32V_m40C
+     - 2.5
+     - 4.69
+     - 16.1
+     - -10.3
+     - -1182.6
+     - fail
 
 The Y margin is the least distance of a bit of Y inside its 10% band at Y's
 best instant, and it is negative when a bit misses. At the slow corner the
 line eye at 1.25 Gb/s still clears the termination point by more than the
 receiver step, but Y misses bits, so the rate there is set by the receiver
 following the line and not by the line eye. At the typical corner the line
-eye closes and Y fails at the same rate.
+eye closes and Y fails at the same rate. At the fast corner the highest 0 at
+2.5 Gb/s lies above the termination point, and Y misses bits at the same
+rate.
 
 4 Figures
 ---------
@@ -167,52 +186,70 @@ line are given below.
 
 .. list-table:: Table 4. Lane and chain on the kit line
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 22 13 13 13 13 13 13
 
    * - figure
      - lane, typ
      - chain, typ
      - lane, slow
      - chain, slow
+     - lane, fast
+     - chain, fast
    * - highest rate passed, Gb/s
      - 2.0
      -
      - 1.125
+     -
+     - 2.25
      -
    * - eye at 1 Gb/s, worse edge, mV
      - 64.8
      -
      - 50.5
      -
+     - 78.1
+     -
    * - termination point, V
      - 0.621
      -
      - 0.561
+     -
+     - 0.685
      -
    * - delay at 1 Gb/s, ps (rise, fall)
      - 928 (928, 862)
      - 904
      - 1606 (1606, 1464)
      - 1511
+     - 548 (548, 540)
+     - 552
    * - peak supply current, mA
      - 0.786
      - 2.307
      - 0.441
      - 1.300
+     - 1.250
+     - 3.824
    * - steepest slope, mA/ns
      - 7.57
      - 28.57
      - 4.13
      - 14.14
+     - 17.58
+     - 56.75
    * - power at 1 Gb/s, uW
      - 135.5
      - 433.1
      - 93.3
      - 337.6
+     - 237.4
+     - 496.4
    * - static power, uW
      - 52.8
      -
      - 21.5
+     -
+     - 139.3
      -
 
 The ratios of the lane over the chain, which the specification limits, are
@@ -220,96 +257,124 @@ given in the next table for both lines.
 
 .. list-table:: Table 5. Lane over chain
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 20 10 10 10 12 12 12 14
 
    * - ratio
      - kit, typ
      - kit, slow
+     - kit, fast
      - document, typ
      - document, slow
+     - document, fast
      - specification
    * - peak supply current
      - 0.341
      - 0.339
+     - 0.327
      - 0.341
      - 0.341
+     - 0.348
      - at most 1.0
    * - steepest slope
      - 0.265
      - 0.292
+     - 0.310
      - 0.267
      - 0.291
+     - 0.348
      - at most 1.0 (stretch)
    * - delay
      - 1.026
      - 1.063
+     - 0.993
      - 0.990
      - 1.114
+     - 0.995
      - at most 1.0 (stretch)
    * - power at 1 Gb/s
      - 0.313
      - 0.276
+     - 0.478
      - 0.291
      - 0.283
+     - 0.405
      - at most 1.0 (stretch)
 
-The lane's peak current is about a third of the chain's at both corners and
-on both lines, and its steepest slope about a quarter. The delays are close,
-because the chain has only two buffers over 6 mm (section 6), and the lane
-misses the stretch delay ratio at three of the four points.
+The lane's peak current is about a third of the chain's at every corner and
+on both lines, and its steepest slope a quarter to a third. The delays are
+close, because the chain has only two buffers over 6 mm (section 6). The lane
+misses the stretch delay ratio at three of the six points and meets it at the
+fast corner on both lines. The power ratio is highest at the fast corner,
+where the lane's static power is 139.3 uW of its 237.4 uW on the kit line.
 
 The figures on the document line are given below.
 
 .. list-table:: Table 6. Lane and chain on the document line
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 22 13 13 13 13 13 13
 
    * - figure
      - lane, typ
      - chain, typ
      - lane, slow
      - chain, slow
+     - lane, fast
+     - chain, fast
    * - highest rate passed, Gb/s
      - 2.0
      -
      - 1.125
+     -
+     - 2.0
      -
    * - eye at 1 Gb/s, worse edge, mV
      - 62.6
      -
      - 60.6
      -
+     - 49.8
+     -
    * - delay at 1 Gb/s, ps (rise, fall)
      - 991 (991, 930)
      - 1001
      - 1533 (1533, 1452)
      - 1376
+     - 764 (764, 750)
+     - 768
    * - peak supply current, mA
      - 0.774
      - 2.273
      - 0.461
      - 1.353
+     - 1.195
+     - 3.434
    * - steepest slope, mA/ns
      - 7.52
      - 28.17
      - 4.17
      - 14.35
+     - 17.51
+     - 50.39
    * - power at 1 Gb/s, uW
      - 133.5
      - 458.4
      - 97.5
      - 345.1
+     - 232.1
+     - 573.8
    * - static power, uW
      - 52.3
      -
      - 21.8
      -
+     - 134.4
+     -
 
 Current Mode Interconnect, section 2.7, gives 700 ps, 2.56 Gb/s and 146 uW
 for its CMS-Fb lane on this line, and 1100 ps, 2.85 Gb/s and 655 uW for its
 voltage-mode link, with its own process and sizes, designed for 2.65 Gb/s. The
-lane here reaches 2.0 Gb/s at the typical corner, short of the specification's
-stretch rate of 2.65 Gb/s.
+lane here reaches 2.0 Gb/s at the typical and the fast corner, short of the
+specification's stretch rate of 2.65 Gb/s.
 
 5 Eye diagrams
 --------------
@@ -318,7 +383,8 @@ The diagrams below are drawn from the 1 Gb/s run of each bench by ``make
 eyes`` after the signoff run, which calls ``python3 -m odrac.bench.eyeplot``
 on each run's waveform table. The plot folds the 127 judged bits on a window
 of two bits. The upper panel is the far end less the termination point, the
-lower one is Y.
+lower one is Y. Figures 3 and 6 are drawn from the run of commit RUN16, the
+others from that of commit 1d3a8a0.
 
 .. figure:: link/eye_kit_typ.png
 
@@ -328,13 +394,21 @@ lower one is Y.
 
    Figure 2. Kit line, slow_1p08V_125C, 1 Gb/s
 
+.. figure:: link/eye_kit_fast.png
+
+   Figure 3. Kit line, fast_1p32V_m40C, 1 Gb/s
+
 .. figure:: link/eye_doc_typ.png
 
-   Figure 3. Document line, typ_1p20V_25C, 1 Gb/s
+   Figure 4. Document line, typ_1p20V_25C, 1 Gb/s
 
 .. figure:: link/eye_doc_slow.png
 
-   Figure 4. Document line, slow_1p08V_125C, 1 Gb/s
+   Figure 5. Document line, slow_1p08V_125C, 1 Gb/s
+
+.. figure:: link/eye_doc_fast.png
+
+   Figure 6. Document line, fast_1p32V_m40C, 1 Gb/s
 
 6 Reference chain
 -----------------
@@ -347,10 +421,10 @@ under test, and measures the middle stage. The buffer delay runs from 50% at
 the middle buffer's input to 50% at its output, the wire delay from there to
 50% at the next buffer's input, each the mean of both edges. The length was
 solved once at the typical corner and rounded to whole equal segments over
-6 mm. That count is fixed in odrac/bench/chain.py and used at both corners
+6 mm. That count is fixed in odrac/bench/chain.py and used at every corner
 and on both lines, and the bench fails at the typical corner when its solve
-rounds to another count. The next table gives the solve at both corners and a
-hand estimate.
+rounds to another count. The next table gives the solve at the three corners
+and a hand estimate.
 
 .. list-table:: Table 7. Segment length of the chain on the kit line
    :header-rows: 1
@@ -368,6 +442,10 @@ hand estimate.
      - 3.756
      - 494.5 (buffer), 494.9 (wire)
      - 1.60
+   * - simulation, fast_1p32V_m40C
+     - 3.699
+     - 162.3 (buffer), 162.1 (wire)
+     - 1.62
    * - hand estimate, typical
      - 4.94
      -
@@ -386,8 +464,8 @@ sim`` extracted at the typical corner) gave 252 ps.
 
 The segment is longer than the 1.38 mm of the design review's estimate
 (finding B5), because the extracted buffer's delay into a segment, with the
-input slew of a chain, is about 280 ps at the typical corner. The slow solve
-would round to the same two segments.
+input slew of a chain, is about 280 ps at the typical corner. The slow and
+the fast solve would round to the same two segments.
 
 7 Second computations
 ---------------------
@@ -407,62 +485,77 @@ worse edge. The bench prints it as vm_delay_hand_ps.
 
 .. list-table:: Table 8. Second computations
    :header-rows: 1
-   :widths: 30 16 16 16 16 6
+   :widths: 23 11 11 11 11 11 11 11
 
    * - figure
      - kit, typ
      - kit, slow
+     - kit, fast
      - document, typ
      - document, slow
+     - document, fast
      - share
    * - lane static power, transient, uW
      - 52.75
      - 21.48
+     - 139.26
      - 52.32
      - 21.77
+     - 134.42
      -
    * - from operating points, uW
      - 52.74
      - 21.50
+     - 139.25
      - 52.31
      - 21.81
+     - 134.41
      - 5%
    * - chain power at 1 Gb/s, uW
      - 433.1
      - 337.6
+     - 496.4
      - 458.4
      - 345.1
+     - 573.8
      -
    * - from switched capacitance, uW
      - 408.2
      - 367.0
+     - 449.1
      - 442.5
      - 358.3
+     - 535.7
      - 20%
    * - chain delay at 1 Gb/s, ps
      - 904.2
      - 1511.0
+     - 552.0
      - 1000.8
      - 1376.4
+     - 768.0
      -
    * - from the Liberty and the RC of the segments, ps
      - 991.6
      - 1661.6
+     - 611.8
      - 1101.3
      - 1508.0
+     - 846.2
      - 20%
 
 The operating points give the receiver's supply current (29.4 uA typical,
-13.1 uA slow on the kit line) and the two drivers' (14.5 uA and 6.8 uA), so
-most of the static power is the termination's. The chain draws 6% more than
-its switched capacitance at the typical corner, because the hand estimate
-leaves out the buffers' own nodes and crossover current. At the slow corner
-it draws 8% less, because an isolated bit no longer swings the chain's far
-end to the rail. In the same 1 Gb/s run its isolated 1 peaks at 0.763 V and
-its isolated 0 bottoms at 0.153 V of the 1.08 V supply, against 1.145 V and
-0.014 V of 1.2 V at the typical corner. The hand delay is 10% over the
-simulated one at every point, as the kit Liberty gives sg13g2_buf_8 longer
-delays than its extracted netlist shows (section 6).
+13.1 uA slow and 71.7 uA fast on the kit line) and the two drivers' (14.5,
+6.8 and 33.8 uA), so most of the static power is the termination's. On the
+kit line the chain draws 6% more than its switched capacitance at the typical
+corner and 11% more at the fast corner, because the hand estimate leaves out
+the buffers' own nodes and crossover current. At the slow corner it draws 8%
+less, because an isolated bit no longer swings the chain's far end to the
+rail. In the same 1 Gb/s run its isolated 1 peaks at 0.763 V and its isolated
+0 bottoms at 0.153 V of the 1.08 V supply, against 1.145 V and 0.014 V of
+1.2 V at the typical corner. The hand delay is 10% to 11% over the simulated
+one at every point, as the kit Liberty gives sg13g2_buf_8 longer delays than
+its extracted netlist shows (section 6).
 
 The rate, the eye, the peak current and the slope have no second computation
 on the extracted cells. Their code, and that of the lane's delay, which uses
@@ -476,15 +569,19 @@ worse one in both orders, and the slope on the 5 ps grid ignores two points
 8 Misses
 --------
 
-The lane meets the specification's 1 Gb/s and its peak-current ratio at both
-corners on the kit line, so no case misses the reference's peak supply
+The lane meets the specification's 1 Gb/s and its peak-current ratio at
+every corner on the kit line, so no case misses the reference's peak supply
 current or the rate. Two stretch rows miss and are listed in signoff/pending
 with their figures:
 
-* data_rate_stretch, 2.0 Gb/s (typical) and 1.125 Gb/s (slow) on the kit
-  line and on the document line alike, against 2.65 Gb/s;
+* data_rate_stretch, 2.0 Gb/s (typical), 1.125 Gb/s (slow) and 2.25 Gb/s
+  (fast) on the kit line, and 2.0, 1.125 and 2.0 Gb/s on the document line,
+  against 2.65 Gb/s;
 * delay_ratio, 1.026 (typical) and 1.063 (slow) on the kit line and 1.114
   (slow) on the document line, against at most 1.0.
+
+At the fast corner the delay ratio is 0.993 on the kit line and 0.995 on the
+document line, which meets the stretch limit.
 
 The slow-corner rate on the kit line is 12.5% over the specification's limit,
 and it is set by the receiver (section 3). The search's step there is
@@ -494,7 +591,7 @@ and it is set by the receiver (section 3). The search's step there is
 9 Run time
 ----------
 
-The four bench runs (two benches at two corners) run side by side under
+The six bench runs (two benches at three corners) run side by side under
 ``signoff run``. Each runs as many ngspice processes at once as it has cores
 to run on, one single-threaded process in each run folder. One bench run at
 one corner simulates nine PRBS7 lane runs (six in the first round of the
@@ -502,13 +599,14 @@ search, the 1 Gb/s run among them, and three in the second), the 1 Gb/s chain
 run, the receiver step, the operating points and, in
 ``link``, the segment solve. The lowest rate, 0.5 Gb/s, is the longest run.
 No planted fault re-runs the link benches (design review, finding B2).
-doc/ci_budget.rst gives the measured times.
+doc/ci_budget.rst gives the times measured when the benches ran at two
+corners.
 
 10 Not run
 ----------
 
-The following was not run: the fast corner, mismatch or Monte Carlo of the
-termination and the feedback inverter, a rate search of the chain, any run on
-a line with the capacitance of the kit's OpenRCX rule (doc/line.rst), and
-wire resistance inside the cells, because the extraction that signoff gives
-carries capacitance only.
+The following was not run: mismatch or Monte Carlo of the termination and
+the feedback inverter, a rate search of the chain, any run on a line with the
+capacitance of the kit's OpenRCX rule (doc/line.rst), and wire resistance
+inside the cells, because the extraction that signoff gives carries
+capacitance only.

@@ -66,20 +66,20 @@ library (odrac_slow_1p08V_125C) {
   cell (dly2_1) {
     area : 11.2896;
     cell_footprint : "dly2";
-    cell_leakage_power : 791.394;
+    cell_leakage_power : 1509.19;
     leakage_power () {
-      value : 1164.44;
+      value : 2177.12;
       when : "!A";
     }
     leakage_power () {
-      value : 418.347;
+      value : 841.253;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00447823;
-      rise_capacitance : 0.0044772;
-      fall_capacitance : 0.00447926;
+      capacitance : 0.00200549;
+      rise_capacitance : 0.00200565;
+      fall_capacitance : 0.00200533;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -94,52 +94,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.215955, 0.357869, 0.437411, 0.564598, 0.774401, 1.12203, 1.70019", \
-            "0.241293, 0.383525, 0.462897, 0.589977, 0.799768, 1.14743, 1.72562", \
-            "0.268497, 0.410612, 0.489883, 0.616835, 0.826646, 1.17438, 1.75267", \
-            "0.325088, 0.466592, 0.545806, 0.672656, 0.882531, 1.23044, 1.80891", \
-            "0.406906, 0.559143, 0.639036, 0.765674, 0.975187, 1.32292, 1.90142", \
-            "0.493042, 0.659796, 0.743046, 0.872803, 1.08524, 1.43219, 2.00982", \
-            "0.558516, 0.748333, 0.835889, 0.967846, 1.18012, 1.52992, 2.11136" \
+            "0.225663, 0.319955, 0.380859, 0.48108, 0.648661, 0.927871, 1.3932", \
+            "0.260731, 0.355056, 0.416003, 0.51622, 0.683742, 0.962969, 1.42827", \
+            "0.294961, 0.389272, 0.450247, 0.55045, 0.718011, 0.997205, 1.46252", \
+            "0.350454, 0.444768, 0.505669, 0.605941, 0.773511, 1.05271, 1.51802", \
+            "0.43248, 0.526806, 0.587764, 0.688009, 0.855556, 1.13478, 1.6001", \
+            "0.55194, 0.646285, 0.707248, 0.807545, 0.975144, 1.25436, 1.71969", \
+            "0.724923, 0.819682, 0.880667, 0.980998, 1.1486, 1.42782, 1.89318" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.060277, 0.207245, 0.309858, 0.483023, 0.776542, 1.26804, 2.08806", \
-            "0.060375, 0.207674, 0.310183, 0.483113, 0.776658, 1.26814, 2.08811", \
-            "0.06033, 0.207801, 0.310162, 0.483205, 0.776681, 1.26812, 2.08813", \
-            "0.061436, 0.208123, 0.310316, 0.48329, 0.776687, 1.26811, 2.0881", \
-            "0.07829, 0.21782, 0.31611, 0.48549, 0.77711, 1.26816, 2.08812", \
-            "0.10542, 0.23901, 0.33503, 0.50187, 0.7877, 1.27354, 2.08859", \
-            "0.14834, 0.274, 0.36335, 0.52266, 0.80461, 1.28899, 2.10126" \
+            "0.026929, 0.146301, 0.232166, 0.375042, 0.614825, 1.0147, 1.68119", \
+            "0.026984, 0.146732, 0.232662, 0.375385, 0.615045, 1.01479, 1.68126", \
+            "0.026943, 0.146911, 0.232646, 0.375391, 0.614955, 1.01481, 1.68125", \
+            "0.027, 0.146679, 0.232712, 0.375389, 0.614937, 1.01481, 1.68124", \
+            "0.02711, 0.14688, 0.23252, 0.37531, 0.61505, 1.01482, 1.68127", \
+            "0.02735, 0.14693, 0.23274, 0.37539, 0.615, 1.01483, 1.68125", \
+            "0.02809, 0.14718, 0.23284, 0.37538, 0.61505, 1.01482, 1.68123" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.330889, 0.435562, 0.4795, 0.539866, 0.627116, 0.758626, 0.966317", \
-            "0.349015, 0.453571, 0.497457, 0.557845, 0.64509, 0.776559, 0.984199", \
-            "0.375714, 0.480145, 0.524046, 0.584408, 0.671657, 0.803118, 1.01077", \
-            "0.438908, 0.543208, 0.587056, 0.647438, 0.734704, 0.866204, 1.07385", \
-            "0.576243, 0.680452, 0.724392, 0.784852, 0.872192, 1.00374, 1.21143", \
-            "0.802094, 0.921604, 0.970017, 1.03506, 1.12612, 1.25917, 1.46702", \
-            "1.14942, 1.289, 1.34352, 1.41464, 1.51238, 1.65308, 1.86806" \
+            "0.271048, 0.363029, 0.416734, 0.504015, 0.649509, 0.89175, 1.29536", \
+            "0.30519, 0.397213, 0.450986, 0.538274, 0.68369, 0.925926, 1.32952", \
+            "0.335628, 0.427644, 0.481398, 0.568667, 0.714142, 0.956334, 1.35993", \
+            "0.381022, 0.473055, 0.526802, 0.61412, 0.759558, 1.00176, 1.40537", \
+            "0.44203, 0.534058, 0.587824, 0.675099, 0.820577, 1.06279, 1.4664", \
+            "0.519523, 0.611646, 0.665393, 0.752744, 0.898165, 1.14039, 1.54401", \
+            "0.61033, 0.702678, 0.756499, 0.843811, 0.989318, 1.23157, 1.63517" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.08185, 0.144498, 0.179755, 0.234982, 0.325663, 0.478421, 0.739571", \
-            "0.08214, 0.145868, 0.180702, 0.235936, 0.326132, 0.478659, 0.739697", \
-            "0.082108, 0.145622, 0.180996, 0.235819, 0.326287, 0.478752, 0.73964", \
-            "0.082149, 0.145926, 0.180681, 0.236074, 0.326207, 0.478601, 0.7397", \
-            "0.08579, 0.14709, 0.18186, 0.23657, 0.3265, 0.47876, 0.73977", \
-            "0.12216, 0.17635, 0.20812, 0.25882, 0.34293, 0.48874, 0.74381", \
-            "0.17272, 0.22232, 0.25134, 0.29951, 0.38177, 0.52504, 0.77538" \
+            "0.031935, 0.127245, 0.195278, 0.310004, 0.504181, 0.828926, 1.37051", \
+            "0.031935, 0.127757, 0.195693, 0.310335, 0.504419, 0.829025, 1.37058", \
+            "0.031926, 0.127684, 0.195797, 0.310416, 0.50437, 0.829047, 1.3706", \
+            "0.031993, 0.127825, 0.195845, 0.310372, 0.504429, 0.829058, 1.37061", \
+            "0.032, 0.12764, 0.19584, 0.3104, 0.50438, 0.82908, 1.37059", \
+            "0.03219, 0.12788, 0.19592, 0.31042, 0.50441, 0.82908, 1.37061", \
+            "0.03259, 0.12787, 0.19593, 0.31046, 0.50441, 0.82903, 1.37059" \
           );
         }
       }
@@ -149,26 +149,26 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00263826, 0.00293107, 0.00306279, 0.00319228, 0.00328774, 0.00333884, 0.003359", \
-            "0.00247615, 0.00280617, 0.00293189, 0.00305917, 0.00315463, 0.00321173, 0.0032419", \
-            "0.00238649, 0.00269557, 0.00280599, 0.00292147, 0.00302053, 0.00309063, 0.0031298", \
-            "0.00232512, 0.00254687, 0.00264079, 0.00274607, 0.00284433, 0.00293243, 0.0029976", \
-            "0.002426, 0.00251776, 0.00258548, 0.00266787, 0.00275993, 0.00284803, 0.0029262", \
-            "0.00290496, 0.00275736, 0.00279398, 0.00284136, 0.00291612, 0.00300123, 0.00308439", \
-            "0.00415309, 0.00357455, 0.00355577, 0.00356545, 0.00360451, 0.00366261, 0.00373578" \
+            "0.0106693, 0.0109847, 0.0110288, 0.0110494, 0.0110571, 0.0110579, 0.0110559", \
+            "0.0104761, 0.0107472, 0.0108097, 0.0108452, 0.0108569, 0.0108607, 0.0108607", \
+            "0.0104173, 0.0106859, 0.0107529, 0.0107861, 0.0107987, 0.0108025, 0.0108025", \
+            "0.0103904, 0.0106558, 0.0107226, 0.0107577, 0.0107713, 0.0107761, 0.0107762", \
+            "0.0104496, 0.0107021, 0.0107717, 0.0108114, 0.0108275, 0.0108323, 0.0108354", \
+            "0.01071, 0.0109578, 0.0110367, 0.0110706, 0.0110839, 0.0110958, 0.0110968", \
+            "0.0114356, 0.0116666, 0.0117386, 0.0117879, 0.0118138, 0.0118246, 0.0118307" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00903632, 0.009022, 0.0090975, 0.0091509, 0.00917932, 0.00919091, 0.00919429", \
-            "0.00877844, 0.00875865, 0.00883155, 0.00888434, 0.00891221, 0.00892485, 0.00892898", \
-            "0.00865891, 0.00862807, 0.00869692, 0.00875039, 0.00878154, 0.00879744, 0.00880373", \
-            "0.00857038, 0.00850835, 0.00856937, 0.00862562, 0.00866557, 0.00869065, 0.00870397", \
-            "0.00868055, 0.00849009, 0.00853744, 0.00859122, 0.00864104, 0.00867993, 0.0087055", \
-            "0.00938147, 0.00879695, 0.00880165, 0.00883254, 0.00887427, 0.00891627, 0.00894977", \
-            "0.0108525, 0.00968454, 0.00961478, 0.00959331, 0.00960395, 0.00963196, 0.00966361" \
+            "0.0129273, 0.0132346, 0.0132759, 0.0133004, 0.0133147, 0.0133221, 0.0133251", \
+            "0.0127479, 0.0130572, 0.0130972, 0.0131206, 0.0131352, 0.0131428, 0.0131455", \
+            "0.0126956, 0.0130045, 0.0130451, 0.0130686, 0.0130831, 0.0130911, 0.0130938", \
+            "0.012677, 0.012984, 0.0130248, 0.0130485, 0.0130637, 0.0130723, 0.0130749", \
+            "0.0127516, 0.0130565, 0.0130985, 0.0131229, 0.0131392, 0.0131474, 0.0131509", \
+            "0.0130273, 0.0133261, 0.0133685, 0.0133957, 0.0134133, 0.0134232, 0.0134274", \
+            "0.0137491, 0.0140373, 0.0140829, 0.0141141, 0.0141356, 0.0141475, 0.0141532" \
           );
         }
       }

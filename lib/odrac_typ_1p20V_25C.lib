@@ -66,20 +66,20 @@ library (odrac_typ_1p20V_25C) {
   cell (dly2_1) {
     area : 11.2896;
     cell_footprint : "dly2";
-    cell_leakage_power : 195.307;
+    cell_leakage_power : 260.99;
     leakage_power () {
-      value : 205.819;
+      value : 287.34;
       when : "!A";
     }
     leakage_power () {
-      value : 184.795;
+      value : 234.64;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00475142;
-      rise_capacitance : 0.00475109;
-      fall_capacitance : 0.00475174;
+      capacitance : 0.00206264;
+      rise_capacitance : 0.00206276;
+      fall_capacitance : 0.00206252;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -94,52 +94,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1265, 0.213247, 0.26312, 0.343412, 0.476215, 0.696481, 1.06291", \
-            "0.15158, 0.238297, 0.288059, 0.368315, 0.501114, 0.721487, 1.08798", \
-            "0.178143, 0.264557, 0.314207, 0.394404, 0.527216, 0.747654, 1.11428", \
-            "0.217496, 0.308452, 0.358231, 0.438171, 0.570931, 0.791302, 1.15796", \
-            "0.258758, 0.356458, 0.407556, 0.488999, 0.622593, 0.842457, 1.20883", \
-            "0.288219, 0.396416, 0.449151, 0.530667, 0.664243, 0.885835, 1.25324", \
-            "0.274251, 0.398234, 0.454545, 0.538332, 0.672726, 0.894016, 1.26141" \
+            "0.14134, 0.201258, 0.240098, 0.30396, 0.410753, 0.588687, 0.885227", \
+            "0.174149, 0.234071, 0.272917, 0.336794, 0.443632, 0.621558, 0.918075", \
+            "0.199801, 0.259732, 0.298576, 0.362458, 0.469291, 0.647217, 0.943745", \
+            "0.237652, 0.297582, 0.336425, 0.400349, 0.507193, 0.685103, 0.981613", \
+            "0.292519, 0.352462, 0.391304, 0.455277, 0.562048, 0.739982, 1.03652", \
+            "0.372215, 0.432232, 0.471114, 0.535116, 0.641926, 0.819856, 1.11638", \
+            "0.487969, 0.548395, 0.587319, 0.651279, 0.758156, 0.936095, 1.23264" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034767, 0.12848, 0.194657, 0.306203, 0.494875, 0.8104, 1.3366", \
-            "0.034764, 0.129186, 0.19527, 0.306497, 0.495052, 0.810553, 1.33668", \
-            "0.035013, 0.129069, 0.195353, 0.306543, 0.495048, 0.810496, 1.33669", \
-            "0.042833, 0.13298, 0.197265, 0.307212, 0.495253, 0.810536, 1.33665", \
-            "0.055578, 0.142735, 0.206101, 0.313863, 0.499329, 0.81213, 1.3367", \
-            "0.07668, 0.15935, 0.21772, 0.32251, 0.50641, 0.8187, 1.34178", \
-            "0.10982, 0.18841, 0.24212, 0.34037, 0.51844, 0.82699, 1.34979" \
+            "0.016709, 0.09412, 0.149628, 0.241937, 0.396927, 0.655437, 1.08634", \
+            "0.01671, 0.094331, 0.150211, 0.24225, 0.397217, 0.655632, 1.08645", \
+            "0.01663, 0.094344, 0.150229, 0.242271, 0.397221, 0.655638, 1.08645", \
+            "0.016701, 0.09435, 0.150029, 0.242195, 0.397135, 0.655611, 1.08644", \
+            "0.016754, 0.094307, 0.150205, 0.242314, 0.397156, 0.65562, 1.0864", \
+            "0.01711, 0.09419, 0.15009, 0.24246, 0.39713, 0.65563, 1.08644", \
+            "0.01793, 0.09459, 0.15035, 0.24227, 0.39711, 0.65564, 1.08645" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.212721, 0.277949, 0.305462, 0.343043, 0.396899, 0.477207, 0.602726", \
-            "0.232363, 0.297599, 0.325236, 0.362777, 0.4166, 0.496818, 0.62225", \
-            "0.261738, 0.326872, 0.354454, 0.392036, 0.445874, 0.526085, 0.651537", \
-            "0.327979, 0.392965, 0.420562, 0.458172, 0.512056, 0.59235, 0.717803", \
-            "0.447881, 0.518847, 0.548212, 0.587044, 0.641814, 0.722527, 0.848072", \
-            "0.632972, 0.712611, 0.744799, 0.787449, 0.846424, 0.93155, 1.0615", \
-            "0.936594, 1.02844, 1.06537, 1.11269, 1.1761, 1.26493, 1.39699" \
+            "0.171645, 0.2285, 0.260923, 0.313289, 0.400409, 0.545436, 0.787043", \
+            "0.20244, 0.259286, 0.291731, 0.34414, 0.43128, 0.576277, 0.817872", \
+            "0.224374, 0.281213, 0.31366, 0.366063, 0.453211, 0.598204, 0.839798", \
+            "0.254037, 0.310869, 0.343327, 0.39576, 0.482892, 0.62788, 0.869475", \
+            "0.292602, 0.34949, 0.381929, 0.43435, 0.521465, 0.666467, 0.908079", \
+            "0.33994, 0.396925, 0.429372, 0.481839, 0.568977, 0.713978, 0.955562", \
+            "0.392124, 0.449431, 0.481967, 0.534421, 0.62158, 0.76659, 1.00818" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.051776, 0.091075, 0.112899, 0.146699, 0.20179, 0.293754, 0.4505", \
-            "0.051762, 0.091802, 0.113822, 0.148032, 0.202803, 0.294339, 0.450708", \
-            "0.051809, 0.091934, 0.114066, 0.147961, 0.202744, 0.29418, 0.450746", \
-            "0.051876, 0.092343, 0.114072, 0.148091, 0.202431, 0.294267, 0.450689", \
-            "0.068937, 0.10443, 0.12448, 0.15559, 0.2076, 0.29702, 0.45187", \
-            "0.09452, 0.12737, 0.14669, 0.1776, 0.22891, 0.31685, 0.46666", \
-            "0.13133, 0.16223, 0.17989, 0.20773, 0.25543, 0.33861, 0.48587" \
+            "0.020051, 0.078068, 0.118775, 0.187729, 0.304727, 0.500691, 0.827619", \
+            "0.019999, 0.078213, 0.119297, 0.188382, 0.305063, 0.500962, 0.827766", \
+            "0.020007, 0.078227, 0.119245, 0.188366, 0.305114, 0.500967, 0.82778", \
+            "0.020059, 0.078183, 0.119343, 0.188373, 0.305091, 0.500921, 0.827798", \
+            "0.020109, 0.078217, 0.119336, 0.188021, 0.305032, 0.50093, 0.82779", \
+            "0.0203, 0.07832, 0.119, 0.1884, 0.30507, 0.50088, 0.82773", \
+            "0.02073, 0.07858, 0.11949, 0.18847, 0.30501, 0.50095, 0.8278" \
           );
         }
       }
@@ -149,26 +149,26 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00316011, 0.00358218, 0.00375766, 0.00392874, 0.00404169, 0.0041086, 0.00413147", \
-            "0.00290526, 0.00324827, 0.00340495, 0.00357652, 0.00371067, 0.00380859, 0.00385945", \
-            "0.00282967, 0.00306775, 0.00320373, 0.0033654, 0.00350665, 0.00362057, 0.00370343", \
-            "0.00291537, 0.00297551, 0.003086, 0.00322057, 0.00335962, 0.00347854, 0.0035804", \
-            "0.00339254, 0.00328465, 0.00328833, 0.0033448, 0.00348255, 0.00359847, 0.00369733", \
-            "0.00474828, 0.00416441, 0.00411309, 0.00410736, 0.00417441, 0.00427233, 0.00435619", \
-            "0.00777276, 0.00620423, 0.00606482, 0.00598849, 0.00596214, 0.00598506, 0.00605092" \
+            "0.0133542, 0.0137485, 0.0138183, 0.01385, 0.0138638, 0.0138675, 0.0138669", \
+            "0.0131176, 0.0134681, 0.0134829, 0.013566, 0.0136048, 0.0136184, 0.0136239", \
+            "0.0130976, 0.0134458, 0.0134605, 0.0135439, 0.0135837, 0.0135984, 0.0136039", \
+            "0.0131841, 0.013531, 0.0135512, 0.0136249, 0.0136687, 0.0136853, 0.0136908", \
+            "0.0135227, 0.0138645, 0.013939, 0.0139397, 0.0139965, 0.0140212, 0.0140297", \
+            "0.014455, 0.0147666, 0.0147809, 0.0148835, 0.0149413, 0.0149509, 0.0149634", \
+            "0.0166454, 0.0169276, 0.0169443, 0.0170529, 0.0171157, 0.0171484, 0.0171609" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0117678, 0.0114941, 0.011579, 0.0116412, 0.0116752, 0.0116892, 0.0116933", \
-            "0.0113286, 0.0110474, 0.0111271, 0.0111894, 0.0112237, 0.0112392, 0.0112495", \
-            "0.0112159, 0.010901, 0.0109741, 0.0110404, 0.0110818, 0.0111053, 0.01112", \
-            "0.0112579, 0.0108443, 0.0109039, 0.01097, 0.0110254, 0.0110644, 0.0110926", \
-            "0.0120642, 0.011164, 0.0111703, 0.0112083, 0.0112578, 0.0113019, 0.0113365", \
-            "0.0137751, 0.0121046, 0.0120169, 0.0119984, 0.0120109, 0.0120404, 0.0120753", \
-            "0.0170021, 0.0143095, 0.0140439, 0.0139061, 0.0138457, 0.0138329, 0.0138471" \
+            "0.0161364, 0.0165311, 0.0165852, 0.0166179, 0.0166384, 0.0166485, 0.0166533", \
+            "0.0159308, 0.0163282, 0.0163809, 0.0164127, 0.016432, 0.0164426, 0.016447", \
+            "0.0159282, 0.0163239, 0.0163772, 0.0164098, 0.0164296, 0.0164409, 0.0164454", \
+            "0.0160451, 0.0164385, 0.0164936, 0.016526, 0.0165466, 0.016557, 0.0165623", \
+            "0.016426, 0.0168123, 0.0168686, 0.0169014, 0.016925, 0.0169371, 0.0169429", \
+            "0.0173926, 0.0177677, 0.0178265, 0.0178649, 0.0178897, 0.0179045, 0.0179119", \
+            "0.0196005, 0.019956, 0.02002, 0.0200645, 0.0200941, 0.0201165, 0.0201257" \
           );
         }
       }

@@ -11,6 +11,9 @@ DBU = 0.001
 DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2",
          "Via1", "pSD", "NWell", "prBoundary")
 
+# share of a grid step that float sums may leave on a coordinate on the grid
+GRID_SLACK = 1e-4
+
 _context = {}
 
 
@@ -50,6 +53,12 @@ class Builder:
             self.index[layer] = self.layout.layer(number, datatype)
 
     def box(self, layer, x0, y0, x1, y1):
+        """A box in um; an edge off the kit's manufacturing grid is refused."""
+        grid = self.rules["grid"]
+        for value in (x0, y0, x1, y1):
+            if abs(value / grid - round(value / grid)) > GRID_SLACK:
+                raise ValueError(f"{self.name}: {layer} edge at {value:.6g} um is off the "
+                                 f"{grid:g} um grid")
         left, right = sorted((x0, x1))
         bottom, top = sorted((y0, y1))
         self.cell.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
@@ -62,13 +71,20 @@ class Builder:
         self.box("Metal1.pin", *box)
         self.label(text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
-    def pin_net(self, name, x, y):
-        """Copy the Metal1 net under (x, y) onto Metal1.pin and label it."""
-        net = self.net_at(x, y)
-        if net.is_empty():
-            raise ValueError(f"{self.name}: pin {name} at ({x}, {y}) is on no Metal1")
-        self.cell.shapes(self.index["Metal1.pin"]).insert(net)
-        self.label(name, x, y)
+    def pin_box(self, name, x, y, halves):
+        """Pin on the first box centred on (x, y) that lies wholly on Metal1.
+
+        Magic reliably makes a port of a label only on a rectangle of the pin
+        layer, so the pin is one box on the net, never the merged net itself.
+        """
+        metal = self.region("Metal1")
+        for half_x, half_y in halves:
+            box = (x - half_x, y - half_y, x + half_x, y + half_y)
+            probe = db.Region(db.DBox(*box).to_itype(self.layout.dbu))
+            if (probe - metal).is_empty():
+                self.pin(name, box)
+                return box
+        raise ValueError(f"{self.name}: pin {name} at ({x}, {y}) has no box on Metal1")
 
     def net_at(self, x, y):
         """The merged Metal1 polygons under the point (x, y) in um."""

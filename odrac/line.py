@@ -23,6 +23,7 @@ LENGTH            = 6.0         # mm
 SECTIONS          = 60
 ROOM              = 25.0        # C, temperature of the ITF and the rules
 SLOW_TEMPERATURE  = 125.0       # C
+FAST_TEMPERATURE  = -40.0       # C
 
 ITF               = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 RULES             = "libs.tech/librelane/openrcx/ihp-sg13g2.{corner}.magic.rules"
@@ -31,7 +32,9 @@ MODELS            = "libs.tech/ngspice/models/resistors_mod.lib"
 RULE_METAL        = 5           # Metal5 in the OpenRCX numbering
 RESISTANCE_TABLE  = "RESOVER 0"
 CAPACITANCE_TABLE = "OVER 4"
-SETTINGS          = ("typ", "wcs")
+# a corner's res and cap setting and the rule set read over the nominal one
+RULE_SETS         = {"wcs": "max", "bcs": "min"}
+SETTINGS          = ("typ", *RULE_SETS)
 
 EPSILON0          = 8.8541878128e-12    # F/m
 MU0               = 1.25663706212e-6    # H/m
@@ -329,12 +332,12 @@ class Ratios:
     spacing: float
 
 
-def slow_ratios(nominal, maximum, spacing=SPACING, sources=("nominal rules", "maximum rules")):
-    """Maximum over nominal for R and C, read at each table's own width."""
+def corner_ratios(nominal, other, spacing=SPACING, sources=("nominal rules", "other rules")):
+    """Another rule set over the nominal one for R and C, read at each table's own width."""
     pairs = {}
     for context in (RESISTANCE_TABLE, CAPACITANCE_TABLE):
         pair = tuple(rule_table(tables, RULE_METAL, context, source)
-                     for tables, source in zip((nominal, maximum), sources))
+                     for tables, source in zip((nominal, other), sources))
         if pair[0].width != pair[1].width:
             raise LineError(f"Metal {RULE_METAL} {context} is {pair[0].width} um wide in "
                             f"{pair[0].where} but {pair[1].width} um in {pair[1].where}")
@@ -402,19 +405,16 @@ def kit_line(res="typ", cap="typ", temp=ROOM, width=WIDTH, spacing=SPACING, name
     notes = [f"{LAYER} {width:g} um wide, grounded shields {spacing:g} um away, over {PLANE}, "
              f"from {ITF}"]
 
-    if "wcs" in (res, cap):
-        nominal = _kit(RULES.format(corner="nom"))
-        maximum = _kit(RULES.format(corner="max"))
-        ratios = slow_ratios(read_rules(nominal), read_rules(maximum), spacing,
-                             (str(nominal), str(maximum)))
-        if res == "wcs":
-            resistance *= ratios.resistance
-            notes.append(f"R x {ratios.resistance:.4f} max/nom {RESISTANCE_TABLE} at width "
-                         f"{ratios.resistance_width:g} um")
-        if cap == "wcs":
-            capacitance *= ratios.capacitance
-            notes.append(f"C x {ratios.capacitance:.4f} max/nom {CAPACITANCE_TABLE} at width "
-                         f"{ratios.capacitance_width:g} um, spacing {spacing:g} um")
+    if res != "typ":
+        ratios, rule_set = _ratios(res, spacing)
+        resistance *= ratios.resistance
+        notes.append(f"R x {ratios.resistance:.4f} {rule_set}/nom {RESISTANCE_TABLE} at width "
+                     f"{ratios.resistance_width:g} um")
+    if cap != "typ":
+        ratios, rule_set = _ratios(cap, spacing)
+        capacitance *= ratios.capacitance
+        notes.append(f"C x {ratios.capacitance:.4f} {rule_set}/nom {CAPACITANCE_TABLE} at width "
+                     f"{ratios.capacitance_width:g} um, spacing {spacing:g} um")
 
     if temp != ROOM:
         tc1 = read_tc1(_kit(MODELS))
@@ -429,12 +429,25 @@ def kit_line(res="typ", cap="typ", temp=ROOM, width=WIDTH, spacing=SPACING, name
     return Line(name, resistance, inductance, capacitance, "; ".join(notes))
 
 
+def _ratios(setting, spacing=SPACING):
+    """Ratios of a res or cap setting's rule set over the nominal one, and the set's name."""
+    rule_set = RULE_SETS[setting]
+    nominal = _kit(RULES.format(corner="nom"))
+    other = _kit(RULES.format(corner=rule_set))
+    return corner_ratios(read_rules(nominal), read_rules(other), spacing,
+                         (str(nominal), str(other))), rule_set
+
+
 def typical_line():
     return kit_line("typ", "typ", ROOM, name="kit typical")
 
 
 def slow_line():
     return kit_line("wcs", "wcs", SLOW_TEMPERATURE, name="kit slow")
+
+
+def fast_line():
+    return kit_line("bcs", "bcs", FAST_TEMPERATURE, name="kit fast")
 
 
 def document_line():
@@ -477,13 +490,14 @@ def subcircuit(line, name, length_mm=LENGTH, sections=SECTIONS):
 # Command
 # ============================================================================
 
+# name of each line's subcircuit and file, in the order of the report's columns
+NAMES = ("line_typ", "line_slow", "line_fast", "line_doc")
+
+
 def report():
-    lines = (typical_line(), slow_line(), document_line())
+    lines = (typical_line(), slow_line(), fast_line(), document_line())
     nominal_path = _kit(RULES.format(corner="nom"))
     nominal = read_rules(nominal_path)
-    maximum_path = _kit(RULES.format(corner="max"))
-    ratios = slow_ratios(nominal, read_rules(maximum_path), SPACING,
-                         (str(nominal_path), str(maximum_path)))
     tc1 = read_tc1(_kit(MODELS))
 
     stack = read_itf(_kit(ITF))
@@ -502,13 +516,17 @@ def report():
         values = [format(getattr(line, field) * scale, form) for line in lines] if field else []
         out.append((f"{label:14s}" + "".join(f"{value:>14s}" for value in values)).rstrip())
     out.append("")
-    heat = 1 + tc1 * (SLOW_TEMPERATURE - ROOM)
-    out.append(f"slow R ratio  {ratios.resistance:.4f}  max/nom, Metal {RULE_METAL} "
-               f"{RESISTANCE_TABLE} at width {ratios.resistance_width:g} um")
-    out.append(f"slow C ratio  {ratios.capacitance:.4f}  max/nom, Metal {RULE_METAL} "
-               f"{CAPACITANCE_TABLE} at width {ratios.capacitance_width:g} um, "
-               f"spacing {ratios.spacing:g} um")
-    out.append(f"TC1           {tc1:g} per K (Rparasitic), R x {heat:.4f} at {SLOW_TEMPERATURE:g} C")
+    for corner, setting, temperature in (("slow", "wcs", SLOW_TEMPERATURE),
+                                         ("fast", "bcs", FAST_TEMPERATURE)):
+        ratios, rule_set = _ratios(setting)
+        heat = 1 + tc1 * (temperature - ROOM)
+        out.append(f"{corner} R ratio  {ratios.resistance:.4f}  {rule_set}/nom, Metal {RULE_METAL} "
+                   f"{RESISTANCE_TABLE} at width {ratios.resistance_width:g} um")
+        out.append(f"{corner} C ratio  {ratios.capacitance:.4f}  {rule_set}/nom, Metal {RULE_METAL} "
+                   f"{CAPACITANCE_TABLE} at width {ratios.capacitance_width:g} um, "
+                   f"spacing {ratios.spacing:g} um")
+        out.append(f"{corner} heat     R x {heat:.4f} at {temperature:g} C")
+    out.append(f"TC1           {tc1:g} per K (Rparasitic)")
     out.append(f"C at width {table.width:g} um, spacing {SPACING:g} um: closed form {closed:.1f} "
                f"fF/mm, nominal rule {rule:.1f} fF/mm as OpenRCX applies it, ratio {closed / rule:.3f}")
     return lines, "\n".join(out) + "\n"
@@ -516,7 +534,7 @@ def report():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m odrac.line")
-    parser.add_argument("--out", help="directory for line_typ.inc, line_slow.inc and line_doc.inc")
+    parser.add_argument("--out", help="directory for the .inc file of each line")
     args = parser.parse_args(argv)
 
     lines, text = report()
@@ -524,7 +542,7 @@ def main(argv=None):
     if args.out:
         directory = Path(args.out)
         directory.mkdir(parents=True, exist_ok=True)
-        for line, name in zip(lines, ("line_typ", "line_slow", "line_doc")):
+        for line, name in zip(lines, NAMES):
             (directory / f"{name}.inc").write_text(subcircuit(line, name))
             print(f"line: {directory / name}.inc")
 

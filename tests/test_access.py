@@ -43,7 +43,7 @@ def test_no_signal_pins(cell, table):
 def test_library_passes(capsys):
     assert access.main([str(path) for path in sorted(LEF.glob("*.lef"))]) == 0
     rows = [line.split() for line in capsys.readouterr().out.splitlines()]
-    assert ["dly2_1", "A", "0.48"] in rows
+    assert ["dly2_1", "A", "0.96"] in rows
 
 
 # ============================================================================
@@ -135,5 +135,5 @@ def test_missing_file(tmp_path, table, capsys):
 
     assert access.main([str(LEF / "dly2_1.lef"), str(missing)]) == 1
     captured = capsys.readouterr()
-    assert ["dly2_1", "X", "2.4"] in [line.split() for line in captured.out.splitlines()]
+    assert ["dly2_1", "X", "2.88"] in [line.split() for line in captured.out.splitlines()]
     assert "cannot be read" in captured.err

@@ -11,7 +11,7 @@ from odrac.char.liberty import LibertyError
 ROOT = Path(__file__).parent.parent
 KIT_FIGURES = ROOT / "tests" / "cases" / "balance" / "kitcells.txt"
 KIT_GATE = "sg13g2_dlygate4sd1_1"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 GREATEST_SPREAD = 0.10
 
 

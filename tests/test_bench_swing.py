@@ -105,9 +105,15 @@ def test_slow_corner_takes_the_slow_line(tmp_path):
     assert typical.r_ohm_per_mm == pytest.approx(line.typical_line().r_ohm_per_mm)
 
 
+def test_fast_corner_takes_the_fast_line(tmp_path):
+    fast = swing.line_for(corner_setting(tmp_path, "bcs", -40.0))
+    assert fast.r_ohm_per_mm == pytest.approx(line.fast_line().r_ohm_per_mm)
+    assert fast.c_ff_per_mm == pytest.approx(line.fast_line().c_ff_per_mm)
+
+
 def test_unknown_line_setting_fails(tmp_path):
     with pytest.raises(BenchError, match="line"):
-        swing.line_for(corner_setting(tmp_path, "bcs"))
+        swing.line_for(corner_setting(tmp_path, "nokit"))
 
 
 # ----------------------------------------------------------------------------

@@ -39,10 +39,14 @@ MODEL_CARDS         = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg
 TERMINATION_DEVICES = ("MNT0", "MNT1", "MPT0", "MPT1")
 
 # The channel of either input device holds charge only above threshold, about
-# two thirds of the swing, so the Liberty figure is expected near 0.65 of the
-# oxide figure. A factor of 1.41 either side admits the wiring and fringe left
-# out of the estimate and still rejects half and double.
-CAPACITANCE_BAND = (0.65 / math.sqrt(2), 0.65 * math.sqrt(2))
+# two thirds of the swing, so it counts 0.65 of its oxide. The overlaps hold
+# charge over the whole swing, and the drain side twice because the drain
+# swings the other way, so the overlap oxide counts 1.5 times. A factor of
+# 1.41 either side admits the wiring and fringe left out of the estimate and
+# still rejects half and double.
+CHANNEL_SHARE    = 0.65
+OVERLAP_SHARE    = 1.5
+CAPACITANCE_BAND = (1 / math.sqrt(2), math.sqrt(2))
 
 # Both resistances come from the same devices at the same point and differ
 # only by the extracted wiring and the finite 1 uA step of the report, so 25%
@@ -195,7 +199,7 @@ def oxide(device_model, names):
 # Input capacitance of dly2_1 A
 # ============================================================================
 def gate_estimate(cell, pin):
-    """Oxide capacitance of every gate on PIN, channel and both overlaps."""
+    """Charge over swing of every gate on PIN, and the oxide of its channel and overlaps."""
     # Schematic devices keep the kit's pre_layout default of 1; the extracted
     # ones behind the Liberty set 0, which shortens LOV by about 9 nm.
     names = {**corner_parameters(SECTION), "pre_layout": 1.0}
@@ -208,7 +212,7 @@ def gate_estimate(cell, pin):
         channel_per_area, overlap_per_area, overlap_length = oxide(device["model"], names)
         channel = channel_per_area * width * (length - 2 * overlap_length)
         overlap = overlap_per_area * width * 2 * overlap_length
-        total += channel + overlap
+        total += CHANNEL_SHARE * channel + OVERLAP_SHARE * overlap
         parts.append((device["name"], channel, overlap))
     if not parts:
         raise ValueError(f"no gate on {cell} {pin}")
@@ -217,8 +221,7 @@ def gate_estimate(cell, pin):
 
 @pytest.fixture(scope="module")
 def capacitance_ratio():
-    # Outer fringe (CFRW), the doubled gate-to-drain share while mid falls and
-    # the wiring on A (extracted only) are left out of the estimate.
+    # outer fringe (CFRW) and the wiring on A (extracted only) are left out
     estimate, parts = gate_estimate("dly2_1", "A")
     value = liberty_capacitance(TYPICAL_LIB, "dly2_1", "A")
     for name, channel, overlap in parts:
@@ -339,6 +342,7 @@ def test_resistance_band_catches_factor_two(resistance_ratio):
 RX_CORNERS = {
     "typ_1p20V_25C":   ("mos_tt", 25, 1.2),
     "slow_1p08V_125C": ("mos_ss", 125, 1.08),
+    "fast_1p32V_m40C": ("mos_ff", -40, 1.32),
 }
 RX_LEVELS           = (0.518, 0.04)
 RX_POINTS           = 17

@@ -26,6 +26,11 @@ def slow():
     return line.slow_line()
 
 
+@pytest.fixture(scope="module")
+def fast():
+    return line.fast_line()
+
+
 # ============================================================================
 # ITF reader
 # ============================================================================
@@ -103,11 +108,19 @@ def test_good_rules():
 
 
 def test_case_ratios():
-    ratios = line.slow_ratios(line.read_rules(case("nom.rules")), line.read_rules(case("max.rules")))
+    ratios = line.corner_ratios(line.read_rules(case("nom.rules")), line.read_rules(case("max.rules")))
     assert ratios.resistance == pytest.approx(0.000520202 / 0.000444444)
     assert ratios.capacitance == pytest.approx((0.000269334 + 3.66285e-05)
                                                / (0.000243934 + 3.12308e-05))
     assert (ratios.resistance_width, ratios.capacitance_width) == (0.2, 0.2)
+
+
+def test_case_fast_ratios():
+    ratios = line.corner_ratios(line.read_rules(case("nom.rules")), line.read_rules(case("min.rules")))
+    assert ratios.resistance == pytest.approx(0.000368687 / 0.000444444)
+    assert ratios.capacitance == pytest.approx((0.0002235 + 2.62184e-05)
+                                               / (0.000243934 + 3.12308e-05))
+    assert ratios.resistance < 1 and ratios.capacitance < 1
 
 
 @pytest.mark.parametrize("name, message", [
@@ -125,18 +138,18 @@ def test_garbled_rules(name, message):
 def test_missing_table():
     tables = line.read_rules(case("no_over4.rules"))
     with pytest.raises(LineError, match="no table Metal 5 OVER 4"):
-        line.slow_ratios(tables, line.read_rules(case("max.rules")))
+        line.corner_ratios(tables, line.read_rules(case("max.rules")))
 
 
 def test_res_column_must_be_one_value():
     with pytest.raises(LineError, match="res column holds 2 values"):
-        line.slow_ratios(line.read_rules(case("res_varies.rules")),
+        line.corner_ratios(line.read_rules(case("res_varies.rules")),
                          line.read_rules(case("max.rules")))
 
 
 def test_table_widths_must_agree():
     with pytest.raises(LineError, match="0.2 um wide .* but 0.4 um"):
-        line.slow_ratios(line.read_rules(case("nom.rules")), line.read_rules(case("wide.rules")))
+        line.corner_ratios(line.read_rules(case("nom.rules")), line.read_rules(case("wide.rules")))
 
 
 def test_interpolation():
@@ -186,13 +199,42 @@ def test_slow_against_hand_calculation(typical, slow):
     assert slow.l_nh_per_mm == typical.l_nh_per_mm
 
 
+def test_fast_against_hand_calculation(typical, fast):
+    resistance = 0.088 / 0.42 * 1000 * (0.000368687 / 0.000444444) * (1 + 0.00353 * (-40 - 25))
+    assert resistance == pytest.approx(133.9, abs=0.1)
+    assert fast.r_ohm_per_mm == pytest.approx(resistance, rel=1e-3)
+
+    ratio = (0.0002235 + 2.62184e-05) / (0.000243934 + 3.12308e-05)
+    assert fast.c_ff_per_mm == pytest.approx(typical.c_ff_per_mm * ratio, rel=1e-3)
+    assert fast.l_nh_per_mm == typical.l_nh_per_mm
+
+
+def test_corners_order_the_line(typical, slow, fast):
+    assert fast.r_ohm_per_mm < typical.r_ohm_per_mm < slow.r_ohm_per_mm
+    assert fast.c_ff_per_mm < typical.c_ff_per_mm < slow.c_ff_per_mm
+
+
+@pytest.mark.parametrize("res, cap", [("bcs", "typ"), ("typ", "bcs"), ("wcs", "bcs")])
+def test_settings_move_their_own_quantity(typical, slow, fast, res, cap):
+    mixed = line.kit_line(res, cap)
+    by_setting = {"typ": typical, "wcs": line.kit_line("wcs", "wcs"), "bcs": line.kit_line("bcs", "bcs")}
+    assert mixed.r_ohm_per_mm == pytest.approx(by_setting[res].r_ohm_per_mm)
+    assert mixed.c_ff_per_mm == pytest.approx(by_setting[cap].c_ff_per_mm)
+
+
+def test_cold_resistance_factor():
+    cold = line.kit_line("typ", "typ", -40.0)
+    assert cold.r_ohm_per_mm == pytest.approx(line.typical_line().r_ohm_per_mm * (1 - 0.00353 * 65))
+
+
 def test_temperature_only_moves_resistance(typical):
     hot = line.kit_line("typ", "typ", 125.0)
     assert hot.r_ohm_per_mm == pytest.approx(typical.r_ohm_per_mm * 1.353)
     assert (hot.l_nh_per_mm, hot.c_ff_per_mm) == (typical.l_nh_per_mm, typical.c_ff_per_mm)
 
 
-@pytest.mark.parametrize("res, cap", [("max", "typ"), ("typ", "slow"), ("", "wcs")])
+@pytest.mark.parametrize("res, cap", [("max", "typ"), ("typ", "slow"), ("", "wcs"), ("min", "bcs"),
+                                      ("bcs", "fast")])
 def test_unknown_setting(res, cap):
     with pytest.raises(LineError, match="setting"):
         line.kit_line(res, cap)
@@ -288,9 +330,10 @@ def test_subcircuit_name_and_sections():
     assert sum(value for *_, value in parse(text)["r"]) == pytest.approx(244)
 
 
-def test_command_writes_three_lines(tmp_path, capsys):
+def test_command_writes_four_lines(tmp_path, capsys):
     line.main(["--out", str(tmp_path)])
     printed = capsys.readouterr().out
     assert "RESOVER 0 at width 0.2 um" in printed and "ratio 0.301" in printed
-    for name in ("line_typ", "line_slow", "line_doc"):
+    assert "fast R ratio  0.8295  min/nom" in printed and "R x 0.7705 at -40 C" in printed
+    for name in ("line_typ", "line_slow", "line_fast", "line_doc"):
         assert f".subckt {name} near far" in (tmp_path / f"{name}.inc").read_text()

@@ -342,3 +342,21 @@ def test_abutted_columns_stay_apart(flip):
     first, both = abutted("contact_column", flip, layers="Metal1/Metal2", height="0.19u")
     for layer in ("Via1", "Metal1", "Metal2"):
         assert both.region(layer).count() == 2 * first.region(layer).count()
+
+
+# ============================================================================
+# Manufacturing grid
+# ============================================================================
+@pytest.mark.parametrize("edge", [2.1875, 2.1925, 0.0025])
+def test_box_off_the_grid_is_refused(edge):
+    # a long gate's centre lies on half the 5 nm grid, and its edges do not
+    with pytest.raises(ValueError, match="off the 0.005 um grid"):
+        Builder("grid").box("GatPoly", 1.355, 1.26, edge, 1.56)
+
+
+@pytest.mark.parametrize("edge", [2.185, 2.19, 0.1 + 0.145])
+def test_box_on_the_grid_is_drawn(edge):
+    builder = Builder("grid")
+    builder.box("GatPoly", 0.0, 1.26, edge, 1.56)
+    [shape] = builder.cell.shapes(builder.index["GatPoly"]).each()
+    assert shape.box.right == round(edge * 1000)

@@ -14,7 +14,7 @@ module dly2_1 (A, X);
 	// cell_rise and cell_fall in ns at the middle of the tables,
 	// 0.3294 ns input slew and 0.0648 pF load
 	specify
-		(A => X) = (0.438, 0.458);
+		(A => X) = (0.400, 0.396);
 	endspecify
 
 endmodule

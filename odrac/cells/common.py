@@ -21,16 +21,46 @@ class Cmos:
     # ------------------------------------------------------------------------
 
     def strip(self, x0, wn, wp, length, fingers=1):
-        """NMOS and PMOS finger stacks on one x, gates joined across the band."""
-        b, r = self.builder, self.rules
-        n = primitives.finger_stack(b, "n", wn, length, fingers, 1, x0, area=False)
-        p = primitives.finger_stack(b, "p", wp, length, fingers, 1, x0, area=False)
-        l = n["l"]
-        for group in n["gates"]:
+        """NMOS and PMOS finger stacks on one x, gates joined across the band.
+
+        length may instead be a tuple of one length a finger, left to right.
+        """
+        if isinstance(length, tuple):
+            n = self._mixed_stack("n", wn, length, x0)
+            p = self._mixed_stack("p", wp, length, x0)
+        else:
+            n = primitives.finger_stack(self.builder, "n", wn, length, fingers, 1, x0, area=False)
+            p = primitives.finger_stack(self.builder, "p", wp, length, fingers, 1, x0, area=False)
+        lengths = n["lengths"] if isinstance(length, tuple) else (n["l"],) * fingers
+        for group, l in zip(n["gates"], lengths):
             for centre in group:
-                b.box("GatPoly", centre - l / 2, n["activ"][3], centre + l / 2, p["activ"][1])
+                self.builder.box("GatPoly", centre - l / 2, n["activ"][3], centre + l / 2, p["activ"][1])
         return {"n": n, "p": p, "columns": n["columns"], "gates": [g[0] for g in n["gates"]],
-                "l": l, "right": n["activ"][2]}
+                "l": n["l"], "lengths": lengths, "right": n["activ"][2]}
+
+    def _mixed_stack(self, kind, width, lengths, x0):
+        """One Activ strip whose single-gate fingers differ in length."""
+        b, r, row = self.builder, self.rules, self.row
+        checked = [primitives.check_stack(b, kind, width, l, 1, 1) for l in lengths]
+        w, lengths = checked[0][1], tuple(item[2] for item in checked)
+        if kind == "n":
+            y0, y1 = row.nmos_bottom, row.nmos_bottom + w
+        else:
+            y0, y1 = row.pmos_top - w, row.pmos_top
+        edge = r["Cnt.a"] / 2 + r["Cnt.c"]
+        columns, gates = [round(x0 + edge, 4)], []
+        for l in lengths:
+            gates.append([round(columns[-1] + r["Cnt.a"] / 2 + r["Cnt.f"] + l / 2, 4)])
+            columns.append(round(columns[-1] + primitives.stack_pitch(r, l, 1), 4))
+        x1 = round(columns[-1] + edge, 4)
+
+        b.box("Activ", x0, y0, x1, y1)
+        for (centre,), l in zip(gates, lengths):
+            b.box("GatPoly", centre - l / 2, y0 - r["Gat.c"], centre + l / 2, y1 + r["Gat.c"])
+        straps = [primitives.contact_column(b, column, y0 + r["Cnt.c"], y1 - r["Cnt.c"], area=False)["metal"]
+                  for column in columns]
+        return {"kind": kind, "w": w, "l": lengths, "lengths": lengths, "columns": columns,
+                "gates": gates, "activ": (x0, y0, x1, y1), "straps": straps}
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -60,15 +90,20 @@ class Cmos:
 
     def gate_contact(self, x, poly_from, poly_to, metal_from=None, metal_to=None):
         """Poly pad and contact in the band at x; Metal1 pad spans the given x range."""
-        b, r, y = self.builder, self.rules, self.row.gate_center
+        r, y = self.rules, self.row.gate_center
+        self.poly_contact(x, y, poly_from, poly_to)
+        end = r["Cnt.a"] / 2 + r["M1.c1"]
+        left = x - end if metal_from is None else min(metal_from, x - end)
+        right = x + end if metal_to is None else max(metal_to, x + end)
+        return self.builder.box("Metal1", left, y - end, right, y + end)
+
+    def poly_contact(self, x, y, poly_from, poly_to):
+        """Cont on a poly pad at (x, y), the pad stretched from poly_from to poly_to."""
+        b, r = self.builder, self.rules
         cut = r["Cnt.a"] / 2
         pad = cut + r["Cnt.d"]
         b.box("GatPoly", min(poly_from, x - pad), y - pad, max(poly_to, x + pad), y + pad)
-        b.box("Cont", x - cut, y - cut, x + cut, y + cut)
-        end = cut + r["M1.c1"]
-        left = x - end if metal_from is None else min(metal_from, x - end)
-        right = x + end if metal_to is None else max(metal_to, x + end)
-        return b.box("Metal1", left, y - end, right, y + end)
+        return b.box("Cont", x - cut, y - cut, x + cut, y + cut)
 
     def link(self, x0, x1):
         """Metal1 across the band between two columns."""
@@ -87,11 +122,17 @@ class Cmos:
     # Pins
     # ------------------------------------------------------------------------
 
-    def pin(self, name, x, y):
-        self.pins[name] = (x, y)
+    def pin(self, name, x, y, box=None):
+        """Pin at (x, y), on the given rectangle of its Metal1 or on a Via1 landing box."""
+        self.pins[name] = (x, y, box)
 
     def finish(self):
-        """Copy each pinned Metal1 net onto Metal1.pin and label it."""
-        for name, (x, y) in self.pins.items():
-            self.builder.pin_net(name, x, y)
+        """One pin box under each label: the given one, or where a Via1 lands, upright or across."""
+        r = self.rules
+        narrow, wide = r["V1.a"] / 2 + r["V1.c"], r["V1.a"] / 2 + r["V1.c1"]
+        for name, (x, y, box) in self.pins.items():
+            if box is None:
+                self.builder.pin_box(name, x, y, ((narrow, wide), (wide, narrow)))
+            else:
+                self.builder.pin(name, box)
         return self.builder

@@ -1,5 +1,5 @@
 # ============================================================================
-# dly2_1.py  Cascaded-inverter delay, long-channel first stage
+# dly2_1.py  Four-inverter delay, narrow first pair
 # ============================================================================
 
 from odrac.cells.common import Cmos
@@ -10,36 +10,97 @@ SITES = 7
 # Devices            wn      wp      l
 # ----------------------------------------------------------------------------
 
-# Two output NMOS fingers set the fall slew. The output PMOS is kept narrower
-# than the NMOS so that rise and fall delays stay within 5% at both corners.
-SLOW_STAGE     = ("0.30u", "0.46u", "0.55u")
-OUTPUT_STAGE   = ("0.80u", "0.50u", "0.13u")
-OUTPUT_FINGERS = 2
+# Each pair shares one strip and so its widths. Only the third stage has a
+# long channel, and rise and fall then stay within 2% at all three corners.
+NARROW_PAIR    = ("0.30u", "0.60u", "0.13u")
+WIDE_PAIR      = ("0.80u", "1.25u", ("0.275u", "0.13u"))
+
+A_TRACK = 2
+X_TRACK = 6
+
+
+def _snap(value, grid):
+    return round(round(value / grid) * grid, 4)
 
 
 def build():
     cell = Cmos("dly2_1", SITES)
-    r, row = cell.rules, cell.row
-    space = r["Act.b"]
+    b, r, row = cell.builder, cell.rules, cell.row
+    cut = r["Cnt.a"] / 2
+    pad = cut + r["Cnt.d"]
+    end = cut + r["M1.c1"]
+    # a cut whose Metal1 meets a column's strap at M1.b
+    beside = 2 * cut + r["M1.b"]
 
-    # slow stage, A to mid
-    slow = cell.strip(row.side_inset, *SLOW_STAGE)
-    cell.to_rails(slow, 0)
-    cell.output(slow, 1)
-    gate = slow["gates"][0]
-    left, right = cell.track_pad(1)
-    cell.gate_contact(gate, gate, gate, metal_from=left, metal_to=right)
-    cell.pin("A", row.track_x(1), row.gate_center)
+    # ------------------------------------------------------------------------
+    # Narrow pair: A to n1 to n2
+    # ------------------------------------------------------------------------
 
-    # output stage, mid to X
-    # X meets track 5 with Metal1 space on both sides only for slow-stage
-    # lengths from 0.525 to 0.79 um in seven sites.
-    out = cell.strip(slow["right"] + space, *OUTPUT_STAGE, fingers=OUTPUT_FINGERS)
-    cell.to_rails(out, 0)
-    cell.to_rails(out, 2)
-    source = out["columns"][0]
-    cell.gate_contact(source, source, out["gates"][-1])
-    cell.link(slow["columns"][1], source)
-    cell.output(out, 1, track=5)
-    cell.pin("X", row.track_x(5), row.gate_center)
+    narrow = cell.strip(row.side_inset, *NARROW_PAIR, fingers=2)
+    n1, _, n2 = narrow["columns"]
+    gate_a, gate_n1 = narrow["gates"]
+    half = narrow["l"] / 2
+    cell.to_rails(narrow, 1)
+    cell.output(narrow, 0)
+    cell.output(narrow, 2)
+
+    # A is contacted below n1, clear of the rail strap. Its Via1 landing on
+    # track 2 stands on end, which keeps it M1.b from the n2 column.
+    landing_x = r["V1.a"] / 2 + r["V1.c"]
+    landing_y = r["V1.a"] / 2 + r["V1.c1"]
+    x_a = n1 + beside
+    y_a = _snap(max(narrow["n"]["activ"][3] + r["Cnt.e"] + cut,
+                    narrow["n"]["straps"][1][3] + r["M1.b"] + landing_y), r["grid"])
+    cell.poly_contact(x_a, y_a, gate_a - half, gate_a)
+    b.box("Metal1", x_a - cut, y_a - landing_y, row.track_x(A_TRACK) + landing_x, y_a + landing_y)
+
+    # n1 is contacted above A's pad, Gat.b clear of it
+    x_n1 = n2 - beside
+    y_n1 = _snap(y_a + 2 * pad + r["Gat.b"], r["grid"])
+    if x_n1 - pad < gate_a + half + r["Gat.b"] - 1e-9:
+        raise ValueError("dly2_1: the n1 contact comes under Gat.b of gate A")
+    cell.poly_contact(x_n1, y_n1, gate_n1, gate_n1 + half)
+    b.box("Metal1", x_n1 - cut, y_n1 - end, x_n1 + cut, y_n1 + end)
+    b.box("Metal1", n1, y_n1 - cut, x_n1 + cut, y_n1 + cut)
+
+    # ------------------------------------------------------------------------
+    # Wide pair: n2 to n3 to X
+    # ------------------------------------------------------------------------
+
+    wide = cell.strip(narrow["right"] + r["Act.b"], *WIDE_PAIR)
+    n3, _, output = wide["columns"]
+    gate_n2, gate_n3 = wide["gates"]
+    long_half, short_half = wide["lengths"][0] / 2, wide["lengths"][1] / 2
+    cell.to_rails(wide, 1)
+    cell.output(wide, 0)
+    cell.output(wide, 2)
+
+    # n2 reaches its gate on a poly strap under the n3 column, from a contact
+    # beside the n2 column
+    low = gate_n1 + half + r["Gat.b"] + pad
+    high = n3 - beside
+    if low > high + 1e-9:
+        raise ValueError(f"dly2_1: no room for the n2 contact ({low:.3f} to {high:.3f} um)")
+    x_n2 = _snap((low + high) / 2, r["grid"])
+    # the long gate's centre lies on half the grid, so the strap stops on the
+    # grid inside that gate
+    cell.poly_contact(x_n2, row.gate_center, x_n2, _snap(gate_n2, r["grid"]))
+    cell.link(n2, x_n2 + cut)
+
+    # n3 to the short gate
+    low = gate_n2 + long_half + r["Gat.b"] + pad
+    high = output - beside
+    if low > high + 1e-9:
+        raise ValueError(f"dly2_1: no room for the n3 contact ({low:.3f} to {high:.3f} um)")
+    x_n3 = _snap((low + high) / 2, r["grid"])
+    cell.poly_contact(x_n3, row.gate_center, x_n3, gate_n3 + short_half)
+    cell.link(n3, x_n3 + cut)
+
+    # X meets track 6 over its NMOS strap only, as the n3 contact takes the band
+    strap = wide["n"]["straps"][2]
+    landing = (row.track_x(X_TRACK) - landing_x, strap[1], strap[2], strap[3])
+    b.box("Metal1", *landing)
+
+    cell.pin("A", row.track_x(A_TRACK), y_a)
+    cell.pin("X", row.track_x(X_TRACK), (strap[1] + strap[3]) / 2, box=landing)
     return cell.finish()

@@ -418,7 +418,7 @@ class GridCell:
             b.box(METAL, middle - half, bottom, middle + half, top)
 
     def finish(self):
-        """Via1 landing on every pin, then the pin shapes and labels."""
+        """Via1 landing on every pin, which is also its pin box and label."""
         b, r = self.builder, self.rules
         self._widen_islands()
         half_x = r["V1.a"] / 2 + r["V1.c"]
@@ -429,5 +429,5 @@ class GridCell:
             if b.net_at(x, y).area() * b.layout.dbu ** 2 < r["M1.d"]:
                 self._stub(name, line, row)
         for name, (line, row) in self.pins.items():
-            b.pin_net(name, self.x(line), self.y(row))
+            b.pin_box(name, self.x(line), self.y(row), ((half_x, half_y),))
         return b

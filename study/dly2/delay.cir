@@ -5,26 +5,13 @@ Delays of one dly2_1 sizing and of sg13g2_dlygate4sd1_1, schematic level
 * ============================================================================
 
 .include corner.inc
-.include sizes.inc
+.include cell.inc
 .include sg13g2_dlygate4sd1_1.spice
 
 * straight ramp whose 20% to 80% time is the 0.3294 ns slew of the kit tables
 .param slew = 0.3294n
 .param ramp = 'slew / 0.6'
 .param load = 64.8f
-
-* ----------------------------------------------------------------------------
-* Cell under study
-* ----------------------------------------------------------------------------
-
-* The kit model derives the diffusion of each device from ng when as and ad
-* are left out, which matches the row cell's contact columns.
-.subckt dly2 a x vdd vss
-xmn0 mid a   vss vss sg13_lv_nmos w={wn0} l={l0}
-xmp0 mid a   vdd vdd sg13_lv_pmos w={wp0} l={l0}
-xmn1 x   mid vss vss sg13_lv_nmos w={wn1} l=0.13u ng={fingers}
-xmp1 x   mid vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng={fingers}
-.ends
 
 vdd  vdd 0 {vsupply}
 va   a   0 pwl(0 0 1n 0 {1n + ramp} {vsupply} 6n {vsupply} {6n + ramp} 0)
@@ -34,6 +21,7 @@ vc   c   0 pwl(0 0 1n 0 {1n + ramp} {vsupply} 6n {vsupply} {6n + ramp} 0)
 * Cells, each with the same load
 * ----------------------------------------------------------------------------
 
+* cell.inc holds the subcircuit dly2 of the sizing, an even chain of inverters
 xdut  a     x     vdd 0 dly2
 cx    x     0     {load}
 xkit  x_kit a     vdd 0 sg13g2_dlygate4sd1_1

@@ -12,7 +12,8 @@ source "$here/../spice.sh"
 python=$root/.venv/bin/python
 magicrc=$kit/libs.tech/magic/ihp-sg13g2.magicrc
 kit_gds=$kit/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-corners=(typ_1p20V_25C slow_1p08V_125C)
+corners=(typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C)
+jobs=${JOBS:-6}
 
 arguments="$*"
 check=0
@@ -89,19 +90,29 @@ rows=$build/rows
 rm -rf "$rows"
 mkdir -p "$rows"
 
-# kit cells, both corners side by side
+# throttle waits until fewer than $jobs runs are going
+throttle() {
+    while (( $(jobs -rp | wc -l) >= jobs )); do
+        wait -n || status=1
+    done
+}
+
+# kit cells, the corners side by side
 for cell in "${cells[@]}"; do
     extract_cell "$cell" "$kit_gds" "$build/extract/$cell" || { status=1; continue; }
     for corner in "${corners[@]}"; do
         bench "$root" liberty "$cell" "$corner" kit_lib \
             "$kit/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$corner.lib" > "$rows/$cell.$corner.0"
+        throttle
         measure "$root" "$cell" "$corner" "$build/extract/$cell/$cell.spice" \
             "$build/run/$cell/$corner" extracted > "$rows/$cell.$corner.1" &
     done
 done
 
 # dly2_1 of git HEAD against its committed Liberty, on the netlists of signoff
-# extract and of extract.tcl
+# extract and of extract.tcl. The decks come from this tree, so a commit from
+# before the fast corner is run there too, and its missing Liberty row is
+# left out.
 if (( check )); then
     head=$build/head
     rm -rf "$head"
@@ -112,10 +123,14 @@ if (( check )); then
         || { echo "FAILED dly2_1 build or signoff extract at HEAD, see $build/head.log" >&2; exit 1; }
     extract_cell dly2_1 "$head/build/gds/dly2_1.gds" "$build/extract/dly2_1" || exit 1
     for corner in "${corners[@]}"; do
-        bench "$head" liberty dly2_1 "$corner" odrac_lib "$head/lib/odrac_$corner.lib" > "$rows/dly2_1.$corner.0"
-        measure "$head" dly2_1 "$corner" "$head/build/extracted/dly2_1.spice" \
+        if [[ -f $head/lib/odrac_$corner.lib ]]; then
+            bench "$head" liberty dly2_1 "$corner" odrac_lib "$head/lib/odrac_$corner.lib" > "$rows/dly2_1.$corner.0"
+        fi
+        throttle
+        measure "$root" dly2_1 "$corner" "$head/build/extracted/dly2_1.spice" \
             "$build/run/dly2_1/signoff/$corner" signoff > "$rows/dly2_1.$corner.1" &
-        measure "$head" dly2_1 "$corner" "$build/extract/dly2_1/dly2_1.spice" \
+        throttle
+        measure "$root" dly2_1 "$corner" "$build/extract/dly2_1/dly2_1.spice" \
             "$build/run/dly2_1/extracted/$corner" extracted > "$rows/dly2_1.$corner.2" &
     done
 fi

@@ -37,7 +37,7 @@ that is written apart from the layout and never derived from it, and a LEF abstr
 by `odrac/views/lef.py`.
 
 tap_1, fill_1, dly2_1 and cms_rx_1 are drawn compactly, with their gate
-contacts in the band between the NMOS and PMOS rows. The other cells are
+contacts between the NMOS and PMOS devices. The other cells are
 drawn on a routing grid by `odrac/cells/grid.py`. Its lines are the Metal2
 tracks, 0.48 um apart, and its rows are the Metal1 tracks, 0.42 um apart, so a
 contact pad, a poly pad or a Via1 landing fits on any node. Columns and gates
@@ -48,6 +48,21 @@ band each, so that the empty band beside them carries the nets that must
 cross them. The LEF files and `lef/odrac_site.lef` are generated
 and committed, and the sign-off holds them equal to a fresh build. GDS files are
 built under `build/gds/` and never committed.
+
+Every pin is one rectangle on Metal1.pin under its label, and that rectangle
+lies wholly on the pin's Metal1. A grid pin's rectangle is its Via1 landing. On
+the compact cells it is a box of the same size, upright or across, centred on
+the pin point, and the rails carry their whole rail. Magic reliably makes a
+port of a label only on a pin rectangle. When the pins were drawn as the merged
+polygons of their nets, it made no port of A and Z of both drivers, A of
+cms_rx_1 or A and X of dlyp4_1. The LEF pin still lists every Metal1 rectangle
+of the net under the label. The views stage `magic ports`
+(`python -m odrac.views.ports`) reads each built GDS into Magic with the kit's
+magicrc and holds the cell's ports, rails included, to the pins on the
+`.SUBCKT` line of its schematic. A missing tool or file, a Magic error or a
+line of Magic's output that is not understood fails the stage.
+tests/test_ports.py also checks with KLayout that each label sits on exactly
+one Metal1.pin box on Metal1.
 
 ## 3 Primitive PCells
 
@@ -135,8 +150,8 @@ contacted, so they are open nets in the schematic as well. `make primitives` dra
 
 ## 4 Liberty and Verilog
 
-`make lib` characterises every cell at the corners typ_1p20V_25C and
-slow_1p08V_125C with `odrac/char`, on the netlists that
+`make lib` characterises every cell at the corners typ_1p20V_25C,
+slow_1p08V_125C and fast_1p32V_m40C with `odrac/char`, on the netlists that
 `signoff extract signoff/odrac.toml` writes, and writes
 `build/lib/odrac_CORNER.lib`, `build/lib/odrac_termination.txt` and
 `build/verilog/CELL.v`. The committed copies in `lib/` and `verilog/` are held
@@ -148,7 +163,12 @@ every input. dlyp4_1 has one A to X arc for each select state (`when` and
 `sdf_cond`). The CMS cells are characterised inside the fixtures of
 `signoff/odrac.toml` and carry `dont_use`; doc/drivers.rst, section 10,
 states how each one is modelled. `lib/odrac_termination.txt` gives the
-termination point and resistance of cms_rx_1.
+termination point and resistance of cms_rx_1. The specification names the
+typical and slow corners. The fast corner is the library's own (process ff,
+1.32 V, -40 C, wire resistance and capacitance at their best case), for a
+user's hold analysis of paths into these lanes, and every specification row is
+run there as well, so the peak supply current is checked where the currents
+are highest.
 
 Each ngspice run is one process with one thread in its own folder under
 `build/char/CORNER/CELL/`, which holds the deck, a `.spiceinit` with absolute
@@ -179,8 +199,9 @@ The link benches drive a 6 mm line of Metal5, 0.42 um wide, between grounded
 Metal5 shields over a Metal4 plane. `python -m odrac.line` computes its R, L
 and C per mm from the kit's typical ITF, scales R and C for the slow corner by
 the kit's maximum over nominal OpenRCX rules and R to 125 C with the
-temperature coefficient of the kit's metal resistor model, and prints the
-three lines (kit typical, kit slow and the document line) side by side.
+temperature coefficient of the kit's metal resistor model, does the same for
+the fast corner with the minimum rules and -40 C, and prints the four lines
+(kit typical, kit slow, kit fast and the document line) side by side.
 `--out DIR` writes each as a 60-section ngspice subcircuit. The arithmetic is
 in doc/line.rst.
 
@@ -217,7 +238,7 @@ The project needs these tools on the machine:
 | KLayout 0.30 | the Python module `klayout` for the generators, from PyPI |
 | ngspice | the characterisation and the studies, and called by `signoff` |
 | OpenROAD | placement and routing of the link block, and reading its database |
-| Magic, Netgen | called by `signoff` |
+| Magic, Netgen | called by `signoff`, and Magic by the `magic ports` stage of `make` |
 | ImageMagick 7 (`magick`) | the eye diagrams of doc/link.rst, from the Debian package imagemagick-7.q16 |
 | the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, layers, models and the kit's DRC deck |
 
@@ -256,7 +277,7 @@ study/drivers/run.sh      # driver sizing on the document line, about 8 min on 5
 study/drivers/levels.sh   # DC levels of Z on the extracted drivers
 study/dlyp4/run.sh        # dlyp4_1 delays on its extracted netlist
 study/dly2/run.sh         # dly2_1 sizings at schematic level beside the kit delay gate
-study/kitcells/run.sh     # kit delay gates on their own Magic extraction, about 9 min
+study/kitcells/run.sh     # kit delay gates on their own Magic extraction, about 11 min with JOBS=3
 ```
 
 `study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
