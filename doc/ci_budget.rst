@@ -2,98 +2,127 @@ CI budget
 =========
 
 A CI run installs the project, runs the unit tests, builds every view and runs
-``signoff run`` whole on signoff/odrac.toml and on signoff/primitives.toml. Every stage writes its time to
-build/ci_times.txt, which CI prints. The specification allows 60 minutes for a
-run and the machine allows 120.
+``signoff run`` whole on signoff/odrac.toml and on signoff/primitives.toml.
+Every stage writes its time to build/ci_times.txt, which CI prints. The
+specification allows 60 minutes for a run and the machine allows 120.
 
 1 Stages
 --------
 
-The next table sets the budget of each stage beside the time measured on the
-library as it stands (tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1
-and dlyp4_1 with their Liberty at two corners, the 16-bit link block and the
-48 primitive instances, with the rx, swing, link and link_doc benches and four
-planted faults in the signoff run). The 8-core column is the clean-clone run
-of ``.ci/run`` on commit 1d3a8a0, and the 2-core column is the same command on
-the same commit pinned with ``taskset -c 0,1``. The benches and the faults run inside
-``signoff run``, and their lines give the times of the spec and faults checks
-that build/ci_times.txt takes from the run's report.json.
+The next table sets the budget of each stage, from section 10 of the plan as
+its third review left it, beside the times measured on the library as it
+stands: tap_1, fill_1, dly2_1, cms_rx_1, cms_wtx_1, cms_otx_1 and dlyp4_1 with
+their Liberty at three corners, the 16-bit link block and the 48 primitive
+instances, with the rx, swing, link and link_doc benches at three corners and
+four planted faults in the signoff run. The columns for commit 0c629fe are
+the clean-clone runs of ``.ci/run`` on that commit, on 8 cores and pinned to
+2 cores with ``taskset -c 0,1``, one after the other on the same machine. The
+columns for commit 1d3a8a0 are the same runs with two corners, before the
+fast corner was added. The benches and the faults run inside ``signoff run``,
+and their lines give the times of the spec and faults checks that
+build/ci_times.txt takes from the run's report.json.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 22
+   :widths: 26 9 9 9 9 9 9 20
 
    * - stage
      - budget, 8 cores
-     - measured, 8 cores
+     - 1d3a8a0, 8 cores
+     - 0c629fe, 8 cores
      - budget, 2 cores
-     - measured, 2 cores
+     - 1d3a8a0, 2 cores
+     - 0c629fe, 2 cores
      - note
    * - install (apt, venv)
      - 4 min
      - 26 s
+     - 24 s
      - 4 min
      - 35 s
+     - 23 s
      - the venv is built from requirements.txt
    * - unit tests
      - 2 min
      - 56 s
+     - 60 s
      - 3 min
      - 69 s
-     - pytest, one process; the two tie rows through the kit's DRC take about 40 s of it, the swing bench on the schematics about 25 s
-   * - layout, LEF and pin access
+     - 54 s
+     - pytest, one process
+   * - layout, LEF, pin access and Magic ports
      - 1 min
      - 10 s
+     - 11 s
      - 2 min
      - 9 s
-     - seven cells, three of them routed on the grid
+     - 12 s
+     - seven cells, three of them routed on the grid; the Magic stage is new
+       and took 3 s on 8 cores
    * - extraction and characterisation
-     - 4 min
+     - 6 min
      - 113 s
-     - 12 min
+     - 133 s
+     - 15 min
      - 414 s
-     - 36 ngspice runs, 1,624 transients
+     - 479 s
+     - 54 ngspice runs at three corners, 36 at two
    * - block flow
-     - 3 min
+     - 4 min
      - 6 s
+     - 7 s
      - 6 min
      - 8 s
+     - 6 s
      - row values, OpenROAD, stream and report
    * - signoff run, every check
-     - 26 min
+     - 33 min
      - 393 s
-     - 73 min
+     - 475 s
+     - 81 min
      - 1511 s
+     - 1763 s
      - the whole ``signoff run signoff/odrac.toml``, checks side by side
    * - signoff spec benches
-     - 8 min
+     - 15 min
      - 351 s
-     - 25 min
+     - 425 s
+     - 35 min
      - 1414 s
-     - within the line above: rx, swing, link and link_doc at two corners
+     - 1607 s
+     - within the line above: rx, swing, link and link_doc
    * - signoff faults
-     - 4 min
+     - 3 min
      - 42 s
-     - 10 min
+     - 49 s
+     - 8 min
      - 97 s
-     - within the signoff run: dlyp4_swap, dly2_half_arc, termination_cut and feedback_cut
+     - 155 s
+     - within the signoff run: dlyp4_swap, dly2_half_arc, termination_cut and
+       feedback_cut
    * - primitive instances
      - in the signoff run
      - 13 s
+     - 10 s
      - in the signoff run
      - 19 s
-     - 48 layouts drawn in 3 s, then ``signoff run signoff/primitives.toml``
+     - 22 s
+     - 48 layouts, then ``signoff run signoff/primitives.toml``
    * - total
-     - 40 min
+     - 50 min
      - 617 s
-     - 100 min
+     - 724 s
+     - 111 min
      - 2065 s
+     - 2361 s
      -
 
 The budget of the signoff run is the sum of the plan's budgets for the drawn
 checks, for logic, liberty and arcs, for the spec benches and for the faults
-(8, 6, 8 and 4 minutes on 8 cores, 20, 18, 25 and 10 on 2 cores), because
-signoff runs them side by side in one command.
+(7, 8, 15 and 3 minutes on 8 cores, 18, 20, 35 and 8 on 2 cores), because
+signoff runs them side by side in one command. Inside the run of commit
+0c629fe on 8 cores the longest drawn checks, abutment and routed, took 118 s
+and 107 s, logic 131 s and arcs 194 s, each beside the benches.
 
 The link benches take most of the spec check, and their rate search was cut
 four times, as section 10 of the plan asks for a sweep over its budget. The
@@ -108,7 +137,20 @@ bf16887    9 rates side by side, then 1, 1 and 1             0.0625      537 s  
 098749a    9 rates side by side, then 1 and 1                0.125       567 s        not run
 28ca084    6 rates (1 Gb/s among them), then 3 and 1         0.125       430 s        1530 s
 1d3a8a0    6 rates (1 Gb/s among them), then 3               0.25        351 s        1414 s
+0c629fe    6 rates (1 Gb/s among them), then 3               0.25        425 s        1607 s
 =========  ================================================  ==========  ===========  ===========
+
+Commit 0c629fe runs the same search at three corners, so six link runs start
+at once where four did. Within each run the rates of a round are simulated
+side by side, as many at a time as the cores the run may use, so a search is
+two rounds long whatever the corner. The third corner added 74 s to spec on 8
+cores and 193 s on 2 cores. The third review of the plan (T3)
+estimated 27 to 34 minutes on 8 cores for a search of about ten runs one
+after another at three corners. The measured spec is 7.1 minutes on 8 cores
+and 26.8 minutes on 2 cores, within the plan's 15 and 35 minutes, and the
+whole CI run took 12.1 minutes on 8 cores and 39.4 minutes on 2, within the
+plan's 50 and 111 minutes and, on both machines, within the specification's
+60 minutes, which section 10 of the plan expected a 2-core machine to miss.
 
 On 58fc409 each of the four bench runs started eight ngspice processes on the
 two cores, and logic and arcs, which run beside spec, took 1528 s and 1545 s.
@@ -119,16 +161,16 @@ a 2-core machine does not have, so 28ca084 takes the quarter rates and the
 1 Gb/s run that the bench makes in any case as its first round. That still
 took 1530 s on 2 cores, so 1d3a8a0 drops the last step, and the rate is known
 to 0.25 Gb/s above 1.5 Gb/s and to 0.125 Gb/s below. On 2 cores logic and
-arcs then took 806 s and 1398 s beside spec, over the plan's 18 minutes for
-logic, liberty and arcs, although alone on commit ce83e21 they took 5.3 s and
-12.1 s there (section 2). They wait for the cores that the link benches hold,
-and the signoff run as a whole stays inside its budget. The four link runs
-start at once, so on 8 cores too they share the machine with the drawn checks
-and arcs.
+arcs then took 806 s and 1398 s beside spec, and on commit 0c629fe, with three
+corners, 105 s and 1585 s. arcs is over the plan's 20 minutes for logic,
+liberty and arcs on 2 cores, although alone on commit ce83e21 it took 12.1 s
+there (section 2). It waits for the cores that the link benches hold, and the
+signoff run as a whole stays inside its budget. The link runs start at once,
+so on 8 cores too they share the machine with the drawn checks and arcs.
 
-The characterisation is 1,568 transients of the 7 by 7 arcs
+At two corners the characterisation was 1,568 transients of the 7 by 7 arcs
 and 56 of the select pins of dlyp4_1, with operating points besides, in 36
-decks. The longest deck is the arc of cms_otx_1 at the slow corner, 59 s when
+decks, and the fast corner adds half as many again, 54 decks in all. The longest deck is the arc of cms_otx_1 at the slow corner, 59 s when
 run alone on commit ce83e21 and 73 s when run alone on commit c0cbb96 while the
 2-core run took two other cores, so on 8 cores the stage is bound by the
 longest decks and the runs queued behind them, and on 2 cores by the total of
@@ -140,9 +182,12 @@ did not slow the stage, and the spread between runs is the machine's. On
 commit e92a99a, which changed no deck, the stage took 165 s on 8 cores and
 558 s on 2 cores, and on commit 326012a, which changed none either, 133 s and
 434 s, still within its budget. On commit 1d3a8a0 it took 113 s and 414 s.
+Commit 0c629fe adds the fast corner, 18 more decks, and the stage took 133 s
+on 8 cores and 477 s on 2 cores, within the plan's 6 and 15 minutes for three
+corners.
 
 The block flow of about 8,900 instances, most of them fill_1, takes a few
-seconds in OpenROAD with four threads. Its budget of 3 minutes was set for the
+seconds in OpenROAD with four threads. Its budget of 4 minutes was set for the
 plan's block of about 300 cells with the support cells and the CMS-Fpw lanes,
 and it leaves room for those.
 
@@ -156,9 +201,10 @@ needs an instance.
 Each check was run alone once with ``signoff run signoff/odrac.toml --only
 CHECK``, the drawn checks on commit e906d8a, routed on e92a99a, spec and
 faults on 326012a and the others on commit ce83e21, on 8 cores and pinned to
-2 cores. spec with the link benches was not run alone, and the CI runs of
-section 1 give its time beside the other checks. Each time includes the time signoff spends
-reading the configuration.
+2 cores, all of them with two corners. The checks were not run alone again
+with the fast corner. spec with the link benches was not run alone, and the
+CI runs of section 1 give its time beside the other checks. Each time
+includes the time signoff spends reading the configuration.
 
 =========  ==============  ==============  ==========================================
 check      8 cores         2 cores         what it ran on

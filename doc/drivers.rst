@@ -950,11 +950,11 @@ um. That cell, dly2_1 before in the next table, spreads 4.6% at the typical
 corner and 3.9% at the slow corner but 20.5% at the fast corner.
 
 The figures below are read at the middle index point. Those of dly2_1 and
-dlyp4_1 come from the Liberty files of ``make lib`` at commit RUN16.
+dlyp4_1 come from the Liberty files of ``make lib`` at commit 0c629fe.
 Those of dly2_1 before come from the committed Liberty of commit c0cbb96 at
 the typical and slow corners and, at the fast corner, for which that commit
 has no Liberty, from ``study/kitcells/run.sh --check`` run on the tree of
-commit RUN16 (section 11.2). The kit cells were run on the same tree by
+commit 0c629fe (section 11.2). The kit cells were run on the same tree by
 ``study/kitcells/run.sh sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
 sg13g2_dlygate4sd3_1``, whose output is tests/cases/balance/kitcells.txt. Each
 kit cell is extracted from the kit's GDS by Magic with the kit's set-up, the
@@ -1208,8 +1208,9 @@ The design was chosen with ``study/dly2/run.sh``, which runs each sizing of
 its list at the three corners at schematic level beside the kit cell's
 schematic. For each sizing it prints fall less rise as a share of the mean
 delay (the skew) at each corner and the range of the skew over the corners.
-The next table gives part of its list from the run at commit RUN16.
-Stages are given as NMOS width/PMOS width/length in um, input stage first.
+The next table gives part of its list from its run on the tree of commit
+0c629fe. Stages are given as NMOS width/PMOS width/length in um, input stage
+first.
 
 .. list-table:: Table 14. Skew of dly2_1 sizings at schematic level
    :header-rows: 1
@@ -1357,7 +1358,7 @@ runs the same deck on the netlist of ``signoff extract`` and on the study's
 own Magic netlist. On commit 919e4ad both gave 381 and 513 ps, 304 and 316 ps
 and 5.01 fF at the typical corner and 589 and 753 ps, 470 and 525 ps and 4.73
 fF at the slow corner, equal to the committed Liberty of that commit. Run on
-the tree of commit RUN16, with f097489 as the last commit and so the
+the tree of commit 0c629fe, with f097489 as the last commit and so the
 two-stage cell of c0cbb96, both gave the committed Liberty's figures of Table
 13 at the typical and slow corners, and 288 and 347 ps, 199 and 105 ps and
 5.11 fF at the fast corner. A cell without its own taps has a floating well
@@ -1368,5 +1369,5 @@ The switching threshold of dly2_1 and its figures under mismatch and with the
 kit's corner extraction styles were not run. The link16 block (Link block,
 section 2) was placed and routed again with this dly2_1, whose pins moved from
 tracks 1 and 5 to tracks 2 and 6, and signoff's routed check passed on it in
-the sign-off run of commit RUN16. The cell's area is unchanged, and so are the
+the sign-off run of commit 0c629fe. The cell's area is unchanged, and so are the
 block's cell counts and line lengths.

@@ -112,7 +112,7 @@ has twice the sum of the two columns.
 
 .. list-table:: Table 2. Corner ratios at width 0.2 um
    :header-rows: 1
-   :widths: 14 22 16 16 16 16
+   :widths: 12 24 20 22 22
 
    * - quantity
      - rule table

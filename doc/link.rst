@@ -15,8 +15,10 @@ layouts, the kit's sg13g2_buf_8 among them.
 Every figure in this document comes from ``signoff run signoff/odrac.toml``,
 unless its table names another run. Those at typ_1p20V_25C and
 slow_1p08V_125C are from the clean-clone CI run of commit 1d3a8a0, and those
-at fast_1p32V_m40C are from the clean-clone CI run of commit RUN16. A table
-that gives all three corners therefore holds figures of both runs.
+at fast_1p32V_m40C are from the clean-clone CI run of commit 0c629fe. A table
+that gives all three corners therefore holds figures of both runs. The benches
+of the run of commit 0c629fe printed the same typical and slow figures, to the
+digits given here.
 
 1 Lane and reference
 --------------------
@@ -383,7 +385,7 @@ The diagrams below are drawn from the 1 Gb/s run of each bench by ``make
 eyes`` after the signoff run, which calls ``python3 -m odrac.bench.eyeplot``
 on each run's waveform table. The plot folds the 127 judged bits on a window
 of two bits. The upper panel is the far end less the termination point, the
-lower one is Y. Figures 3 and 6 are drawn from the run of commit RUN16, the
+lower one is Y. Figures 3 and 6 are drawn from the run of commit 0c629fe, the
 others from that of commit 1d3a8a0.
 
 .. figure:: link/eye_kit_typ.png
@@ -599,8 +601,9 @@ search, the 1 Gb/s run among them, and three in the second), the 1 Gb/s chain
 run, the receiver step, the operating points and, in
 ``link``, the segment solve. The lowest rate, 0.5 Gb/s, is the longest run.
 No planted fault re-runs the link benches (design review, finding B2).
-doc/ci_budget.rst gives the times measured when the benches ran at two
-corners.
+doc/ci_budget.rst gives the times measured with two corners and with three:
+the spec check took 425 s on 8 cores and 1607 s on 2 cores in the clean-clone
+CI runs of commit 0c629fe.
 
 10 Not run
 ----------

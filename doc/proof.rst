@@ -16,8 +16,10 @@ receiver step with the code of ``rx``, are described in doc/link.rst.
 The figures in this document come from ``signoff run signoff/odrac.toml``.
 Those at typ_1p20V_25C and slow_1p08V_125C are from the clean-clone CI run of
 commit 326012a, whose cells are those of commit cc7d2ac, and those at
-fast_1p32V_m40C are from the clean-clone CI run of commit RUN16. A table that
-gives all three corners therefore holds figures of both runs.
+fast_1p32V_m40C are from the clean-clone CI run of commit 0c629fe. A table that
+gives all three corners therefore holds figures of both runs. The benches of
+the run of commit 0c629fe printed the same typical and slow figures, to the
+digits given here.
 
 1 Receiver step
 ---------------
@@ -127,7 +129,7 @@ read at either level of A, and R_L is the change of the termination point of
 a replica cms_rx_1 under a test current of plus and minus 1 uA. The next table
 gives this computation on the netlists that ``signoff sim signoff/odrac.toml
 swing`` extracted from the same layouts. The fast column was computed on the
-netlists of a sign-off run of the tree of commit RUN16, with the environment
+netlists of a sign-off run of the tree of commit 0c629fe, with the environment
 that signoff gave the swing bench at that corner.
 
 .. list-table:: Table 3. Swing from the operating point against the transient
@@ -186,7 +188,7 @@ then remade without a new characterisation, and signoff then runs only the
 named row, at every corner. The next table gives the figures of each faulty
 copy. The typical and slow columns are from the CI run of commit 326012a,
 when the faults were run at those two corners only. In the run of commit
-RUN16 each fault ran at all three corners, but the faults check reports only
+0c629fe each fault ran at all three corners, but the faults check reports only
 the worst value of the row with its corner and the range of the three values.
 The worst value of termination_cut fell at the fast corner and is given
 below. That of feedback_cut fell at the slow corner, so the fast corner was
