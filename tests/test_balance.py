@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from odrac.char import balance, liberty
+from odrac.char import balance, config, liberty
 from odrac.char.liberty import LibertyError
 
 ROOT = Path(__file__).parent.parent
 KIT_FIGURES = ROOT / "tests" / "cases" / "balance" / "kitcells.txt"
 KIT_GATE = "sg13g2_dlygate4sd1_1"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+# every corner of the sign-off configuration, the fast one among them
+CORNERS = tuple(corner.name for corner in config.corners())
 GREATEST_SPREAD = 0.10
 
 
@@ -126,6 +127,10 @@ def test_garbled_kit_figures_fail(text, message):
 # ----------------------------------------------------------------------------
 # Committed Liberty
 # ----------------------------------------------------------------------------
+
+
+def test_balance_covers_three_corners():
+    assert {"typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"} <= set(CORNERS)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from odrac.char import decks, liberty
+from odrac.char import config, decks, liberty
 from odrac.char.liberty import LibertyError
 from odrac.char.run import run
 
@@ -339,11 +339,8 @@ def test_resistance_band_catches_factor_two(resistance_ratio):
 # is the integral of the small-signal capacitance of an ac analysis over the
 # levels of A, which holds no DC term. The schematic has no wiring (about
 # 1.3 fF on A after extraction) and estimates its own diffusion areas.
-RX_CORNERS = {
-    "typ_1p20V_25C":   ("mos_tt", 25, 1.2),
-    "slow_1p08V_125C": ("mos_ss", 125, 1.08),
-    "fast_1p32V_m40C": ("mos_ff", -40, 1.32),
-}
+RX_CORNERS = {corner.name: (config.PROCESS[corner.process], corner.temp, corner.vdd)
+              for corner in config.corners()}
 RX_LEVELS           = (0.518, 0.04)
 RX_POINTS           = 17
 RX_FREQUENCY        = 1e7
