@@ -20,6 +20,6 @@ MPO1 ng fb xp VDD sg13_lv_pmos w=0.80u l=0.35u ng=1 m=1
 MPO2 xq A VDD VDD sg13_lv_pmos w=0.80u l=0.35u ng=1 m=1
 MPO3 ng fb xq VDD sg13_lv_pmos w=0.80u l=0.35u ng=1 m=1
 * output devices
-MPD Z pg VDD VDD sg13_lv_pmos w=1.33u l=0.13u ng=1 m=2
+MPD Z pg VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=3
 MND Z ng VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=3
 .ENDS

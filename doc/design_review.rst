@@ -295,7 +295,8 @@ corners. Its cases are listed below with the test or run that covers each one.
        the router's rows, with the width target checked against a drawn
        trial.
      - the LEF widths of the redrawn cells and every signoff check on them
-     - not yet (dense cells); the cells keep their present widths
+     - exists (dense cells) for cms_wtx_1 and cms_otx_1; dlyp4_1 stays at
+       66 sites, a row of signoff/pending (section 4)
    * - T2
      - medium
      - dly2_1 at the fast corner rose in 288 ps and fell in 347 ps at the
@@ -331,7 +332,71 @@ The reviewer also noted that the pending row of the input capacitance of
 cms_rx_1 named the slow corner only. The fast corner fails the same item of
 the arcs check, and it has its own row in signoff/pending.
 
-4 Status keys
+4 Fourth review
+---------------
+
+The fourth round covered a proposed change of dlyp4_1 for the dense-cells
+work. The cell had not been packed under about 56 sites on the routing grid,
+against a target of 44, so its four-tap line and 4:1 mux were to become two
+delay segments of two and four inverters, each bypassed by a 2:1
+transmission-gate mux (S0 and S1), with the same pins, the same four steps of
+two chain inverters and two transmission gates on every path. One reviewer,
+who had only the specification, the plan and the proposal, worked the cases
+below by reading and arithmetic. Nothing was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 32 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - V1
+     - medium
+     - The proposal gives no drawn width. Scaled by its device, gate column
+       and net counts (18%, 18% and 12% fewer), a 56-site packing of the
+       present circuit gives 46 to 49 sites, still over 44.
+     - A drawn trial of the new circuit on the same grid before the plan is
+       changed.
+     - the trial: the best placements of the new circuit, ordered by their
+       summed net spans, left 4 to 16 nodes shared after 60 rounds at 41, 44
+       and 47 sites, so the change was not taken
+     - closed; dlyp4_1 keeps its circuit and is a listed miss
+   * - V2
+     - medium
+     - A CDL written from the same source as the generator would carry a
+       reversed select sense into both, and lvs, logic and arcs would all
+       pass while the `when` conditions label the wrong delays.
+     - The CDL stays written by hand, and a test holds the four delays of
+       dlyp4_1 in every Liberty to rise with the count of S1 S0.
+     - tests/test_balance.py, on the rise and fall of the four arcs of the
+       committed Liberty at every corner, with equal, swapped, missing and
+       garbled states as cases
+     - exists (dense cells), on the present circuit
+   * - V3
+     - low
+     - The new circuit moves every delay by a few ps, so the select state
+       of the CMS-Fpw lanes and the strobe skew would need choosing again.
+     - Both re-derived from the new Liberty.
+     - the link_fpw bench
+     - not needed; the circuit is unchanged
+   * - V4
+     - low
+     - Section 5 of the plan and doc/drivers.rst still describe the taps,
+       and the fault patch dlyp4_swap would need rewriting by hand.
+     - Update them with the change.
+     - the dlyp4_swap fault in signoff
+     - not needed; the circuit is unchanged
+
+The reviewer found the proposal's polarity (two to eight inversions, even in
+every state), its select mapping, its glitch-free select changes and its
+device counts sound. cms_wtx_1 and cms_otx_1 were redrawn in the same work
+without a change of the plan, with narrower fingers as finding T1 proposed.
+
+5 Status keys
 -------------
 
 The status column takes one of the values in the next table.

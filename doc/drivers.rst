@@ -64,6 +64,10 @@ of fingers and gate length. All devices are sg13_lv_nmos or sg13_lv_pmos, and
 every finger fits the row (NMOS at most 0.80 um, PMOS at most 1.33 um). The
 switch and the line-gated device of each weak-driver stack have the same width
 and finger count, so each stack can be drawn as one finger stack of depth two.
+The weak-driver stacks and the output PMOS are narrower than the study first
+chose (0.80 and 1.33 um, and two output PMOS fingers of 1.33 um), so that the
+cells can be drawn dense (section 7). The figures of this document are from
+the narrower sizes.
 The schematics are study/drivers/cms_wtx_1.inc and study/drivers/cms_otx_1.inc.
 
 .. list-table:: Table 2. Device sizes
@@ -91,25 +95,25 @@ The schematics are study/drivers/cms_wtx_1.inc and study/drivers/cms_otx_1.inc.
    * - cms_wtx_1
      - MPS
      - pull-up switch, gate nA, source VDD
-     - 1.33
+     - 1.13
      - 6
      - 0.13
    * - cms_wtx_1
      - MPL
      - pull-up line-gated PMOS, gate and drain Z
-     - 1.33
+     - 1.13
      - 6
      - 0.13
    * - cms_wtx_1
      - MNS
      - pull-down switch, gate nA, source VSS
-     - 0.80
+     - 0.72
      - 6
      - 0.13
    * - cms_wtx_1
      - MNL
      - pull-down line-gated NMOS, gate and drain Z
-     - 0.80
+     - 0.72
      - 6
      - 0.13
    * - cms_otx_1
@@ -175,8 +179,8 @@ The schematics are study/drivers/cms_wtx_1.inc and study/drivers/cms_otx_1.inc.
    * - cms_otx_1
      - MPD
      - output PMOS, gate pg
-     - 1.33
-     - 2
+     - 0.80
+     - 3
      - 0.13
    * - cms_otx_1
      - MND
@@ -200,17 +204,19 @@ The settled swing at the receiver is the weak driver's current times R_L of the
 termination. Both the line-gated devices and the termination are
 diode-connected devices of the same process, so the weak current falls with
 R_L from the typical to the slow corner and the swing stays almost the same.
-With six fingers in each stack the swing is 134.4 mV at the typical corner and
-134.1 mV at the slow corner, inside the aim of 100 to 160 mV and about twice
+With six fingers in each stack the swing is 126.6 mV at the typical corner and
+125.5 mV at the slow corner, inside the aim of 100 to 160 mV and about twice
 the specification's limit of 60 mV on one side and 250 mV on the other. Four
-fingers give 113 mV and eight give 150 mV at both corners (op deck).
+fingers give 104 to 106 mV and eight give 141 to 142 mV at both corners (op
+deck). The full-band fingers of the first drawing (0.80 and 1.33 um) gave
+134.4 and 134.1 mV, so the 10% and 15% narrower fingers cost 6% of the swing.
 
 The line-gated devices work with almost no headroom. At the slow corner the
-line-gated NMOS has 1 mV less gate voltage than its threshold when A is low,
-and the line-gated PMOS 14 mV more when A is high (Table 5), so the weak current
+line-gated NMOS has 3 mV more gate voltage than its threshold when A is low,
+and the line-gated PMOS 18 mV more when A is high (Table 5), so the weak current
 is a near-threshold current and needs wide devices. The switches are as wide
 as the line-gated devices because the stack is drawn as one, and they drop 3 to
-5 mV, so they take almost nothing from that headroom.
+6 mV, so they take almost nothing from that headroom.
 
 3.2 Strong driver
 ~~~~~~~~~~~~~~~~~
@@ -227,10 +233,10 @@ once it outlasts a bit the pulse runs into the next bit and the eye closes. Of
 the lengths tried, L = 0.35 um keeps the slow-corner rate well above 1 Gb/s
 and still opens the eye. The NOR2 NMOS devices, which end the pull-down pulse,
 are 0.50 um long to lengthen that pulse. With 0.35 um (even_gates in Table 3)
-the eye at the typical corner falls to 42.9 mV for the same peak current. After
-a settled hold the gate of the output NMOS stays past half the rail for 321 ps
-(typical) and 602 ps (slow), and the gate of the output PMOS for 571 ps and
-1031 ps (swing deck).
+the eye at the typical corner falls to 42.5 mV for the same peak current. After
+a settled hold the gate of the output NMOS stays past half the rail for 315 ps
+(typical) and 593 ps (slow), and the gate of the output PMOS for 577 ps and
+1048 ps (swing deck).
 
 The trade-off is shown by five variants of cms_otx_1 in study/drivers/variants,
 run by ``study/drivers/run.sh`` on the same link deck. Each changes one choice
@@ -250,119 +256,127 @@ current and its steepest di/dt.
    * - study sizes
      - (Table 2)
      - typ, 1 Gb/s
-     - 48.1
-     - 0.76
-     - 9.3
+     - 47.2
+     - 0.75
+     - 8.7
    * -
      -
      - slow, 1 Gb/s
-     - 59.3
-     - 0.45
-     - 4.7
+     - 57.2
+     - 0.44
+     - 4.6
    * -
      -
      - slow, 1.25 Gb/s
-     - 49.6
-     - 0.44
-     - 6.5
+     - 44.9
+     - 0.43
+     - 6.3
    * - small_output
      - MND 2 fingers
      - typ, 1 Gb/s
-     - 38.0
-     - 0.58
-     - 9.3
+     - 37.8
+     - 0.57
+     - 8.6
    * -
      -
      - slow, 1 Gb/s
-     - 44.3
+     - 44.6
      - 0.33
      - 4.6
    * -
      -
      - slow, 1.25 Gb/s
-     - 36.1
-     - 0.33
-     - 6.6
+     - 34.2
+     - 0.32
+     - 6.3
    * - large_output
-     - MPD 3, MND 4 fingers
+     - MPD 3 of 1.33 um, MND 4 fingers
      - typ, 1 Gb/s
-     - 54.7
+     - 53.9
      - 0.92
      - 11.0
    * -
      -
      - slow, 1 Gb/s
-     - 68.1
+     - 65.0
      - 0.56
-     - 4.6
+     - 4.5
    * -
      -
      - slow, 1.25 Gb/s
-     - 62.6
+     - 62.3
      - 0.57
-     - 7.0
+     - 6.8
    * - even_gates
      - NOR2 NMOS at 0.35 um
      - typ, 1 Gb/s
-     - 42.9
-     - 0.75
-     - 9.2
+     - 42.5
+     - 0.74
+     - 9.0
    * -
      -
      - slow, 1 Gb/s
-     - 52.8
+     - 52.7
      - 0.44
-     - 4.6
+     - 4.4
    * -
      -
      - slow, 1.25 Gb/s
-     - 47.2
-     - 0.43
-     - 6.6
+     - 46.3
+     - 0.42
+     - 6.4
    * - fast_gates
      - NAND2 and NOR2 at L = 0.13 um
      - typ, 1 Gb/s
-     - 19.7
-     - 0.92
-     - 13.4
+     - 18.0
+     - 0.90
+     - 13.3
    * -
      -
      - slow, 1 Gb/s
-     - 27.2
-     - 0.49
-     - 6.0
+     - 25.8
+     - 0.47
+     - 6.1
    * -
      -
      - slow, 1.25 Gb/s
-     - 23.9
-     - 0.49
-     - 6.0
+     - 23.0
+     - 0.47
+     - 6.1
    * - slow_gates
      - NAND2 0.50 um, NOR2 0.50 and 0.75 um
      - typ, 1 Gb/s
-     - 62.8
-     - 0.75
-     - 10.1
+     - 58.8
+     - 0.74
+     - 9.9
    * -
      -
      - slow, 1 Gb/s
-     - 62.4
+     - 57.1
      - 0.46
-     - 7.4
+     - 7.3
    * -
      -
      - slow, 1.25 Gb/s
-     - −13.1
+     - −18.2
      - 0.52
-     - 7.2
+     - 7.4
 
 The smaller pull-down saves 24% of the peak current at the typical corner but
 leaves only 8 mV of eye above the 30 mV step there. The larger output devices
-add 7 to 13 mV of eye for 21 to 26% more peak current. Fast gates lose more than half
-of the eye and give the steepest di/dt of all, so edge rate on the output gates
-buys nothing here. Slower gates open a wider eye at 1 Gb/s, but at the slow
-corner the pulse outlasts a bit at 1.25 Gb/s and the eye closes. The study
-sizes are the smallest of these that meet the margin of section 3.
+add 7 to 17 mV of eye for 23 to 31% more peak current. Fast gates lose more than
+half of the eye and give the steepest di/dt of all, so edge rate on the output
+gates buys nothing here. Slower gates open a wider eye at 1 Gb/s, but at the
+slow corner the pulse outlasts a bit at 1.25 Gb/s and the eye closes.
+
+The study sizes were the smallest of these that met the margin of section 3
+when the output PMOS was two fingers of 1.33 um and the weak-driver fingers
+filled their bands (eyes of 48.1, 59.3 and 49.6 mV in the three runs of the
+table). At the sizes of the dense cells (section 7) the eye at the slow corner
+and 1.25 Gb/s is 44.9 mV, 0.1 mV under the aim of 45 mV, because the output
+PMOS is 10% narrower and the weak swing 6% smaller. The sizes are kept,
+because a wider output PMOS does not fit the 26 sites and the extracted lane
+meets every row of the specification at the three corners (doc/link.rst).
 
 Note that the eye at 1 Gb/s is smaller at the typical corner than at the slow
 one. At the typical corner R_L is about half, so the line relaxes toward the
@@ -442,37 +456,37 @@ NMOS and two PMOS devices of the termination.
      - 0.561
      - V
    * - weak driver, Z at the driver end, A high and low
-     - 0.715, 0.513
-     - 0.639, 0.470
+     - 0.709, 0.518
+     - 0.633, 0.475
      - V
    * - weak driver, Z at the receiver end, A high and low
-     - 0.684, 0.549
-     - 0.623, 0.489
+     - 0.679, 0.553
+     - 0.619, 0.493
      - V
    * - weak driver current, A high and low
-     - 21.6, 24.7
-     - 10.9, 12.9
+     - 20.1, 23.5
+     - 10.1, 12.2
      - uA
    * - line-gated PMOS Vgs and Vth, A high
-     - 0.480, 0.422
-     - 0.437, 0.423
+     - 0.486, 0.423
+     - 0.442, 0.424
      - V
    * - line-gated NMOS Vgs and Vth, A low
-     - 0.509, 0.459
-     - 0.467, 0.468
+     - 0.514, 0.459
+     - 0.472, 0.469
      - V
    * - switch drop, PMOS and NMOS
-     - 5.3, 3.7
-     - 3.9, 3.0
+     - 5.7, 3.9
+     - 4.2, 3.1
      - mV
    * - cms_otx_1 supply current, settled, A high and low
-     - 3.7, 3.0
-     - 1.7, 1.4
+     - 4.0, 3.2
+     - 1.9, 1.6
      - uA
 
-As a hand check, the weak current with A high times R_L with gds gives 63.3 mV
-(typical) and 63.0 mV (slow) for the receiver end above Vm, against 62.5 mV and
-61.9 mV from the operating point. R_L without gds gives about 7% more. The
+As a hand check, the weak current with A high times R_L with gds gives 58.8 mV
+(typical) and 58.1 mV (slow) for the receiver end above Vm, against 58.1 mV and
+57.2 mV from the operating point. R_L without gds gives about 6% more. The
 feedback inverter threshold equals Vm to within 0.1 mV, as it must in a
 schematic with the same devices.
 
@@ -496,8 +510,8 @@ taken from the change of that current over 5 ps. The power is the lane's VDD pow
      - slow_1p08V_125C
      - specification
    * - weak-only settled swing at the receiver, mV
-     - 134.4
-     - 134.1
+     - 126.6
+     - 125.5
      - 60 to 250
    * - settled swing, both drivers over weak only
      - 1.000
@@ -508,60 +522,60 @@ taken from the change of that current over 5 ps. The power is the lane's VDD pow
      - 15
      - at most 30
    * - eye at 1 Gb/s, mV
-     - 48.1
-     - 59.3
+     - 47.2
+     - 57.2
      - at least 30
    * - eye at 1.25 Gb/s, mV
-     - 44.0
-     - 49.6
+     - 43.8
+     - 44.9
      -
    * - highest rate passed, lowest failed, Gb/s
-     - 2.0, 2.12
-     - 1.38, 1.44
+     - 1.94, 2.0
+     - 1.31, 1.38
      - at least 1.0
    * - lane peak supply current at 1 Gb/s, mA
-     - 0.761
-     - 0.448
+     - 0.747
+     - 0.444
      -
    * - buffer chain peak supply current, mA
      - 2.247
      - 1.301
      -
    * - peak current ratio
-     - 0.34
+     - 0.33
      - 0.34
      - at most 1.0
    * - lane steepest di/dt, mA/ns
-     - 9.3
-     - 4.7
+     - 8.7
+     - 4.6
      -
    * - buffer chain steepest di/dt, mA/ns
      - 39.1
      - 20.1
      -
    * - di/dt ratio
-     - 0.24
+     - 0.22
      - 0.23
      - at most 1.0 (stretch)
    * - lane power at 1 Gb/s, uW
-     - 121
-     - 87
+     - 117
+     - 84
      -
    * - buffer chain power at 1 Gb/s, uW
      - 514
      - 413
      -
    * - power ratio
-     - 0.24
-     - 0.21
+     - 0.23
+     - 0.20
      - at most 1.0 (stretch)
    * - delay A to Y after a settled hold, ps
-     - 988
+     - 990
      - 1374
      -
    * - delay ratio against the chain
      - 0.96
-     - 0.90
+     - 0.91
      - at most 1.0 (stretch)
 
 A rate passes when the eye is at least 30 mV and Y is within 10% of the rail
@@ -572,52 +586,183 @@ specification's stretch rate of 2.65 Gb/s is not reached at either corner.
 7 Drawn cells
 -------------
 
-Both drivers are drawn at the sizes of Table 2 on the routing grid of
-odrac/cells/grid.py. A finger is at most as wide as its band, and six such
-fingers of a depth-two stack leave no row between the bands for a contact, so
-the NMOS and PMOS stacks of cms_wtx_1 stand side by side, each in its own band.
-nA crosses the NMOS stack in the empty PMOS band above it. In cms_otx_1 the
-output PMOS and the PMOS of the feedback inverter stand in the PMOS band and
-their NMOS partners in the NMOS band beside them, between the NAND2 on the left
-and the NOR2 on the right, and fb and A cross over or under them. This makes
-cms_wtx_1 45 sites (21.6 um) and cms_otx_1 39 sites (18.7 um) wide.
+The drivers and dlyp4_1 are drawn on the routing grid of odrac/cells/grid.py,
+whose lines are the Metal2 tracks, 0.48 um apart, so a cell of n sites has
+n − 1 lines for gates and contacted diffusions. dly2_1 and cms_rx_1 are drawn
+compactly, off the grid. The next table gives each cell's width beside the
+lines its gates and contacted diffusions take in the fuller band. The counts
+come from ``python -m odrac.cells.margin`` for the gridded cells and from the
+generators of the compact cells.
+
+.. list-table:: Table 7. Width of the central cells against their devices
+   :header-rows: 1
+   :widths: 16 14 16 16 20 18
+
+   * - cell
+     - sites (um)
+     - gates, NMOS and PMOS
+     - contacted diffusions, NMOS and PMOS
+     - lines with neither
+     - previous width, sites
+   * - cms_wtx_1
+     - 24 (11.52)
+     - 13, 13
+     - 9, 9
+     - 1
+     - 45
+   * - cms_otx_1
+     - 26 (12.48)
+     - 8, 10
+     - 11, 13
+     - 1
+     - 39
+   * - dlyp4_1
+     - 66 (31.68)
+     - 18, 18
+     - 32, 32
+     - 15
+     - 66
+   * - cms_rx_1
+     - 8 (3.84)
+     - 5, 5
+     - 7, 7
+     - compact
+     - 8
+   * - dly2_1
+     - 7 (3.36)
+     - 4, 4
+     - 6, 6
+     - compact
+     - 7
+
+In cms_wtx_1 both stacks now stand on the same 19 lines with the same gate
+nets, so every gate is one straight column through both bands, as in an
+inverter. Each stack begins and ends with a Z column, and the input inverter
+(nA, A and VSS from the left) is separated from it by one line, which Act.b
+needs. The line count therefore sets the width: 13 gates, 9 contacted
+diffusions and the one free line fill the 23 lines of 24 sites. Full-band
+fingers leave no row between the bands for a gate contact (section 2), so the
+stack fingers are 0.72 um (NMOS) and 1.13 um (PMOS), which frees rows 3 and 4.
+In each span of the stack nA and Z cross between the bands. Z then reaches
+from the NMOS drains to the PMOS drains through two poly contacts and the gate
+poly of its line-gated devices, about 1.5 um of 0.13 um poly. At the kit's
+15 ohm a poly contact (Magic extraction table) and 7 ohm a square of
+silicided GatPoly (rsil model) that is about 110 ohm, so even the whole weak
+current (at most 23.5 uA, Table 5) would drop 2.6 mV there. The extraction
+that signoff runs carries capacitance only, so this drop is in no Liberty
+figure or bench.
+
+In cms_otx_1 the output stage stands at the left end, so no other net has to
+cross it. The feedback PMOS heads the strip of the output PMOS fingers, and Z
+reaches its gate inside the strip. A shared strip has one width, and the
+feedback PMOS must keep the termination's sizes (section 1), so the output PMOS
+is three fingers of 0.80 um (2.40 um) instead of two of 1.33 um (2.66 um). The
+NAND2 and the NOR2 follow in the PMOS band. The feedback NMOS stands beside the
+output NMOS, and the NAND2 and NOR2 NMOS share a VSS column. Both Z columns of
+the output stage join their NMOS and PMOS drains in Metal1, so the strong
+driver's current takes no poly.
+
+dlyp4_1 keeps its 66 sites. A strip can share a contacted column only with a
+strip of the same width and net, so its PMOS band splits into the 0.70 um
+chain devices (at least four strips), the 0.30 um pass and select devices (at
+least five) and the output stage, which with a free line between strips takes
+at least 55 lines. The narrowest packing that routed took 65 sites, in one net
+order of ten, and none of 44 to 58 sites routed. Every line of a packed strip
+joins its NMOS and PMOS side or holds a gate through both bands, and each
+complementary pair of pass gates needs its select nets to cross, so the nets
+run out of crossings before the lines run out. A circuit of two bypassed
+delay segments (design review, section 4) would need 39 lines before routing,
+but its best placements left 4 to 16 nodes shared after 60 rounds at 41, 44
+and 47 sites. The target of 44 sites is a row of signoff/pending.
+
+The lane (cms_wtx_1, cms_otx_1 and cms_rx_1) is 58 sites, or 93.5 um2, against
+47.2 um2 for the two sg13g2_buf_8 (6.24 um by 3.78 um) of the voltage-mode chain
+over 6 mm, 1.98 times their area. The previous cells took 148 um2, 3.1 times.
+
+7.1 Generator margin
+~~~~~~~~~~~~~~~~~~~~
+
+The router of odrac/cells/grid.py routes every net of a cell at once and
+settles shared nodes over rounds, so the order in which it takes the nets
+matters. ``python -m odrac.cells.margin`` routes each gridded cell in a fixed
+list of ten orders, the committed one first and then distinct shuffles of it
+from a seeded generator (all six orders of the three nets of cms_wtx_1). The
+next table gives the result.
+
+.. list-table:: Table 8. Routing rounds of the gridded cells
+   :header-rows: 1
+   :widths: 14 12 16 14 44
+
+   * - cell
+     - round limit
+     - committed order, round
+     - orders routed
+     - rounds of the listed orders
+   * - cms_wtx_1
+     - 60
+     - 25
+     - 6 of 6
+     - 25, 25, 25, 27, 27, 27
+   * - cms_otx_1
+     - 40
+     - 11
+     - 10 of 10
+     - 11, 15, 9, 22, 11, 12, 22, 21, 22, 14
+   * - dlyp4_1
+     - 60
+     - 40
+     - 5 of 10
+     - 40, 56, 54, −, 58, −, 41, −, −, −
+
+tests/test_margin.py holds the committed order of each gridded cell to at most
+half its round limit. dlyp4_1 misses it, and the case is a listed miss in
+tests/known_misses.txt. A floor plan of dlyp4_1 with its two spare lines moved
+routes the committed order in round 30, but only that one order of the ten, so
+it was not taken.
 
 The levels that the logic check holds Z to come from the extracted cells, the
 netlists that ``signoff extract`` writes, with the termination of cms_rx_1 on
 Z and no line. The next table gives the DC levels from
 ``study/drivers/levels.sh``.
 
-.. list-table:: Table 7. DC levels of Z, extracted cells on the termination
+.. list-table:: Table 9. DC levels of Z, extracted cells on the termination
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 15 15 15 15
 
    * - quantity
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - fast_1p32V_m40C
      - unit
    * - termination point Vm
      - 0.621
      - 0.561
+     - 0.685
      - V
    * - Vm as a share of the supply
      - 0.518
      - 0.520
+     - 0.519
      -
    * - Z with cms_wtx_1 alone, A low and high
-     - 0.530, 0.699
-     - 0.479, 0.631
+     - 0.535, 0.693
+     - 0.484, 0.626
+     - 0.579, 0.776
      - V
    * - Z with both drivers, A low and high
-     - 0.530, 0.699
-     - 0.479, 0.631
+     - 0.535, 0.693
+     - 0.484, 0.626
+     - 0.579, 0.776
      - V
 
 The sign-off configuration therefore states the levels of Z as 0.518 of the
-supply less and more 40 mV. The extracted levels clear them by 38 to 52 mV at
-the typical corner and by 32 to 40 mV at the slow corner. Without the line the
-swing at Z is 169 mV (typical) and 152 mV (slow), more than the 134 mV at the
-far end of the document line, because the line drops part of the driver's
-headroom.
+supply less and more 40 mV. The extracted levels clear them by 32 to 47 mV at
+the typical corner, by 26 to 36 mV at the slow corner and by 52 to 65 mV at the
+fast corner. Without the line the swing at Z is 158 mV (typical), 142 mV (slow)
+and 197 mV (fast), more than the 127 mV at the far end of the document line,
+because the line drops part of the driver's headroom. The narrower fingers of
+the dense cells took 5 to 6 mV from each level at every corner (the full-band
+cells cleared the levels by 38 to 52 mV at typical and 32 to 40 mV at slow).
 
 8 Conditions and limits of the study
 ------------------------------------
@@ -644,8 +789,8 @@ The sizes were chosen from exploratory runs of these decks with other sizes,
 which are not kept. Table 3 repeats the comparisons that decided them with
 ``study/drivers/run.sh``.
 
-The following was not run: the kit line, extracted netlists, the fast corner,
-mismatch or Monte Carlo of the termination and the feedback inverter, buf_2 in
+The following was not run: the kit line, extracted netlists, the fast corner
+(but for the DC levels of Table 9), mismatch or Monte Carlo of the termination and the feedback inverter, buf_2 in
 front of the drivers, and a bisection of the receiver step finer than 5 mV. A
 mismatch between the feedback inverter and the termination slows CMS-Fb
 (Current Mode Interconnect, section 2.5.1), and extracted gate capacitance
@@ -664,7 +809,7 @@ inverter, so S1 S0 = 00 takes n1 and 11 takes n7. Each level-1 pair has its own
 inverter for S0, so that only S0 itself runs between the pairs, and level 2
 has one for S1. The devices are listed below.
 
-.. list-table:: Table 8. Devices of dlyp4_1
+.. list-table:: Table 10. Devices of dlyp4_1
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -695,7 +840,7 @@ ramp with a 0.3294 ns slew (20% to 80%) on A, X carries 64.8 fF, delays are
 taken at 50% and slews from 20% to 80%. sg13g2_dlygate4sd1_1 is simulated in
 the same deck from the kit's CDL, so it carries no wiring capacitance.
 
-.. list-table:: Table 9. Delays and output slews of dlyp4_1, ps
+.. list-table:: Table 11. Delays and output slews of dlyp4_1, ps
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -776,7 +921,7 @@ the tables lie at the own-swing end. The output slews agreed within 1%.
 
 The modelling of each CMS cell is given below.
 
-.. list-table:: Table 10. Modelling of the CMS cells
+.. list-table:: Table 12. Modelling of the CMS cells
    :header-rows: 1
    :widths: 16 28 56
 
@@ -785,8 +930,8 @@ The modelling of each CMS cell is given below.
      - what the Liberty holds
    * - cms_wtx_1
      - cms_rx_1 on Z
-     - A to Z with Z measured on its own swing (0.530 to 0.699 V typical,
-       0.479 to 0.631 V slow). The table load is added to Z beside the
+     - A to Z with Z measured on its own swing (0.535 to 0.693 V typical,
+       0.484 to 0.626 V slow). The table load is added to Z beside the
        termination. Leakage is the static power of the lane, driver and
        termination, at either value of A.
    * - cms_otx_1
@@ -818,7 +963,7 @@ slow side.
 The figures below are read from the two Liberty files at the middle of their
 tables (0.3294 ns input slew and 64.8 fF load). Energy is rise plus fall.
 
-.. list-table:: Table 11. CMS cells at the middle of their tables
+.. list-table:: Table 13. CMS cells at the middle of their tables
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -831,32 +976,32 @@ tables (0.3294 ns input slew and 64.8 fF load). Energy is rise plus fall.
      - energy, fJ
    * - cms_wtx_1
      - typical
-     - 347, 323
-     - 186, 176
-     - 2.2
-     - 51.6
-     - 43.1
+     - 342, 315
+     - 194, 181
+     - 2.3
+     - 50.5
+     - 38.1
    * - cms_wtx_1
      - slow
-     - 505, 461
-     - 347, 313
-     - 2.1
-     - 21.0
-     - 34.3
+     - 504, 456
+     - 362, 323
+     - 2.2
+     - 20.5
+     - 30.4
    * - cms_otx_1
      - typical
-     - 206, 279
-     - 49, 42
-     - 17.2
-     - 56.5
-     - 203
+     - 201, 277
+     - 46, 45
+     - 13.7
+     - 55.8
+     - 178
    * - cms_otx_1
      - slow
-     - 324, 391
-     - 59, 65
-     - 16.5
-     - 23.0
-     - 168
+     - 317, 395
+     - 57, 72
+     - 13.0
+     - 22.6
+     - 148
    * - cms_rx_1
      - typical
      - 593, 613
@@ -871,6 +1016,19 @@ tables (0.3294 ns input slew and 64.8 fF load). Energy is rise plus fall.
      - 17.7
      - 14.5
      - 5.1
+
+The dense cells of section 7 moved these figures from those of the first
+drawing. Three moved by more than 5%, all at both corners. The input
+capacitance of cms_otx_1 fell from 17.2 to 13.7 fF (typical), mostly because A
+no longer crosses the cell: ``signoff extract`` gives A 1.6 fF of wiring
+against 4.5 fF before. The energy of cms_wtx_1 fell by 11 to 12% and that of
+cms_otx_1 by 12 to 13%, with narrower weak-driver fingers and output PMOS and
+less wiring on every net (fb 3.3 against 5.0 fF, the rails 3.4 to 3.5 against
+4.6 to 5.2 fF). The fall slew of cms_otx_1 grew from 42 to 45 ps (typical) and
+65 to 72 ps (slow). The feedback inverter now drives 1.7 fF less of wiring,
+so it ends the overdrive pulse sooner and leaves more of the fall to the weak
+driver. That is the likely cause, and no run was made to separate it from the
+narrower devices. The delays moved by at most 2.5%.
 
 The termination of cms_rx_1 holds A at 0.6211 V with 2.93 kohm at the typical
 corner and at 0.5614 V with 5.77 kohm at the slow corner, from operating
@@ -891,7 +1049,7 @@ fails at the fast corner the other way, 60.7 fF in ngspice against 19.9 fF in
 the table. It has its own 'tool:' row of signoff/pending, and the same test
 holds the fast table to the ac capacitance over the levels there (22.9 fF).
 
-The dlyp4_1 tables agree with Table 9 within 1 ps at the same point, for
+The dlyp4_1 tables agree with Table 11 within 1 ps at the same point, for
 example 673 and 667 ps in state 00 at the typical corner, although the two
 come from separate decks.
 
@@ -914,7 +1072,7 @@ the left strip. The third stage and the output stage are wide and share that
 of the right strip. Only the third stage has a long channel. The devices are
 listed below.
 
-.. list-table:: Table 12. Devices of dly2_1
+.. list-table:: Table 14. Devices of dly2_1
    :header-rows: 1
    :widths: 40 30 30
 
@@ -962,7 +1120,7 @@ nominal ngspice style and capacitance only, as the project's own cells are,
 and simulated with the deck writer and figures of odrac/char. The spread is
 the longer delay over the shorter, less one.
 
-.. list-table:: Table 13. Delay cells at the middle index point
+.. list-table:: Table 15. Delay cells at the middle index point
    :header-rows: 1
    :widths: 26 14 10 10 10 10 10 10
 
@@ -1212,7 +1370,7 @@ The next table gives part of its list from its run on the tree of commit
 0c629fe. Stages are given as NMOS width/PMOS width/length in um, input stage
 first.
 
-.. list-table:: Table 14. Skew of dly2_1 sizings at schematic level
+.. list-table:: Table 16. Skew of dly2_1 sizings at schematic level
    :header-rows: 1
    :widths: 16 36 8 8 8 8 8 8
 

@@ -12,13 +12,9 @@ command (``python3 -m odrac.bench link`` and ``link_doc``) that ``signoff
 run`` calls once for each corner on the netlists it extracts from the
 layouts, the kit's sg13g2_buf_8 among them.
 
-Every figure in this document comes from ``signoff run signoff/odrac.toml``,
-unless its table names another run. Those at typ_1p20V_25C and
-slow_1p08V_125C are from the clean-clone CI run of commit 1d3a8a0, and those
-at fast_1p32V_m40C are from the clean-clone CI run of commit 0c629fe. A table
-that gives all three corners therefore holds figures of both runs. The benches
-of the run of commit 0c629fe printed the same typical and slow figures, to the
-digits given here.
+Every figure in this document comes from ``signoff run signoff/odrac.toml``
+in the ``make`` of the dense-cells work, commit DENSE, at all three corners,
+unless the text names another run.
 
 1 Lane and reference
 --------------------
@@ -123,51 +119,52 @@ folder.
      - 2.0
      - 6.74
      - 36.3
-     - 32.3
-     - 117.7
+     - 32.4
+     - 118.6
      - pass
    * - typ_1p20V_25C
      - 2.25
      - 6.74
-     - -14.1
-     - -18.7
-     - -1079.6
+     - -8.3
+     - -9.6
+     - -1077.8
      - fail
    * - slow_1p08V_125C
      - 1.125
      - 12.89
-     - 42.5
-     - 42.5
-     - 108.0
+     - 38.7
+     - 38.1
+     - 107.9
      - pass
    * - slow_1p08V_125C
      - 1.25
      - 12.89
-     - 29.5
-     - 19.0
-     - -284.2
+     - 4.8
+     - -3.8
+     - -950.8
      - fail
    * - fast_1p32V_m40C
      - 2.25
      - 4.69
-     - 57.1
-     - 54.9
+     - 54.2
+     - 51.3
      - 132.0
      - pass
    * - fast_1p32V_m40C
      - 2.5
      - 4.69
-     - 16.1
-     - -10.3
-     - -1182.6
+     - 14.5
+     - -3.5
+     - -1150.0
      - fail
 
 The Y margin is the least distance of a bit of Y inside its 10% band at Y's
-best instant, and it is negative when a bit misses. At the slow corner the
-line eye at 1.25 Gb/s still clears the termination point by more than the
-receiver step, but Y misses bits, so the rate there is set by the receiver
-following the line and not by the line eye. At the typical corner the line
-eye closes and Y fails at the same rate. At the fast corner the highest 0 at
+best instant, and it is negative when a bit misses. At the typical corner the
+line eye closes and Y fails at the same rate. At the slow corner the lowest 1
+at 1.25 Gb/s lies only 4.8 mV above the termination point, less than the
+receiver step, and the highest 0 lies 3.8 mV above it. Y misses bits at the
+same rate, so this run does not show whether the line eye or the receiver
+following the line sets the rate there. At the fast corner the highest 0 at
 2.5 Gb/s lies above the termination point, and Y misses bits at the same
 rate.
 
@@ -205,11 +202,11 @@ line are given below.
      - 2.25
      -
    * - eye at 1 Gb/s, worse edge, mV
-     - 64.8
+     - 60.0
      -
-     - 50.5
+     - 47.6
      -
-     - 78.1
+     - 72.8
      -
    * - termination point, V
      - 0.621
@@ -219,39 +216,39 @@ line are given below.
      - 0.685
      -
    * - delay at 1 Gb/s, ps (rise, fall)
-     - 928 (928, 862)
+     - 914 (914, 852)
      - 904
-     - 1606 (1606, 1464)
+     - 1577 (1577, 1466)
      - 1511
-     - 548 (548, 540)
+     - 548 (548, 533)
      - 552
    * - peak supply current, mA
-     - 0.786
+     - 0.773
      - 2.307
-     - 0.441
+     - 0.425
      - 1.300
-     - 1.250
+     - 1.226
      - 3.824
    * - steepest slope, mA/ns
-     - 7.57
+     - 7.83
      - 28.57
-     - 4.13
+     - 3.79
      - 14.14
-     - 17.58
+     - 17.97
      - 56.75
    * - power at 1 Gb/s, uW
-     - 135.5
+     - 126.0
      - 433.1
-     - 93.3
+     - 84.8
      - 337.6
-     - 237.4
+     - 227.6
      - 496.4
    * - static power, uW
-     - 52.8
+     - 52.4
      -
-     - 21.5
+     - 21.3
      -
-     - 139.3
+     - 138.7
      -
 
 The ratios of the lane over the chain, which the specification limits, are
@@ -270,44 +267,45 @@ given in the next table for both lines.
      - document, fast
      - specification
    * - peak supply current
-     - 0.341
-     - 0.339
+     - 0.335
      - 0.327
-     - 0.341
-     - 0.341
-     - 0.348
+     - 0.321
+     - 0.334
+     - 0.327
+     - 0.343
      - at most 1.0
    * - steepest slope
-     - 0.265
-     - 0.292
-     - 0.310
-     - 0.267
-     - 0.291
-     - 0.348
+     - 0.274
+     - 0.268
+     - 0.317
+     - 0.276
+     - 0.266
+     - 0.360
      - at most 1.0 (stretch)
    * - delay
-     - 1.026
-     - 1.063
+     - 1.011
+     - 1.044
      - 0.993
-     - 0.990
-     - 1.114
-     - 0.995
+     - 0.999
+     - 1.097
+     - 1.015
      - at most 1.0 (stretch)
    * - power at 1 Gb/s
-     - 0.313
-     - 0.276
-     - 0.478
      - 0.291
-     - 0.283
-     - 0.405
+     - 0.251
+     - 0.458
+     - 0.271
+     - 0.256
+     - 0.389
      - at most 1.0 (stretch)
 
 The lane's peak current is about a third of the chain's at every corner and
-on both lines, and its steepest slope a quarter to a third. The delays are
-close, because the chain has only two buffers over 6 mm (section 6). The lane
-misses the stretch delay ratio at three of the six points and meets it at the
-fast corner on both lines. The power ratio is highest at the fast corner,
-where the lane's static power is 139.3 uW of its 237.4 uW on the kit line.
+on both lines, and its steepest slope 0.27 to 0.36 of the chain's. The delays
+are close, because the chain has only two buffers over 6 mm (section 6). The
+lane misses the stretch delay ratio at four of the six points. It meets it at
+the fast corner on the kit line and at the typical corner on the document
+line. The power ratio is highest at the fast corner, where the lane's static
+power is 138.7 uW of its 227.6 uW on the kit line.
 
 The figures on the document line are given below.
 
@@ -325,51 +323,51 @@ The figures on the document line are given below.
    * - highest rate passed, Gb/s
      - 2.0
      -
-     - 1.125
+     - 1.0
      -
      - 2.0
      -
    * - eye at 1 Gb/s, worse edge, mV
-     - 62.6
+     - 54.6
      -
-     - 60.6
+     - 54.8
      -
-     - 49.8
+     - 43.5
      -
    * - delay at 1 Gb/s, ps (rise, fall)
-     - 991 (991, 930)
+     - 1000 (1000, 935)
      - 1001
-     - 1533 (1533, 1452)
+     - 1510 (1510, 1471)
      - 1376
-     - 764 (764, 750)
+     - 779 (779, 759)
      - 768
    * - peak supply current, mA
-     - 0.774
+     - 0.760
      - 2.273
-     - 0.461
+     - 0.443
      - 1.353
-     - 1.195
+     - 1.178
      - 3.434
    * - steepest slope, mA/ns
-     - 7.52
+     - 7.77
      - 28.17
-     - 4.17
+     - 3.82
      - 14.35
-     - 17.51
-     - 50.39
+     - 18.12
+     - 50.38
    * - power at 1 Gb/s, uW
-     - 133.5
+     - 124.3
      - 458.4
-     - 97.5
+     - 88.3
      - 345.1
-     - 232.1
+     - 223.2
      - 573.8
    * - static power, uW
-     - 52.3
+     - 52.0
      -
-     - 21.8
+     - 21.5
      -
-     - 134.4
+     - 134.3
      -
 
 Current Mode Interconnect, section 2.7, gives 700 ps, 2.56 Gb/s and 146 uW
@@ -378,6 +376,39 @@ voltage-mode link, with its own process and sizes, designed for 2.65 Gb/s. The
 lane here reaches 2.0 Gb/s at the typical and the fast corner, short of the
 specification's stretch rate of 2.65 Gb/s.
 
+Against the previous version of this document the figures below moved by more
+than 5%. Between its runs and this one cms_wtx_1 and cms_otx_1 were redrawn
+dense (CMS-Fb drivers, section 7). cms_rx_1 and the chain are unchanged, and
+the chain's figures agree to the digits given, except its steepest slope on
+the document line at the fast corner (50.39 against 50.38 mA/ns). The eye at 1
+Gb/s fell by 6 to 7% on the kit line (64.8 to 60.0, 50.5 to 47.6 and 78.1 to
+72.8 mV at typical, slow and fast) and by 10 to 13% on the document line (62.6
+to 54.6, 60.6 to 54.8 and 49.8 to 43.5 mV). The likely cause is the weak
+driver's narrower fingers, which make its settled swing about 6% smaller in
+the schematic study (CMS-Fb drivers, section 3.1). That matches the loss on
+the kit line but not the whole loss on the document line, and no run separated
+the swing from the new output PMOS and lighter wiring of cms_otx_1. The same
+cause is the likely one for the edges of Table 3 at the passing rates, which
+fell from 42.5 and 42.5 to 38.7 and 38.1 mV (slow) and from 57.1 and 54.9 to
+54.2 and 51.3 mV (fast), and for the document line's slow rate, which fell
+from 1.125 to 1.0 Gb/s because both its line eye and Y now fail at 1.125 Gb/s.
+The edges at the failing rates moved as well, from -14.1 and -18.7 to -8.3 and
+-9.6 mV (typical), from 29.5 and 19.0 to 4.8 and -3.8 mV (slow) and from 16.1
+and -10.3 to 14.5 and -3.5 mV (fast), and the slow corner's Y margin at 1.25
+Gb/s went from -284.2 to -950.8 mV. These belong to closed eyes, and no run
+separated a cause for them beyond the redrawn drivers. The lane's power at 1
+Gb/s fell by 7.0% (typical) and 9.1% (slow) on the kit line and by 6.9% and
+9.4% on the document line, and the power ratio by about the same shares (0.313
+to 0.291, 0.276 to 0.251, 0.291 to 0.271 and 0.283 to 0.256). The static power
+moved by less than 2%, so the fall lies in the switched part, which fell by 9
+to 12% at every point. That is close to the 11 to 13% by which the Liberty
+energy of the two drivers fell with their narrower devices and lighter wiring
+(CMS-Fb drivers, section 10), the likely cause. The steepest slope at the slow
+corner fell by 8% on both lines (4.13 to 3.79 and 4.17 to 3.82 mA/ns, with
+ratios 0.292 to 0.268 and 0.291 to 0.266), while at the other corners it rose
+by 2 to 4%. No run separated which part of the redrawn drivers sets it, so its
+cause is not known beyond the redraw.
+
 5 Eye diagrams
 --------------
 
@@ -385,8 +416,7 @@ The diagrams below are drawn from the 1 Gb/s run of each bench by ``make
 eyes`` after the signoff run, which calls ``python3 -m odrac.bench.eyeplot``
 on each run's waveform table. The plot folds the 127 judged bits on a window
 of two bits. The upper panel is the far end less the termination point, the
-lower one is Y. Figures 3 and 6 are drawn from the run of commit 0c629fe, the
-others from that of commit 1d3a8a0.
+lower one is Y. All six are drawn from the run of commit DENSE.
 
 .. figure:: link/eye_kit_typ.png
 
@@ -498,20 +528,20 @@ worse edge. The bench prints it as vm_delay_hand_ps.
      - document, fast
      - share
    * - lane static power, transient, uW
-     - 52.75
-     - 21.48
-     - 139.26
-     - 52.32
-     - 21.77
-     - 134.42
+     - 52.42
+     - 21.28
+     - 138.75
+     - 52.03
+     - 21.53
+     - 134.28
      -
    * - from operating points, uW
-     - 52.74
-     - 21.50
-     - 139.25
-     - 52.31
-     - 21.81
-     - 134.41
+     - 52.42
+     - 21.29
+     - 138.74
+     - 52.02
+     - 21.57
+     - 134.27
      - 5%
    * - chain power at 1 Gb/s, uW
      - 433.1
@@ -546,9 +576,9 @@ worse edge. The bench prints it as vm_delay_hand_ps.
      - 846.2
      - 20%
 
-The operating points give the receiver's supply current (29.4 uA typical,
-13.1 uA slow and 71.7 uA fast on the kit line) and the two drivers' (14.5,
-6.8 and 33.8 uA), so most of the static power is the termination's. On the
+The operating points give the receiver's supply current (29.7 uA typical,
+13.2 uA slow and 72.5 uA fast on the kit line) and the two drivers' (14.0,
+6.5 and 32.6 uA), so most of the static power is the termination's. On the
 kit line the chain draws 6% more than its switched capacitance at the typical
 corner and 11% more at the fast corner, because the hand estimate leaves out
 the buffers' own nodes and crossover current. At the slow corner it draws 8%
@@ -577,18 +607,21 @@ current or the rate. Two stretch rows miss and are listed in signoff/pending
 with their figures:
 
 * data_rate_stretch, 2.0 Gb/s (typical), 1.125 Gb/s (slow) and 2.25 Gb/s
-  (fast) on the kit line, and 2.0, 1.125 and 2.0 Gb/s on the document line,
+  (fast) on the kit line, and 2.0, 1.0 and 2.0 Gb/s on the document line,
   against 2.65 Gb/s;
-* delay_ratio, 1.026 (typical) and 1.063 (slow) on the kit line and 1.114
-  (slow) on the document line, against at most 1.0.
+* delay_ratio, 1.011 (typical) and 1.044 (slow) on the kit line and 1.097
+  (slow) and 1.015 (fast) on the document line, against at most 1.0.
 
-At the fast corner the delay ratio is 0.993 on the kit line and 0.995 on the
-document line, which meets the stretch limit.
+The delay ratio meets the stretch limit at the fast corner on the kit line
+(0.993) and at the typical corner on the document line (0.999). On the
+document line the slow corner passes 1.0 Gb/s, exactly the limit of the
+doc_data_rate stretch row, and fails at 1.125 Gb/s.
 
-The slow-corner rate on the kit line is 12.5% over the specification's limit,
-and it is set by the receiver (section 3). The search's step there is
+The slow-corner rate on the kit line is 12.5% over the specification's limit.
+At 1.25 Gb/s the line eye and Y both fail (section 3), so this run does not
+show which of the two sets the rate. The search's step there is
 0.125 Gb/s, and an earlier form of the search with finer steps (commit
-28ca084) found 1.1875 Gb/s.
+28ca084), with the drivers before the dense redraw, found 1.1875 Gb/s.
 
 9 Run time
 ----------

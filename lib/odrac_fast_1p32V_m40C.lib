@@ -622,23 +622,23 @@ library (odrac_fast_1p32V_m40C) {
     }
   }
   cell (cms_wtx_1) {
-    area : 72.576;
+    area : 38.7072;
     cell_footprint : cms_wtx;
     dont_use : true;
-    cell_leakage_power : 1.36538e+08;
+    cell_leakage_power : 1.33995e+08;
     leakage_power () {
-      value : 1.38203e+08;
+      value : 1.35817e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.34872e+08;
+      value : 1.32173e+08;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00223439;
-      rise_capacitance : 0.00223438;
-      fall_capacitance : 0.00223441;
+      capacitance : 0.00237543;
+      rise_capacitance : 0.00237572;
+      fall_capacitance : 0.00237514;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0942226, 0.107632, 0.116168, 0.129321, 0.14952, 0.180757, 0.230682", \
-            "0.127152, 0.140448, 0.148946, 0.162098, 0.182393, 0.213553, 0.263516", \
-            "0.160341, 0.173118, 0.181406, 0.194469, 0.214588, 0.245829, 0.295786", \
-            "0.214531, 0.226873, 0.235118, 0.248247, 0.268851, 0.30054, 0.350502", \
-            "0.290988, 0.303512, 0.311657, 0.324511, 0.345288, 0.378312, 0.429592", \
-            "0.398724, 0.411488, 0.419908, 0.433125, 0.453947, 0.487046, 0.540057", \
-            "0.552879, 0.565617, 0.574374, 0.588228, 0.609929, 0.643664, 0.696954" \
+            "0.0879396, 0.103065, 0.112393, 0.126393, 0.14776, 0.181198, 0.235505", \
+            "0.120749, 0.135615, 0.144995, 0.15896, 0.180388, 0.213858, 0.268234", \
+            "0.153419, 0.167667, 0.176697, 0.190712, 0.212022, 0.245446, 0.299744", \
+            "0.203384, 0.216997, 0.226226, 0.240528, 0.262804, 0.296714, 0.350921", \
+            "0.27435, 0.287762, 0.296582, 0.310751, 0.33351, 0.369234, 0.424305", \
+            "0.374894, 0.388494, 0.397417, 0.411538, 0.433964, 0.470061, 0.527595", \
+            "0.519347, 0.532986, 0.542269, 0.556893, 0.579883, 0.61591, 0.67406" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.056984, 0.071167, 0.082725, 0.102593, 0.136882, 0.195782, 0.300127", \
-            "0.057185, 0.071415, 0.082931, 0.102708, 0.13699, 0.195856, 0.300161", \
-            "0.05841, 0.072561, 0.083901, 0.103488, 0.137543, 0.196205, 0.300345", \
-            "0.068522, 0.082317, 0.092935, 0.111272, 0.143469, 0.200404, 0.302948", \
-            "0.081919, 0.09627, 0.107286, 0.125708, 0.156432, 0.21049, 0.310145", \
-            "0.10798, 0.1192, 0.12874, 0.14629, 0.17677, 0.22871, 0.32318", \
-            "0.15407, 0.16154, 0.16828, 0.18162, 0.20857, 0.25965, 0.34921" \
+            "0.057459, 0.072096, 0.084354, 0.105916, 0.143512, 0.20803, 0.322182", \
+            "0.057806, 0.072422, 0.084658, 0.106148, 0.143667, 0.208126, 0.322155", \
+            "0.060402, 0.074503, 0.08635, 0.107432, 0.144519, 0.208633, 0.322398", \
+            "0.071487, 0.085092, 0.096171, 0.115723, 0.150881, 0.213167, 0.325062", \
+            "0.083753, 0.099445, 0.111055, 0.130133, 0.163021, 0.22232, 0.331642", \
+            "0.106, 0.11955, 0.13081, 0.15039, 0.18301, 0.23881, 0.34298", \
+            "0.14856, 0.1576, 0.16577, 0.18192, 0.21306, 0.26856, 0.36608" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0864617, 0.0990964, 0.107001, 0.118974, 0.137443, 0.16625, 0.212063", \
-            "0.1181, 0.13063, 0.138483, 0.150425, 0.169007, 0.19776, 0.243565", \
-            "0.148536, 0.160605, 0.168305, 0.180156, 0.198669, 0.227391, 0.27326", \
-            "0.192595, 0.204754, 0.212507, 0.224648, 0.243697, 0.273099, 0.319276", \
-            "0.248978, 0.261526, 0.26953, 0.281803, 0.301208, 0.331631, 0.379077", \
-            "0.316188, 0.329197, 0.337756, 0.350827, 0.37079, 0.40165, 0.45049", \
-            "0.388461, 0.401662, 0.4106, 0.424601, 0.446079, 0.478552, 0.528283" \
+            "0.0801328, 0.0938868, 0.102296, 0.11484, 0.13429, 0.164547, 0.213252", \
+            "0.111596, 0.125184, 0.133492, 0.146164, 0.165536, 0.195771, 0.244593", \
+            "0.140484, 0.153691, 0.161968, 0.174633, 0.193979, 0.224314, 0.273035", \
+            "0.180464, 0.193487, 0.201828, 0.215009, 0.23525, 0.26616, 0.315183", \
+            "0.231118, 0.244396, 0.252863, 0.265988, 0.286782, 0.319099, 0.369201", \
+            "0.290628, 0.304401, 0.313345, 0.327117, 0.348166, 0.381106, 0.433019", \
+            "0.352527, 0.366537, 0.37609, 0.390782, 0.413244, 0.447159, 0.500025" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052468, 0.066495, 0.077631, 0.096473, 0.128378, 0.183774, 0.280754", \
-            "0.052739, 0.066808, 0.077868, 0.096684, 0.128498, 0.183833, 0.280805", \
-            "0.055378, 0.068894, 0.07968, 0.098028, 0.129427, 0.184444, 0.281152", \
-            "0.06558, 0.078552, 0.088722, 0.106106, 0.135946, 0.189324, 0.28425", \
-            "0.080377, 0.092507, 0.102432, 0.11934, 0.148115, 0.199499, 0.291244", \
-            "0.10729, 0.11624, 0.12434, 0.13968, 0.16763, 0.21775, 0.30435", \
-            "0.15254, 0.15849, 0.16404, 0.17553, 0.19968, 0.24805, 0.32996" \
+            "0.052064, 0.066444, 0.078066, 0.098011, 0.132022, 0.191684, 0.295331", \
+            "0.052505, 0.066932, 0.078464, 0.098303, 0.132197, 0.191808, 0.295431", \
+            "0.056603, 0.070083, 0.081114, 0.100331, 0.133602, 0.192674, 0.295833", \
+            "0.067, 0.079966, 0.090408, 0.108525, 0.140151, 0.19756, 0.29886", \
+            "0.080381, 0.093674, 0.104093, 0.121617, 0.15178, 0.206884, 0.305159", \
+            "0.10417, 0.11466, 0.12396, 0.14097, 0.17065, 0.22385, 0.31694", \
+            "0.14589, 0.1529, 0.15954, 0.17294, 0.20037, 0.25283, 0.34021" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0297655, 0.0283496, 0.0275159, 0.026237, 0.0242219, 0.0209987, 0.0157718", \
-            "0.0297266, 0.0282918, 0.027449, 0.0261542, 0.024137, 0.0209189, 0.0156919", \
-            "0.0300423, 0.0285294, 0.0276467, 0.0263158, 0.0242657, 0.0210255, 0.0157886", \
-            "0.031536, 0.0298192, 0.0288275, 0.0273666, 0.0251625, 0.0217823, 0.0164554", \
-            "0.0346621, 0.0327262, 0.0315865, 0.0299206, 0.0274795, 0.0238294, 0.0182824", \
-            "0.0409307, 0.0387589, 0.0374411, 0.0355183, 0.0327201, 0.02868, 0.022703", \
-            "0.0535419, 0.0511281, 0.0496124, 0.0473595, 0.0441214, 0.0395212, 0.0328942" \
+            "0.0256381, 0.0243673, 0.0235984, 0.0224063, 0.0204826, 0.0173621, 0.0123046", \
+            "0.0255717, 0.024274, 0.023497, 0.0222949, 0.0203692, 0.0172627, 0.0121852", \
+            "0.0259354, 0.0245396, 0.0237177, 0.0224736, 0.0205159, 0.0173874, 0.0123099", \
+            "0.0272867, 0.0256989, 0.024776, 0.0234049, 0.0213272, 0.0180927, 0.0129452", \
+            "0.0301433, 0.0283475, 0.0272926, 0.0257474, 0.0234538, 0.0200093, 0.0146818", \
+            "0.0359724, 0.0339697, 0.0327647, 0.0309956, 0.0284109, 0.0246264, 0.018959", \
+            "0.0479078, 0.0456691, 0.0442871, 0.04224, 0.0392653, 0.0350008, 0.0288333" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0321627, 0.030984, 0.0302678, 0.0291369, 0.0272926, 0.0242882, 0.0193792", \
-            "0.0319388, 0.0307251, 0.0299989, 0.02886, 0.0270138, 0.0240184, 0.0191194", \
-            "0.0321505, 0.0308228, 0.0300436, 0.0288547, 0.0269674, 0.023945, 0.019036", \
-            "0.0333402, 0.0317836, 0.0308894, 0.0295635, 0.0275372, 0.0243918, 0.0193828", \
-            "0.0361103, 0.0342946, 0.0332334, 0.0316895, 0.0294243, 0.0260489, 0.0207999", \
-            "0.0420159, 0.0399292, 0.038665, 0.0368341, 0.0342049, 0.0304095, 0.0247805", \
-            "0.0542191, 0.0518754, 0.0504063, 0.0482353, 0.0450861, 0.0406707, 0.0343617" \
+            "0.0291601, 0.0281476, 0.0275009, 0.02646, 0.0247346, 0.021913, 0.017272", \
+            "0.0288807, 0.0278302, 0.0271756, 0.0261306, 0.0244113, 0.0215937, 0.0169627", \
+            "0.0291004, 0.0279139, 0.0272082, 0.0261153, 0.0243619, 0.0215283, 0.0168873", \
+            "0.0301407, 0.0287451, 0.0279345, 0.0267316, 0.0248642, 0.0219236, 0.0172126", \
+            "0.0326323, 0.0310017, 0.0300521, 0.0286642, 0.0266108, 0.0234802, 0.0185892", \
+            "0.0381025, 0.0362189, 0.0350943, 0.0334603, 0.031088, 0.0276374, 0.0224364", \
+            "0.0496028, 0.0474853, 0.0461667, 0.0442247, 0.0414123, 0.0374517, 0.0317107" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 62.8992;
+    area : 41.9328;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 1.49814e+08;
+    cell_leakage_power : 1.48213e+08;
     leakage_power () {
-      value : 1.50174e+08;
+      value : 1.48524e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.49455e+08;
+      value : 1.47902e+08;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0181066;
-      rise_capacitance : 0.0180804;
-      fall_capacitance : 0.0181328;
+      capacitance : 0.0146103;
+      rise_capacitance : 0.0145832;
+      fall_capacitance : 0.0146374;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0750842, 0.081461, 0.084958, 0.0898984, 0.0968913, 0.10694, 0.121683", \
-            "0.0949399, 0.101032, 0.104542, 0.109645, 0.116958, 0.127236, 0.142029", \
-            "0.10546, 0.112615, 0.116726, 0.122585, 0.130913, 0.142556, 0.158744", \
-            "0.112547, 0.120509, 0.12527, 0.132227, 0.142127, 0.156061, 0.175339", \
-            "0.109257, 0.117827, 0.123092, 0.130859, 0.142101, 0.158085, 0.180623", \
-            "0.0755042, 0.0847879, 0.0906814, 0.0996378, 0.112608, 0.130931, 0.156454", \
-            "-0.0323041, -0.0224536, -0.0159197, -0.0057835, 0.00944554, 0.0310928, 0.0610387" \
+            "0.0713759, 0.0781044, 0.0817443, 0.0868669, 0.0941474, 0.104577, 0.119806", \
+            "0.0912592, 0.0975906, 0.101209, 0.106417, 0.113833, 0.124297, 0.139536", \
+            "0.101463, 0.108861, 0.112987, 0.118891, 0.127225, 0.138876, 0.155137", \
+            "0.10792, 0.116182, 0.121095, 0.128131, 0.138226, 0.152024, 0.171259", \
+            "0.1034, 0.112429, 0.117837, 0.12585, 0.137329, 0.153564, 0.176326", \
+            "0.0677324, 0.0776402, 0.0839013, 0.0931016, 0.10644, 0.125177, 0.151118", \
+            "-0.0427038, -0.0320614, -0.0250463, -0.0144345, 0.00142321, 0.0236684, 0.0541742" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015447, 0.019135, 0.021419, 0.025015, 0.030802, 0.040098, 0.055121", \
-            "0.016586, 0.019887, 0.022234, 0.025983, 0.03177, 0.040735, 0.055392", \
-            "0.02505, 0.027892, 0.029958, 0.033078, 0.038503, 0.047049, 0.06048", \
-            "0.035317, 0.03824, 0.040529, 0.044343, 0.050498, 0.059927, 0.074436", \
-            "0.051204, 0.053116, 0.055011, 0.058567, 0.064906, 0.075801, 0.093168", \
-            "0.07719, 0.07787, 0.07887, 0.08159, 0.08688, 0.09657, 0.11468", \
-            "0.11661, 0.11659, 0.11702, 0.11835, 0.12214, 0.13038, 0.14607" \
+            "0.014523, 0.018156, 0.020553, 0.024405, 0.030528, 0.040201, 0.055588", \
+            "0.015166, 0.018502, 0.021009, 0.024831, 0.030811, 0.040258, 0.055611", \
+            "0.022905, 0.025796, 0.027816, 0.031071, 0.036662, 0.045486, 0.059709", \
+            "0.032713, 0.035797, 0.038124, 0.041878, 0.047926, 0.057364, 0.071805", \
+            "0.047629, 0.049862, 0.051958, 0.055758, 0.062346, 0.073131, 0.09041", \
+            "0.07177, 0.07301, 0.07445, 0.07731, 0.08285, 0.09335, 0.11163", \
+            "0.10835, 0.10864, 0.10922, 0.11156, 0.11586, 0.12459, 0.14133" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0946118, 0.104819, 0.110197, 0.117301, 0.126471, 0.138117, 0.153024", \
-            "0.123707, 0.132019, 0.136568, 0.142791, 0.151023, 0.161825, 0.176086", \
-            "0.147689, 0.154975, 0.15901, 0.164656, 0.172351, 0.182611, 0.196433", \
-            "0.176211, 0.183124, 0.187077, 0.192681, 0.200425, 0.211055, 0.225532", \
-            "0.210812, 0.218956, 0.223487, 0.229839, 0.238651, 0.250508, 0.266348", \
-            "0.261493, 0.270402, 0.275631, 0.283189, 0.293791, 0.308218, 0.327175", \
-            "0.330692, 0.340563, 0.346682, 0.355689, 0.368713, 0.386625, 0.410401" \
+            "0.0880029, 0.100571, 0.107299, 0.11603, 0.126626, 0.139458, 0.155198", \
+            "0.1185, 0.128874, 0.13427, 0.141502, 0.150799, 0.162394, 0.177281", \
+            "0.142707, 0.151353, 0.156023, 0.162315, 0.170658, 0.181584, 0.19574", \
+            "0.170227, 0.177684, 0.181897, 0.187766, 0.19587, 0.206823, 0.221451", \
+            "0.203395, 0.211319, 0.215868, 0.222243, 0.231063, 0.242873, 0.258639", \
+            "0.249834, 0.258802, 0.264093, 0.271732, 0.282395, 0.296755, 0.315601", \
+            "0.311242, 0.321853, 0.328287, 0.337776, 0.351302, 0.369496, 0.393423" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038735, 0.04103, 0.042478, 0.044574, 0.047379, 0.051534, 0.058932", \
-            "0.030804, 0.032953, 0.034367, 0.036637, 0.04015, 0.045784, 0.054599", \
-            "0.025023, 0.027433, 0.029105, 0.03166, 0.035705, 0.04192, 0.051567", \
-            "0.024439, 0.026235, 0.027889, 0.030693, 0.035251, 0.04235, 0.053041", \
-            "0.033731, 0.035264, 0.03639, 0.038418, 0.042072, 0.048464, 0.058551", \
-            "0.04961, 0.05057, 0.05132, 0.053, 0.05638, 0.06263, 0.07253", \
-            "0.06925, 0.07083, 0.07238, 0.07493, 0.07921, 0.08629, 0.0967" \
+            "0.044257, 0.046836, 0.048564, 0.050735, 0.053228, 0.056422, 0.061736", \
+            "0.03605, 0.038064, 0.039465, 0.041384, 0.044139, 0.048557, 0.055969", \
+            "0.029023, 0.031104, 0.032514, 0.034703, 0.038091, 0.043319, 0.051894", \
+            "0.023989, 0.026367, 0.028114, 0.030993, 0.035471, 0.042176, 0.052137", \
+            "0.030856, 0.031971, 0.033281, 0.035741, 0.039893, 0.046409, 0.056533", \
+            "0.0448, 0.04555, 0.0467, 0.04888, 0.05302, 0.05963, 0.06967", \
+            "0.06667, 0.06889, 0.07046, 0.0733, 0.07774, 0.0846, 0.09485" \
           );
         }
       }
@@ -820,26 +820,26 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0832538, 0.085397, 0.0867424, 0.0885791, 0.0906194, 0.0917316, 0.0900387", \
-            "0.086723, 0.0881672, 0.0892225, 0.0907822, 0.0925736, 0.0934958, 0.0916328", \
-            "0.094616, 0.0948762, 0.0953165, 0.0961342, 0.0971476, 0.0973598, 0.0949468", \
-            "0.113951, 0.112609, 0.111956, 0.111172, 0.110206, 0.108408, 0.104295", \
-            "0.151894, 0.14896, 0.147077, 0.144259, 0.140152, 0.134345, 0.126062", \
-            "0.212203, 0.210033, 0.20814, 0.204722, 0.198835, 0.189727, 0.176704", \
-            "0.283988, 0.286159, 0.287956, 0.290878, 0.296201, 0.291783, 0.28528" \
+            "0.0731398, 0.0755654, 0.0769005, 0.0785278, 0.0799729, 0.080068, 0.0773965", \
+            "0.0761252, 0.0779097, 0.0790179, 0.0804552, 0.0817653, 0.0817704, 0.0789889", \
+            "0.0826877, 0.0833373, 0.0838974, 0.0847158, 0.0854258, 0.0849709, 0.0818395", \
+            "0.0986627, 0.0976123, 0.0971024, 0.0964497, 0.0954488, 0.0933639, 0.0890224", \
+            "0.130297, 0.127699, 0.126019, 0.123517, 0.119837, 0.114512, 0.10686", \
+            "0.180795, 0.179409, 0.177883, 0.174891, 0.16958, 0.161275, 0.149524", \
+            "0.246342, 0.247236, 0.24918, 0.252168, 0.256907, 0.251843, 0.244881" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107293, 0.114163, 0.118185, 0.123789, 0.130907, 0.138294, 0.143482", \
-            "0.110146, 0.116884, 0.120857, 0.126439, 0.133531, 0.140908, 0.145966", \
-            "0.11413, 0.120538, 0.124426, 0.129973, 0.137155, 0.144692, 0.14982", \
-            "0.118383, 0.124109, 0.12774, 0.133092, 0.140244, 0.14805, 0.153748", \
-            "0.12696, 0.131181, 0.13406, 0.138478, 0.14459, 0.151407, 0.156515", \
-            "0.136968, 0.139781, 0.141693, 0.144681, 0.148963, 0.15403, 0.158188", \
-            "0.148894, 0.150427, 0.151429, 0.152957, 0.155169, 0.157886, 0.160324" \
+            "0.0846163, 0.0915618, 0.0955885, 0.101066, 0.10779, 0.114426, 0.118874", \
+            "0.0899886, 0.0969622, 0.100921, 0.106267, 0.112692, 0.118909, 0.122757", \
+            "0.0953272, 0.102097, 0.105995, 0.111272, 0.117673, 0.123819, 0.127397", \
+            "0.0998942, 0.106009, 0.109627, 0.114691, 0.120985, 0.127322, 0.13133", \
+            "0.106985, 0.111813, 0.114897, 0.119369, 0.125113, 0.131, 0.134848", \
+            "0.114849, 0.118035, 0.120091, 0.123163, 0.127337, 0.131974, 0.135542", \
+            "0.126006, 0.127442, 0.128378, 0.12981, 0.131914, 0.134591, 0.137169" \
           );
         }
       }

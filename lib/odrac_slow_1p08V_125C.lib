@@ -622,23 +622,23 @@ library (odrac_slow_1p08V_125C) {
     }
   }
   cell (cms_wtx_1) {
-    area : 72.576;
+    area : 38.7072;
     cell_footprint : cms_wtx;
     dont_use : true;
-    cell_leakage_power : 2.10346e+07;
+    cell_leakage_power : 2.04956e+07;
     leakage_power () {
-      value : 2.18026e+07;
+      value : 2.12545e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 2.02667e+07;
+      value : 1.97368e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00207926;
-      rise_capacitance : 0.00207913;
-      fall_capacitance : 0.00207939;
+      capacitance : 0.00222055;
+      rise_capacitance : 0.00222045;
+      fall_capacitance : 0.00222064;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.235737, 0.287362, 0.316549, 0.359667, 0.425654, 0.530657, 0.703278", \
-            "0.272063, 0.323681, 0.352993, 0.396122, 0.462026, 0.567084, 0.73964", \
-            "0.30832, 0.359807, 0.389159, 0.432323, 0.498315, 0.60331, 0.775921", \
-            "0.381866, 0.433211, 0.462218, 0.505472, 0.571715, 0.676806, 0.849431", \
-            "0.523387, 0.573882, 0.603292, 0.646648, 0.712938, 0.817977, 0.990528", \
-            "0.735635, 0.782978, 0.813735, 0.861031, 0.932707, 1.04041, 1.21278", \
-            "1.04068, 1.08659, 1.11644, 1.16348, 1.23843, 1.3547, 1.53204" \
+            "0.230069, 0.283671, 0.313562, 0.358409, 0.429131, 0.544104, 0.734346", \
+            "0.266132, 0.31979, 0.349776, 0.394548, 0.465268, 0.580208, 0.770474", \
+            "0.302166, 0.355841, 0.385826, 0.430686, 0.501495, 0.616484, 0.806669", \
+            "0.375257, 0.428657, 0.45872, 0.503564, 0.574419, 0.689508, 0.879839", \
+            "0.508179, 0.563821, 0.59463, 0.63999, 0.710744, 0.825541, 1.01557", \
+            "0.702328, 0.756111, 0.790348, 0.841928, 0.918035, 1.03381, 1.22307", \
+            "0.985146, 1.03548, 1.06855, 1.12075, 1.2035, 1.32881, 1.5201" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.179151, 0.230687, 0.272788, 0.347109, 0.476624, 0.695414, 1.0749", \
-            "0.178804, 0.230354, 0.27244, 0.346757, 0.476278, 0.695102, 1.07454", \
-            "0.17925, 0.230597, 0.27273, 0.346869, 0.476348, 0.695243, 1.07455", \
-            "0.179861, 0.231424, 0.27349, 0.347391, 0.476742, 0.695379, 1.07462", \
-            "0.19481, 0.24142, 0.28166, 0.35382, 0.48097, 0.69782, 1.07568", \
-            "0.23587, 0.27963, 0.31674, 0.38384, 0.50466, 0.71516, 1.08598", \
-            "0.26458, 0.3218, 0.36498, 0.43327, 0.54706, 0.74781, 1.11009" \
+            "0.177538, 0.232722, 0.279187, 0.361669, 0.50471, 0.745058, 1.16038", \
+            "0.177357, 0.232488, 0.278884, 0.361198, 0.504338, 0.744737, 1.16004", \
+            "0.177722, 0.232926, 0.27919, 0.361348, 0.504414, 0.744754, 1.16003", \
+            "0.179124, 0.234285, 0.280365, 0.362167, 0.50485, 0.744977, 1.1601", \
+            "0.19956, 0.24879, 0.29262, 0.37143, 0.51066, 0.74771, 1.16114", \
+            "0.24962, 0.29094, 0.32996, 0.40298, 0.53553, 0.76523, 1.16979", \
+            "0.28569, 0.34377, 0.38534, 0.45436, 0.57678, 0.79672, 1.19251" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.214515, 0.257157, 0.282264, 0.320091, 0.378457, 0.470748, 0.620949", \
-            "0.249908, 0.292731, 0.317897, 0.355703, 0.414064, 0.506327, 0.656433", \
-            "0.285138, 0.327858, 0.353106, 0.390924, 0.449315, 0.541567, 0.691703", \
-            "0.355865, 0.398353, 0.423516, 0.461409, 0.51986, 0.612243, 0.762468", \
-            "0.48043, 0.523287, 0.549074, 0.58796, 0.646934, 0.739526, 0.889689", \
-            "0.652955, 0.695378, 0.722117, 0.763376, 0.826437, 0.922463, 1.07368", \
-            "0.874924, 0.918347, 0.945917, 0.988354, 1.05439, 1.15623, 1.31266" \
+            "0.204794, 0.249716, 0.275879, 0.315419, 0.377264, 0.476423, 0.639092", \
+            "0.240032, 0.285029, 0.311345, 0.350851, 0.412665, 0.51181, 0.674373", \
+            "0.275096, 0.320121, 0.346409, 0.385925, 0.44781, 0.546882, 0.709614", \
+            "0.344826, 0.389538, 0.415886, 0.455584, 0.517579, 0.616876, 0.779532", \
+            "0.460011, 0.50681, 0.534108, 0.57525, 0.637901, 0.737175, 0.899794", \
+            "0.616609, 0.663072, 0.692459, 0.73701, 0.804024, 0.905895, 1.06867", \
+            "0.816693, 0.863172, 0.892951, 0.938806, 1.01021, 1.11902, 1.28567" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1592, 0.20837, 0.246963, 0.31322, 0.425812, 0.616314, 0.952282", \
-            "0.158831, 0.207518, 0.246226, 0.312671, 0.425363, 0.615821, 0.95187", \
-            "0.159154, 0.207774, 0.246399, 0.312809, 0.425446, 0.615917, 0.951857", \
-            "0.160384, 0.208892, 0.247367, 0.313476, 0.4259, 0.616135, 0.951933", \
-            "0.17843, 0.22186, 0.25835, 0.32206, 0.43196, 0.61989, 0.95392", \
-            "0.21063, 0.25376, 0.28877, 0.34897, 0.45357, 0.63614, 0.96438", \
-            "0.24749, 0.29525, 0.33192, 0.39198, 0.49183, 0.66704, 0.98632" \
+            "0.157177, 0.208828, 0.250427, 0.322316, 0.444049, 0.650364, 1.01289", \
+            "0.156591, 0.20815, 0.249746, 0.321813, 0.443599, 0.649902, 1.01247", \
+            "0.15708, 0.208507, 0.25002, 0.322001, 0.443745, 0.649917, 1.01247", \
+            "0.159394, 0.210141, 0.251411, 0.322901, 0.444383, 0.650215, 1.01263", \
+            "0.182185, 0.22706, 0.26554, 0.33379, 0.45173, 0.65464, 1.01466", \
+            "0.2194, 0.26137, 0.29721, 0.36067, 0.47282, 0.67018, 1.02386", \
+            "0.25736, 0.3066, 0.34379, 0.40513, 0.51015, 0.69947, 1.04393" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0184096, 0.0177424, 0.0172991, 0.0165719, 0.0153658, 0.0133825, 0.0101273", \
-            "0.018375, 0.0177008, 0.0172566, 0.0165294, 0.0153243, 0.013344, 0.0100918", \
-            "0.0183786, 0.0177004, 0.0172561, 0.016527, 0.0153258, 0.0133455, 0.0100943", \
-            "0.0184276, 0.0177354, 0.0172872, 0.016561, 0.0153568, 0.0133835, 0.0101374", \
-            "0.0186766, 0.0179094, 0.0174362, 0.016685, 0.0154668, 0.0134875, 0.0102404", \
-            "0.0194617, 0.0185575, 0.0180193, 0.0172031, 0.0159249, 0.0138916, 0.0106084", \
-            "0.0211398, 0.0200936, 0.0194744, 0.0185512, 0.017151, 0.0149977, 0.0116166" \
+            "0.0160707, 0.0154671, 0.0150475, 0.0143504, 0.0131901, 0.0112811, 0.00814846", \
+            "0.0160142, 0.0154097, 0.014989, 0.014299, 0.0131396, 0.0112296, 0.00809902", \
+            "0.0160033, 0.0153997, 0.0149811, 0.0142881, 0.0131277, 0.0112217, 0.00809208", \
+            "0.0160299, 0.0154033, 0.0149817, 0.0142947, 0.0131413, 0.0112403, 0.00811571", \
+            "0.0162257, 0.0155281, 0.0150825, 0.0143674, 0.0132061, 0.0113041, 0.00818147", \
+            "0.0169237, 0.0160901, 0.0155935, 0.0148295, 0.0136191, 0.0116811, 0.00853748", \
+            "0.0184747, 0.0175081, 0.0169335, 0.0160705, 0.0147571, 0.0127241, 0.0095055" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0198377, 0.0192497, 0.0188397, 0.0181524, 0.0169908, 0.0150574, 0.0118638", \
-            "0.0197012, 0.0191102, 0.0186962, 0.0180059, 0.0168422, 0.0149099, 0.0117163", \
-            "0.0195957, 0.0189988, 0.0185867, 0.0178974, 0.0167358, 0.0148044, 0.0116128", \
-            "0.0194127, 0.0187998, 0.0183828, 0.0176934, 0.0165368, 0.0146094, 0.0114248", \
-            "0.0192617, 0.0185658, 0.0181218, 0.0174084, 0.0162398, 0.0143075, 0.0111209", \
-            "0.0194198, 0.0185939, 0.0180939, 0.0173195, 0.0160919, 0.0141155, 0.0108979", \
-            "0.0202379, 0.019251, 0.018664, 0.0177876, 0.016448, 0.0143677, 0.0110641" \
+            "0.0181411, 0.017612, 0.0172265, 0.0165712, 0.0154605, 0.0136133, 0.0105683", \
+            "0.0179866, 0.0174546, 0.0170671, 0.0164108, 0.0153001, 0.0134559, 0.0104129", \
+            "0.0178667, 0.0173357, 0.0169471, 0.0162978, 0.0151891, 0.0133449, 0.0103019", \
+            "0.0176483, 0.0170993, 0.0167138, 0.0160645, 0.0149667, 0.0131275, 0.0100925", \
+            "0.0174831, 0.016855, 0.0164475, 0.0157842, 0.0146755, 0.0128393, 0.00980631", \
+            "0.0175931, 0.0168451, 0.0163885, 0.0156712, 0.0145235, 0.0126563, 0.00960732", \
+            "0.0183491, 0.0174541, 0.0169216, 0.0161183, 0.0148785, 0.0129323, 0.00981834" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 62.8992;
+    area : 41.9328;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 2.29545e+07;
+    cell_leakage_power : 2.2563e+07;
     leakage_power () {
-      value : 2.35728e+07;
+      value : 2.31508e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 2.23362e+07;
+      value : 2.19752e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0165409;
-      rise_capacitance : 0.016524;
-      fall_capacitance : 0.0165578;
+      capacitance : 0.0130246;
+      rise_capacitance : 0.0130063;
+      fall_capacitance : 0.0130429;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189921, 0.20611, 0.215066, 0.227705, 0.245547, 0.270768, 0.306953", \
-            "0.218168, 0.233905, 0.242741, 0.255345, 0.273173, 0.298347, 0.3346", \
-            "0.242923, 0.258115, 0.266684, 0.279063, 0.296885, 0.322103, 0.358378", \
-            "0.287837, 0.30331, 0.311909, 0.324048, 0.341477, 0.366861, 0.403614", \
-            "0.334009, 0.353659, 0.36466, 0.380358, 0.402295, 0.43211, 0.472665", \
-            "0.373329, 0.395763, 0.40873, 0.42728, 0.45331, 0.489028, 0.538285", \
-            "0.377708, 0.403421, 0.418748, 0.440888, 0.472054, 0.514165, 0.571034" \
+            "0.182692, 0.200852, 0.210426, 0.223704, 0.242208, 0.268125, 0.30509", \
+            "0.21147, 0.229268, 0.238851, 0.252125, 0.270605, 0.296551, 0.333659", \
+            "0.235885, 0.252583, 0.261937, 0.275195, 0.29372, 0.319652, 0.356815", \
+            "0.279703, 0.295831, 0.304696, 0.317155, 0.335402, 0.361782, 0.39944", \
+            "0.324012, 0.344401, 0.355683, 0.371532, 0.393367, 0.422888, 0.463532", \
+            "0.360046, 0.383329, 0.396752, 0.415761, 0.442038, 0.478155, 0.527391", \
+            "0.360261, 0.387342, 0.403221, 0.425963, 0.457637, 0.50024, 0.557581" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.033482, 0.044222, 0.050675, 0.060136, 0.074468, 0.096251, 0.130469", \
-            "0.032168, 0.042935, 0.049512, 0.059241, 0.073758, 0.09583, 0.130368", \
-            "0.031452, 0.041327, 0.048018, 0.057977, 0.072769, 0.095105, 0.129946", \
-            "0.039535, 0.046084, 0.050855, 0.058941, 0.073266, 0.095456, 0.130424", \
-            "0.062362, 0.070202, 0.075381, 0.083527, 0.095999, 0.114909, 0.147336", \
-            "0.09087, 0.09725, 0.10217, 0.11117, 0.12541, 0.14781, 0.18236", \
-            "0.1381, 0.14144, 0.14519, 0.15224, 0.16506, 0.18641, 0.22287" \
+            "0.033844, 0.044438, 0.050762, 0.060211, 0.074547, 0.096485, 0.131133", \
+            "0.031934, 0.043203, 0.049712, 0.059431, 0.074047, 0.09627, 0.131164", \
+            "0.029702, 0.040998, 0.047925, 0.058015, 0.073063, 0.095619, 0.130781", \
+            "0.03558, 0.042886, 0.047964, 0.057414, 0.072508, 0.095568, 0.131345", \
+            "0.057659, 0.065494, 0.070579, 0.078928, 0.091136, 0.110331, 0.144695", \
+            "0.08424, 0.09167, 0.09684, 0.10568, 0.12025, 0.14246, 0.17688", \
+            "0.12867, 0.13279, 0.13729, 0.14496, 0.15821, 0.18038, 0.21726" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.233859, 0.254456, 0.264995, 0.279035, 0.297659, 0.321883, 0.353906", \
-            "0.264848, 0.284748, 0.294983, 0.30864, 0.326868, 0.350943, 0.382943", \
-            "0.295175, 0.314264, 0.324142, 0.337521, 0.355463, 0.37914, 0.410818", \
-            "0.351334, 0.368809, 0.378126, 0.390766, 0.40788, 0.4308, 0.461658", \
-            "0.434073, 0.451819, 0.46131, 0.474323, 0.492004, 0.515814, 0.548102", \
-            "0.528355, 0.548472, 0.559552, 0.575098, 0.59609, 0.62325, 0.658704", \
-            "0.645155, 0.669482, 0.68335, 0.702611, 0.729063, 0.763692, 0.808643" \
+            "0.22963, 0.256513, 0.269721, 0.286612, 0.308048, 0.334784, 0.368713", \
+            "0.261333, 0.286583, 0.299317, 0.315672, 0.336403, 0.362917, 0.396716", \
+            "0.292218, 0.316118, 0.328151, 0.344008, 0.364282, 0.389987, 0.423295", \
+            "0.348704, 0.369727, 0.380508, 0.394785, 0.413766, 0.43838, 0.470574", \
+            "0.428049, 0.44775, 0.458034, 0.472048, 0.490913, 0.515569, 0.548307", \
+            "0.518247, 0.539525, 0.550966, 0.566437, 0.586714, 0.613138, 0.648008", \
+            "0.627746, 0.652778, 0.666788, 0.686196, 0.712114, 0.74591, 0.787999" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.073241, 0.076083, 0.078319, 0.082045, 0.088484, 0.099706, 0.118732", \
-            "0.066956, 0.070294, 0.073132, 0.077829, 0.085402, 0.097825, 0.117887", \
-            "0.060769, 0.065021, 0.068153, 0.073416, 0.081838, 0.095103, 0.115936", \
-            "0.04852, 0.054481, 0.058584, 0.064926, 0.074537, 0.089112, 0.111414", \
-            "0.043805, 0.05067, 0.05509, 0.0622, 0.07333, 0.08954, 0.11261", \
-            "0.05676, 0.06347, 0.06812, 0.07546, 0.08598, 0.10097, 0.12344", \
-            "0.08825, 0.09385, 0.0985, 0.10548, 0.11629, 0.13265, 0.15514" \
+            "0.092103, 0.093949, 0.095225, 0.097299, 0.101002, 0.108797, 0.124215", \
+            "0.084983, 0.086761, 0.088209, 0.091208, 0.096555, 0.105812, 0.122653", \
+            "0.0776, 0.07927, 0.081526, 0.085076, 0.091378, 0.10186, 0.119754", \
+            "0.060107, 0.063998, 0.067185, 0.072255, 0.080718, 0.093632, 0.113363", \
+            "0.045811, 0.05275, 0.05745, 0.06454, 0.07498, 0.09024, 0.11159", \
+            "0.05275, 0.05951, 0.06402, 0.07051, 0.08038, 0.09497, 0.11791", \
+            "0.07917, 0.08562, 0.08996, 0.09668, 0.10734, 0.12247, 0.14372" \
           );
         }
       }
@@ -820,26 +820,26 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0608579, 0.0643569, 0.0666176, 0.0700419, 0.0748768, 0.0806996, 0.0860831", \
-            "0.0606148, 0.0641089, 0.0663725, 0.0698068, 0.0746657, 0.0805316, 0.085979", \
-            "0.0608217, 0.0642637, 0.0665174, 0.0699386, 0.0747966, 0.0806764, 0.0861509", \
-            "0.0620855, 0.0652165, 0.0673512, 0.0706684, 0.0754114, 0.0812542, 0.0867237", \
-            "0.0678851, 0.0698452, 0.0714298, 0.0741491, 0.07835, 0.0837409, 0.0889433", \
-            "0.0840383, 0.0841844, 0.084585, 0.0856073, 0.0877542, 0.0911561, 0.0949236", \
-            "0.117003, 0.115882, 0.115227, 0.114383, 0.113493, 0.112756, 0.111939" \
+            "0.0542146, 0.0577891, 0.0599775, 0.0631389, 0.0673076, 0.0718244, 0.0752764", \
+            "0.0539825, 0.0575529, 0.0597493, 0.0629277, 0.0671354, 0.0717142, 0.0752562", \
+            "0.0541698, 0.0577072, 0.0598957, 0.0630781, 0.0673018, 0.0719126, 0.0755055", \
+            "0.055189, 0.0584794, 0.0605929, 0.0637053, 0.067912, 0.0725367, 0.0761707", \
+            "0.0595738, 0.0618192, 0.0635037, 0.0661791, 0.0699758, 0.0743505, 0.0778905", \
+            "0.072823, 0.0732444, 0.0738238, 0.0750283, 0.0771789, 0.0800377, 0.0824897", \
+            "0.0997193, 0.0988867, 0.0984022, 0.0978096, 0.0972493, 0.0967771, 0.095899" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0812286, 0.087303, 0.0911822, 0.0970843, 0.105615, 0.116434, 0.1274", \
-            "0.0807005, 0.086806, 0.0906872, 0.0965903, 0.105099, 0.115873, 0.126739", \
-            "0.0808234, 0.0869248, 0.090807, 0.0967051, 0.10522, 0.11602, 0.12691", \
-            "0.0817012, 0.0877426, 0.0916028, 0.0974979, 0.106067, 0.116973, 0.127992", \
-            "0.0827338, 0.0888043, 0.0927065, 0.0986866, 0.107402, 0.118589, 0.130021", \
-            "0.084472, 0.0898415, 0.0934747, 0.0991498, 0.107522, 0.118379, 0.129913", \
-            "0.0905705, 0.094709, 0.0976292, 0.102374, 0.109705, 0.119647, 0.130572" \
+            "0.0664228, 0.072773, 0.0766503, 0.0822858, 0.0899241, 0.0988512, 0.107037", \
+            "0.0663347, 0.0726538, 0.0765131, 0.0821306, 0.0897519, 0.098655, 0.106794", \
+            "0.066827, 0.0731321, 0.0769985, 0.082614, 0.0902482, 0.0991934, 0.107336", \
+            "0.0683962, 0.0746453, 0.0784837, 0.0841152, 0.0918304, 0.100881, 0.109101", \
+            "0.069877, 0.0761771, 0.0800735, 0.085833, 0.0937842, 0.103208, 0.11182", \
+            "0.0713442, 0.0771643, 0.0808887, 0.0864791, 0.0942614, 0.103569, 0.112381", \
+            "0.0756785, 0.0802956, 0.083436, 0.0883335, 0.0954807, 0.104465, 0.113545" \
           );
         }
       }

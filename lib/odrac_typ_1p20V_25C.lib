@@ -622,23 +622,23 @@ library (odrac_typ_1p20V_25C) {
     }
   }
   cell (cms_wtx_1) {
-    area : 72.576;
+    area : 38.7072;
     cell_footprint : cms_wtx;
     dont_use : true;
-    cell_leakage_power : 5.1636e+07;
+    cell_leakage_power : 5.05123e+07;
     leakage_power () {
-      value : 5.27958e+07;
+      value : 5.16874e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 5.04761e+07;
+      value : 4.93372e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00215459;
-      rise_capacitance : 0.00215473;
-      fall_capacitance : 0.00215446;
+      capacitance : 0.00229621;
+      rise_capacitance : 0.00229635;
+      fall_capacitance : 0.00229607;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.140576, 0.168104, 0.184025, 0.207707, 0.243441, 0.299212, 0.390136", \
-            "0.175524, 0.203039, 0.219013, 0.242844, 0.278494, 0.33429, 0.425312", \
-            "0.210734, 0.238105, 0.254019, 0.277872, 0.313577, 0.369412, 0.460456", \
-            "0.281075, 0.30709, 0.32288, 0.346579, 0.382274, 0.438142, 0.52905", \
-            "0.388868, 0.413231, 0.429068, 0.454198, 0.49221, 0.549597, 0.64047", \
-            "0.541964, 0.56556, 0.580983, 0.605539, 0.644805, 0.706178, 0.799798", \
-            "0.754833, 0.77926, 0.794951, 0.81975, 0.858926, 0.921401, 1.02014" \
+            "0.134742, 0.164501, 0.181089, 0.205677, 0.243461, 0.303985, 0.403778", \
+            "0.169524, 0.199348, 0.216036, 0.240545, 0.278367, 0.338932, 0.43866", \
+            "0.204541, 0.234063, 0.250864, 0.275404, 0.313243, 0.373862, 0.473735", \
+            "0.271521, 0.300747, 0.317347, 0.342111, 0.379941, 0.440482, 0.540253", \
+            "0.370206, 0.397802, 0.415675, 0.442939, 0.483516, 0.544741, 0.644191", \
+            "0.51207, 0.537769, 0.554929, 0.582172, 0.625412, 0.691501, 0.792166", \
+            "0.710139, 0.736084, 0.75314, 0.77974, 0.822616, 0.891286, 0.998101" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.099681, 0.125023, 0.146028, 0.183189, 0.248488, 0.359808, 0.55413", \
-            "0.099711, 0.124902, 0.145983, 0.183182, 0.248466, 0.359709, 0.553906", \
-            "0.100011, 0.125314, 0.146367, 0.183464, 0.248663, 0.359802, 0.553942", \
-            "0.105797, 0.129174, 0.14944, 0.185805, 0.250252, 0.360781, 0.554383", \
-            "0.126506, 0.148121, 0.167057, 0.201107, 0.262322, 0.36969, 0.55982", \
-            "0.14215, 0.17011, 0.19183, 0.22672, 0.28483, 0.38703, 0.57278", \
-            "0.17523, 0.20084, 0.22192, 0.25896, 0.31953, 0.41789, 0.59561" \
+            "0.099477, 0.125923, 0.148889, 0.189957, 0.262118, 0.384516, 0.597533", \
+            "0.099507, 0.126136, 0.148953, 0.18996, 0.262055, 0.384313, 0.59724", \
+            "0.100145, 0.126821, 0.149555, 0.190347, 0.262274, 0.384431, 0.597272", \
+            "0.108734, 0.132827, 0.154618, 0.194165, 0.264734, 0.385707, 0.597784", \
+            "0.133451, 0.153949, 0.173678, 0.210541, 0.277679, 0.394911, 0.60258", \
+            "0.15165, 0.18038, 0.20167, 0.23704, 0.29944, 0.41163, 0.61474", \
+            "0.17678, 0.20715, 0.2314, 0.27168, 0.33452, 0.4402, 0.63559" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134057, 0.15776, 0.171828, 0.193064, 0.22559, 0.276194, 0.357542", \
-            "0.167727, 0.191337, 0.205591, 0.226938, 0.259381, 0.309959, 0.391326", \
-            "0.201251, 0.224831, 0.238962, 0.260197, 0.292659, 0.343433, 0.42481", \
-            "0.264294, 0.287288, 0.301425, 0.322731, 0.355359, 0.406049, 0.48748", \
-            "0.353446, 0.375992, 0.390417, 0.412655, 0.447257, 0.499493, 0.581731", \
-            "0.46814, 0.491095, 0.505738, 0.528595, 0.564021, 0.61926, 0.70412", \
-            "0.604748, 0.629122, 0.644534, 0.668331, 0.704851, 0.761515, 0.850329" \
+            "0.12593, 0.151448, 0.166264, 0.188421, 0.22249, 0.276167, 0.363432", \
+            "0.159465, 0.184943, 0.199701, 0.221993, 0.256075, 0.309758, 0.397111", \
+            "0.192736, 0.217997, 0.232875, 0.255032, 0.289127, 0.342893, 0.430296", \
+            "0.251619, 0.276752, 0.292069, 0.31458, 0.348871, 0.402674, 0.490086", \
+            "0.3326, 0.35718, 0.372919, 0.396926, 0.433368, 0.488897, 0.576644", \
+            "0.436093, 0.460656, 0.476308, 0.500856, 0.539193, 0.597822, 0.687825", \
+            "0.557249, 0.583101, 0.599431, 0.624556, 0.663573, 0.724353, 0.818886" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091802, 0.117358, 0.137628, 0.172288, 0.231149, 0.331664, 0.510324", \
-            "0.091696, 0.1172, 0.137362, 0.172101, 0.231006, 0.331544, 0.510178", \
-            "0.092179, 0.117565, 0.137765, 0.172415, 0.231167, 0.331645, 0.510162", \
-            "0.09914, 0.122641, 0.142062, 0.175718, 0.2335, 0.33312, 0.510992", \
-            "0.116292, 0.139469, 0.158186, 0.190157, 0.245339, 0.342129, 0.5169", \
-            "0.136, 0.16115, 0.18071, 0.21283, 0.26614, 0.35947, 0.52917", \
-            "0.17491, 0.19559, 0.21323, 0.24442, 0.29837, 0.39044, 0.55219" \
+            "0.091392, 0.117523, 0.138909, 0.175955, 0.239122, 0.34761, 0.539574", \
+            "0.091331, 0.117395, 0.13881, 0.175876, 0.239117, 0.347479, 0.539389", \
+            "0.092124, 0.118144, 0.139329, 0.176288, 0.239309, 0.347632, 0.539461", \
+            "0.10203, 0.125352, 0.145488, 0.180958, 0.242508, 0.349575, 0.540396", \
+            "0.120944, 0.143385, 0.162392, 0.195609, 0.254363, 0.358542, 0.545933", \
+            "0.14043, 0.16648, 0.18628, 0.21903, 0.27473, 0.37487, 0.55711", \
+            "0.17312, 0.1968, 0.21648, 0.25034, 0.30682, 0.40446, 0.57814" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0231197, 0.0222201, 0.0216551, 0.0207531, 0.0192815, 0.0168777, 0.0129535", \
-            "0.023073, 0.0221624, 0.0215974, 0.0206965, 0.0192208, 0.0168181, 0.0128868", \
-            "0.023089, 0.0221644, 0.0215954, 0.0206924, 0.0192198, 0.01682, 0.0128938", \
-            "0.0233303, 0.0223167, 0.0217136, 0.0207807, 0.0192811, 0.0168713, 0.0129421", \
-            "0.0242312, 0.0230616, 0.0223746, 0.0213466, 0.019771, 0.0172963, 0.01332", \
-            "0.0261747, 0.0248301, 0.0240411, 0.0228842, 0.0211505, 0.0185088, 0.0144095", \
-            "0.0301228, 0.0286052, 0.0276941, 0.0263542, 0.0243906, 0.0215038, 0.0171396" \
+            "0.0200507, 0.0192438, 0.0187173, 0.0178513, 0.0164268, 0.0140944, 0.0102817", \
+            "0.0199641, 0.0191572, 0.0186297, 0.0177667, 0.0163432, 0.0140038, 0.0101921", \
+            "0.019962, 0.0191371, 0.0186037, 0.0177426, 0.0163231, 0.0139907, 0.010185", \
+            "0.0201693, 0.0192454, 0.018682, 0.0177929, 0.0163574, 0.014019, 0.0102123", \
+            "0.0209774, 0.0198905, 0.0192501, 0.018288, 0.0167856, 0.0144001, 0.0105584", \
+            "0.0227661, 0.0215163, 0.0207858, 0.0197048, 0.0180623, 0.0155559, 0.0116182", \
+            "0.0264476, 0.0250468, 0.0242083, 0.0229702, 0.0211398, 0.0184124, 0.0142606" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0250254, 0.0242697, 0.0237754, 0.0229621, 0.0215926, 0.0193242, 0.0155808", \
-            "0.0248247, 0.0240611, 0.0235597, 0.0227414, 0.0213719, 0.0191025, 0.0153601", \
-            "0.0246847, 0.023898, 0.0233927, 0.0225704, 0.0211999, 0.0189385, 0.0152011", \
-            "0.024646, 0.0237583, 0.023215, 0.0223607, 0.0209672, 0.0186948, 0.0149544", \
-            "0.0250979, 0.0240453, 0.0234279, 0.0224916, 0.0210081, 0.0186617, 0.0148753", \
-            "0.0264404, 0.0251938, 0.0244614, 0.0233871, 0.0217697, 0.0192822, 0.0153538", \
-            "0.0296665, 0.0282148, 0.0273505, 0.0260772, 0.0242137, 0.0214753, 0.0173249" \
+            "0.0228305, 0.0221715, 0.0217184, 0.0209531, 0.0196557, 0.0174974, 0.0139372", \
+            "0.0225899, 0.0219239, 0.0214688, 0.0207045, 0.0194081, 0.0172528, 0.0136956", \
+            "0.0224198, 0.0217308, 0.0212698, 0.0205074, 0.019217, 0.0170697, 0.0135185", \
+            "0.0223611, 0.0215652, 0.0210711, 0.0202787, 0.0189723, 0.01682, 0.0132718", \
+            "0.0227322, 0.0217913, 0.0212302, 0.0203628, 0.0189884, 0.0167871, 0.0132039", \
+            "0.023964, 0.022836, 0.0221769, 0.0212016, 0.0197142, 0.0173998, 0.0137086", \
+            "0.0269775, 0.0256655, 0.0248864, 0.0237371, 0.0220497, 0.0195373, 0.0156731" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 62.8992;
+    area : 41.9328;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 5.65472e+07;
+    cell_leakage_power : 5.57865e+07;
     leakage_power () {
-      value : 5.72254e+07;
+      value : 5.64082e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 5.58689e+07;
+      value : 5.51648e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0172299;
-      rise_capacitance : 0.0171989;
-      fall_capacitance : 0.017261;
+      capacitance : 0.0137176;
+      rise_capacitance : 0.0136847;
+      fall_capacitance : 0.0137505;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111619, 0.120987, 0.126211, 0.133652, 0.144226, 0.159292, 0.181197", \
-            "0.136442, 0.145445, 0.150502, 0.157838, 0.168432, 0.183555, 0.205511", \
-            "0.157638, 0.166703, 0.17171, 0.178985, 0.189461, 0.204726, 0.226949", \
-            "0.179538, 0.190848, 0.197286, 0.206426, 0.219221, 0.236648, 0.260956", \
-            "0.197675, 0.210283, 0.217648, 0.228278, 0.243468, 0.264571, 0.294109", \
-            "0.19683, 0.211094, 0.219675, 0.232114, 0.249656, 0.273987, 0.307645", \
-            "0.140738, 0.156627, 0.16658, 0.181334, 0.202532, 0.231599, 0.270846" \
+            "0.106886, 0.117277, 0.122887, 0.13071, 0.14171, 0.157269, 0.179732", \
+            "0.131956, 0.141642, 0.147068, 0.154852, 0.165882, 0.181479, 0.204051", \
+            "0.152706, 0.162175, 0.167352, 0.174779, 0.185653, 0.201466, 0.224309", \
+            "0.173891, 0.185598, 0.19216, 0.20134, 0.214051, 0.231371, 0.255849", \
+            "0.19038, 0.203574, 0.211153, 0.221983, 0.237287, 0.258608, 0.288002", \
+            "0.187332, 0.202309, 0.211177, 0.22399, 0.241888, 0.266489, 0.300538", \
+            "0.128099, 0.145068, 0.155482, 0.170842, 0.19252, 0.222103, 0.261758" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019343, 0.025626, 0.029535, 0.035356, 0.044183, 0.057859, 0.079524", \
-            "0.019057, 0.024632, 0.028559, 0.034584, 0.043643, 0.057489, 0.079388", \
-            "0.023161, 0.027264, 0.030244, 0.035446, 0.044214, 0.058053, 0.079944", \
-            "0.036053, 0.040685, 0.04392, 0.048878, 0.056337, 0.068376, 0.08915", \
-            "0.050813, 0.055134, 0.05873, 0.064481, 0.0737, 0.088122, 0.109717", \
-            "0.07666, 0.07929, 0.08174, 0.08642, 0.09513, 0.10952, 0.13407", \
-            "0.11818, 0.11836, 0.12024, 0.12332, 0.13016, 0.1429, 0.16568" \
+            "0.018859, 0.025365, 0.029281, 0.035194, 0.044233, 0.058139, 0.080153", \
+            "0.017542, 0.023853, 0.027998, 0.034224, 0.043533, 0.05776, 0.080086", \
+            "0.021034, 0.025199, 0.028482, 0.034282, 0.043562, 0.057996, 0.080544", \
+            "0.033147, 0.037905, 0.041026, 0.046035, 0.053541, 0.066189, 0.087904", \
+            "0.047331, 0.051918, 0.055479, 0.061454, 0.070935, 0.084953, 0.106203", \
+            "0.07128, 0.07459, 0.07758, 0.08239, 0.0916, 0.10626, 0.13103", \
+            "0.11011, 0.11138, 0.11299, 0.11729, 0.12475, 0.13812, 0.1609" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.148708, 0.1631, 0.170408, 0.179951, 0.192423, 0.208226, 0.228656", \
-            "0.178986, 0.192131, 0.198961, 0.208038, 0.219817, 0.23516, 0.255432", \
-            "0.207389, 0.219258, 0.225533, 0.234032, 0.245357, 0.260276, 0.280044", \
-            "0.253667, 0.264633, 0.270647, 0.278959, 0.290056, 0.304726, 0.324186", \
-            "0.308257, 0.320202, 0.326555, 0.335243, 0.34698, 0.36254, 0.383479", \
-            "0.376688, 0.390347, 0.3981, 0.40896, 0.423832, 0.442707, 0.466975", \
-            "0.476347, 0.492596, 0.502362, 0.515904, 0.534615, 0.558349, 0.588512" \
+            "0.141879, 0.160973, 0.170243, 0.182052, 0.196562, 0.214125, 0.235948", \
+            "0.173529, 0.190336, 0.198754, 0.209639, 0.223168, 0.240215, 0.261548", \
+            "0.203067, 0.217783, 0.22525, 0.235125, 0.247961, 0.264087, 0.284701", \
+            "0.248291, 0.26109, 0.267825, 0.277131, 0.289153, 0.30462, 0.324675", \
+            "0.301677, 0.31364, 0.320082, 0.328977, 0.340923, 0.356784, 0.377859", \
+            "0.366502, 0.380776, 0.388653, 0.399225, 0.41315, 0.431246, 0.454886", \
+            "0.460517, 0.477598, 0.487247, 0.500283, 0.517798, 0.540557, 0.569899" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052729, 0.054665, 0.056069, 0.058066, 0.061428, 0.067204, 0.077727", \
-            "0.045882, 0.047935, 0.04952, 0.05219, 0.05661, 0.063638, 0.075633", \
-            "0.038494, 0.041236, 0.043273, 0.046466, 0.051751, 0.05987, 0.072617", \
-            "0.030654, 0.03483, 0.037567, 0.04171, 0.047823, 0.056738, 0.069957", \
-            "0.034061, 0.037711, 0.040127, 0.043707, 0.049565, 0.059175, 0.073867", \
-            "0.04843, 0.05223, 0.05499, 0.05885, 0.06496, 0.07347, 0.08635", \
-            "0.07578, 0.0792, 0.08127, 0.08506, 0.09019, 0.09835, 0.11066" \
+            "0.064255, 0.06617, 0.067556, 0.069129, 0.071131, 0.074617, 0.082129", \
+            "0.056995, 0.058531, 0.059645, 0.061416, 0.06434, 0.069324, 0.078799", \
+            "0.048305, 0.04988, 0.051159, 0.05333, 0.057378, 0.063997, 0.074726", \
+            "0.035725, 0.039448, 0.041802, 0.045312, 0.050642, 0.058515, 0.070336", \
+            "0.033068, 0.035999, 0.038249, 0.042129, 0.048497, 0.058095, 0.072272", \
+            "0.04528, 0.04875, 0.05069, 0.05418, 0.05935, 0.0678, 0.0815", \
+            "0.07121, 0.07329, 0.07469, 0.07763, 0.08214, 0.0903, 0.10397" \
           );
         }
       }
@@ -820,26 +820,26 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0731278, 0.0763773, 0.0784372, 0.081465, 0.0854793, 0.0896719, 0.0922449", \
-            "0.0734777, 0.0765932, 0.078619, 0.0816239, 0.0856292, 0.0898628, 0.0925018", \
-            "0.0751201, 0.0778366, 0.0797045, 0.0825563, 0.0864307, 0.0906072, 0.0932302", \
-            "0.0818634, 0.0833529, 0.0846288, 0.0867966, 0.089977, 0.0935635, 0.0958095", \
-            "0.0989815, 0.098698, 0.0988019, 0.0993087, 0.100521, 0.102141, 0.102936", \
-            "0.133999, 0.132193, 0.131103, 0.129533, 0.12747, 0.124826, 0.121117", \
-            "0.183708, 0.183501, 0.182783, 0.181017, 0.177486, 0.171723, 0.163474" \
+            "0.0647408, 0.0681106, 0.0700895, 0.0728037, 0.0760487, 0.0788509, 0.079588", \
+            "0.0649936, 0.0682654, 0.0702303, 0.0729535, 0.0762385, 0.0791107, 0.0799518", \
+            "0.0663692, 0.0692899, 0.0711338, 0.0737411, 0.076987, 0.0798733, 0.0807414", \
+            "0.0716395, 0.0734363, 0.0747831, 0.0768704, 0.0795963, 0.0821316, 0.0828447", \
+            "0.0857193, 0.0857161, 0.085965, 0.0865832, 0.0875622, 0.0885114, 0.0881005", \
+            "0.114477, 0.112948, 0.111984, 0.110679, 0.10891, 0.106533, 0.102832", \
+            "0.154366, 0.154918, 0.154562, 0.153223, 0.150192, 0.14506, 0.137565" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0952544, 0.102332, 0.106733, 0.113249, 0.122319, 0.133218, 0.14337", \
-            "0.0951763, 0.10228, 0.106671, 0.113181, 0.122236, 0.133118, 0.14324", \
-            "0.0963567, 0.103384, 0.107764, 0.114271, 0.123407, 0.134413, 0.144643", \
-            "0.09866, 0.105546, 0.109899, 0.116462, 0.125747, 0.137093, 0.147711", \
-            "0.100493, 0.106824, 0.110993, 0.117365, 0.126506, 0.137819, 0.14895", \
-            "0.106531, 0.111509, 0.114999, 0.120541, 0.128795, 0.13933, 0.149915", \
-            "0.113059, 0.116982, 0.119666, 0.123942, 0.130419, 0.139016, 0.148164" \
+            "0.0767094, 0.0839298, 0.0882536, 0.0944073, 0.10246, 0.111413, 0.119009", \
+            "0.0776742, 0.0849096, 0.0892154, 0.0953331, 0.103357, 0.112274, 0.119769", \
+            "0.0796847, 0.0869171, 0.0912349, 0.0973796, 0.105462, 0.11441, 0.121914", \
+            "0.082813, 0.0899964, 0.0943312, 0.100585, 0.10889, 0.118178, 0.125899", \
+            "0.0849129, 0.0916263, 0.0958061, 0.101894, 0.11013, 0.119485, 0.127551", \
+            "0.0893564, 0.0949238, 0.0986266, 0.104235, 0.112075, 0.121314, 0.129746", \
+            "0.0941524, 0.0983998, 0.101216, 0.105535, 0.111754, 0.119515, 0.127256" \
           );
         }
       }

@@ -10,6 +10,7 @@ from collections import Counter
 RECEIVER   = "cms_rx_1"
 LINE_PIN   = "A"
 WEAK       = "cms_wtx_1"
+STRONG     = "cms_otx_1"
 DRIVER_PIN = "Z"
 FILLER     = "fill_1"
 ROUTING    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -165,7 +166,7 @@ def summary(data):
 
 
 def lines(data):
-    """Routed length, layers and pin gap of each line, shortest pin gap checked."""
+    """Routed length, layers and pin gap of each line, the nearer driver's gap checked."""
     dbu = _field(data, "dbu", int, "database")
     records = _field(data, "lines", list, "database")
     if not records:
@@ -181,7 +182,7 @@ def lines(data):
             master = _field(pin, "master", str, where)
             name = _field(pin, "pin", str, where)
             box = _box(pin, "box", where)
-            if (master, name) in ((WEAK, DRIVER_PIN), (RECEIVER, LINE_PIN)):
+            if (master, name) in ((WEAK, DRIVER_PIN), (STRONG, DRIVER_PIN), (RECEIVER, LINE_PIN)):
                 if (master, name) in ends:
                     raise ReportError(f"{where}: more than one {master}/{name}")
                 ends[(master, name)] = box
@@ -198,10 +199,14 @@ def lines(data):
         total = sum(lengths.values())
         if total == 0:
             raise ReportError(f"{where}: not routed")
-        gap = _gap(ends[(WEAK, DRIVER_PIN)], ends[(RECEIVER, LINE_PIN)])
+        # The wire may run through the pin of the nearer driver, whose own
+        # metal then carries part of the way, so the nearer driver sets the gap.
+        receiver = ends[(RECEIVER, LINE_PIN)]
+        gap = min(_gap(box, receiver) for (master, name), box in ends.items()
+                  if name == DRIVER_PIN)
         if total < gap:
             raise ReportError(f"{where}: routed length {total / dbu:.3f} um is shorter than the "
-                              f"{gap / dbu:.3f} um between its driver and receiver pins")
+                              f"{gap / dbu:.3f} um between its nearer driver and receiver pins")
         layers = [layer for layer in ROUTING if lengths.get(layer, 0) > 0]
         result.append({"net": net, "length": total / dbu, "gap": gap / dbu, "layers": layers,
                        "by_layer": {layer: lengths[layer] / dbu for layer in layers},

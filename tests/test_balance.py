@@ -125,6 +125,47 @@ def test_garbled_kit_figures_fail(text, message):
 
 
 # ----------------------------------------------------------------------------
+# Select steps
+# ----------------------------------------------------------------------------
+
+def states(rises, falls=None):
+    falls = falls or rises
+    whens = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
+    return [balance.Edges("dlyp4_1", when, rise, fall, 0.1, 0.1)
+            for when, rise, fall in zip(whens, rises, falls)]
+
+
+def test_select_count_reads_both_levels():
+    assert [balance.select_count(w) for w in ("!S1&!S0", "!S1&S0", "S1&!S0", "S1 & S0")] == [0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("when", ["S1", "S1&!S0&S0", "S2&S0", "!!S1&S0", ""])
+def test_garbled_condition_fails(when):
+    with pytest.raises(LibertyError):
+        balance.select_count(when)
+
+
+def test_rising_steps_pass_in_any_arc_order():
+    arcs = states((0.67, 0.78, 0.90, 0.99))
+    assert balance.step_faults(arcs) == []
+    assert balance.step_faults(arcs[::-1]) == []
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ((0.67, 0.78, 0.78, 0.99), None),
+    ((0.67, 0.78, 0.90, 0.99), (0.67, 0.90, 0.78, 0.99)),
+])
+def test_equal_or_swapped_steps_fail(rises, falls):
+    # equal rise and fall both fail in the first case, the swapped fall alone in the second
+    assert len(balance.step_faults(states(rises, falls))) == (2 if falls is None else 1)
+
+
+def test_missing_select_state_fails():
+    with pytest.raises(LibertyError, match="not one arc"):
+        balance.step_faults(states((0.67, 0.78, 0.90, 0.99))[:3])
+
+
+# ----------------------------------------------------------------------------
 # Committed Liberty
 # ----------------------------------------------------------------------------
 
@@ -141,3 +182,9 @@ def test_delay_cells_are_balanced(corner, cell, arcs):
     found = balance.edges(liberty.read(ROOT / "lib" / f"odrac_{corner}.lib"), cell)
     assert len(found) == arcs
     assert balance.faults(found, GREATEST_SPREAD, kit.fall_slew) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dlyp4_delay_rises_with_the_select_count(corner):
+    found = balance.edges(liberty.read(ROOT / "lib" / f"odrac_{corner}.lib"), "dlyp4_1")
+    assert balance.step_faults(found) == []

@@ -101,6 +101,16 @@ def test_table_garbled(tmp_path, text, message):
         waves.read(table(tmp_path, text), ["v(a)", "v(b)"])
 
 
+def test_table_is_written_with_more_digits_than_a_femtosecond_step_needs():
+    # Printed to 9 digits, times near 0.12 us resolve 1 fs, and a fast-corner
+    # run that stepped in under that at a PWL corner failed on repeated times.
+    lines, _ = link._run_lines(["v(a)"], 2e-6, 0.0, 1e-9, False)
+    digits = [int(line.split("=")[1]) for line in lines if line.startswith("set numdgt=")]
+    assert digits and digits[0] >= 12
+    assert lines.index(f"set numdgt={digits[0]}") < next(
+        index for index, line in enumerate(lines) if line.startswith("wrdata"))
+
+
 def test_table_missing(tmp_path):
     with pytest.raises(BenchError):
         waves.read(tmp_path / "waves.txt", ["v(a)"])

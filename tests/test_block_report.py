@@ -36,27 +36,45 @@ def test_line_by_hand(data):
     [line] = blockreport.lines(data)
     assert line["net"] == "line_0"
     assert line["length"] == pytest.approx(80.5)
-    assert line["gap"] == pytest.approx(79.0)
+    # the strong driver's pin ends at 4.0 um, nearer than the weak one's at 2.0
+    assert line["gap"] == pytest.approx(81.0 - 4.0)
     assert line["layers"] == ["Metal2", "Metal3"]
     assert line["vias"] == 4
 
 
 def test_tables_print_every_line(data):
     text = blockreport.tables(data)
-    assert "line_0" in text and "80.50" in text and "79.00" in text
+    assert "line_0" in text and "80.50" in text and "77.00" in text
 
 
 # ============================================================================
 # Routed length against the pin gap
 # ============================================================================
-@pytest.mark.parametrize("metal3, fails", [(77000, False), (76999, True)])
+@pytest.mark.parametrize("metal3, fails", [(75000, False), (74999, True)])
 def test_length_at_the_pin_gap(data, metal3, fails):
     data["lines"][0]["lengths"]["Metal3"] = metal3
     if fails:
         with pytest.raises(ReportError, match="shorter than"):
             blockreport.lines(data)
     else:
-        assert blockreport.lines(data)[0]["length"] == pytest.approx(79.0)
+        assert blockreport.lines(data)[0]["length"] == pytest.approx(77.0)
+
+
+@pytest.mark.parametrize("weak, strong", [(0, 1), (1, 0)])
+def test_nearer_driver_sets_the_gap_in_both_orders(data, weak, strong):
+    # A wire that enters the nearer driver's pin and leaves it again is
+    # shorter than the far driver's gap, as in a routed block.
+    pins = data["lines"][0]["pins"]
+    pins[weak]["master"], pins[strong]["master"] = "cms_wtx_1", "cms_otx_1"
+    data["lines"][0]["lengths"] = {"Metal2": 1000, "Metal3": 77000}
+    line = blockreport.lines(data)[0]
+    assert line["gap"] == pytest.approx(77.0)
+    assert line["length"] == pytest.approx(78.0)
+
+
+def test_weak_driver_alone_sets_the_gap(data):
+    del data["lines"][0]["pins"][1]
+    assert blockreport.lines(data)[0]["gap"] == pytest.approx(79.0)
 
 
 @pytest.mark.parametrize("first, second, gap", [

@@ -35,6 +35,28 @@ def test_inverter_routes_and_labels_its_pins():
     assert {"A", "Y", "VDD", "VSS"} <= texts
 
 
+def test_line_use_counts_gates_columns_and_free_lines_per_band():
+    cell = inverter(sites=6)
+    cell.route(["A", "Y"])
+    builder = cell.finish()
+    assert builder.line_use == {"n": {"gate": 1, "column": 2}, "p": {"gate": 1, "column": 2},
+                                "free": 2}
+    assert builder.rounds == 1
+
+
+def test_line_use_keeps_the_bands_apart():
+    cell = GridCell("grid_bands", 8)
+    cell.device("n", 1, ["VSS", "A", "x", "B", "Y"], "0.40u", "0.13u")
+    cell.device("p", 1, ["VDD", "A", "Y"], "0.80u", "0.13u")
+    cell.device("p", 5, ["Y", "B", "VDD"], "0.80u", "0.13u")
+    cell.route(["A", "B", "Y"])
+    use = cell.finish().line_use
+    assert use["n"] == {"gate": 2, "column": 3}
+    assert use["p"] == {"gate": 2, "column": 4}
+    # line 4 holds only the NMOS gate B, lines 6 and 7 only PMOS
+    assert use["free"] == 0
+
+
 def test_pin_of_a_poly_net_grows_to_least_metal_area():
     cell = inverter()
     cell.route(["A", "Y"])

@@ -14,7 +14,7 @@ module cms_wtx_1 (A, Z);
 	// cell_rise and cell_fall in ns at the middle of the tables,
 	// 0.3294 ns input slew and 0.0648 pF load
 	specify
-		(A => Z) = (0.347, 0.323);
+		(A => Z) = (0.342, 0.315);
 	endspecify
 
 endmodule

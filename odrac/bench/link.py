@@ -14,6 +14,7 @@ from odrac.char import library
 from odrac.char.decks import RAMP_PER_SLEW
 
 STEP = 5e-12
+DIGITS = 15      # significant digits of the waveform table
 
 FIGURE_RATE = 1.0
 LOWEST_RATE = 0.5
@@ -78,8 +79,10 @@ def _run_lines(vectors, stop, start, end, termination):
         lines += [f"meas tran termination find v(vm) at={(start + end) / 2:.7g}",
                   echo("termination", "termination")]
         expected.append("termination")
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(vectors)}",
-              ".endc", ".end"]
+    # ngspice steps in under a femtosecond at a PWL corner, and wrdata's
+    # default of 9 digits would print those times alike
+    lines += ["set wr_singlescale", "set wr_vecnames", f"set numdgt={DIGITS}",
+              f"wrdata waves.txt {' '.join(vectors)}", ".endc", ".end"]
     return lines, expected
 
 

@@ -57,7 +57,7 @@ NETS = ("S0", "S1", "s0b0", "s0b1", "s1b", "m0", "m1", "mo",
         "n1", "n2", "n3", "n4", "n5", "n6", "n7", "A", "X")
 
 
-def build():
+def build(nets=NETS):
     cell = GridCell("dlyp4_1", SITES)
     line = 1
     for entry in PLAN:
@@ -71,5 +71,5 @@ def build():
 
     for name, (line, row) in PINS.items():
         cell.pin(name, line, row)
-    cell.route(NETS, ROUNDS)
+    cell.route(list(nets), ROUNDS)
     return cell.finish()

@@ -56,6 +56,7 @@ class GridCell:
         self.pins = {}
         self.columns = {}
         self.keepouts = {METAL: [], POLY: []}
+        self.gate_lines = {"n": set(), "p": set()}
 
     # ------------------------------------------------------------------------
     # Coordinates
@@ -141,6 +142,7 @@ class GridCell:
                 self._column(net, k, strap, rail, inward)
             else:
                 self._gate(net, k, l, y0, y1, inward)
+                self.gate_lines[kind].add(k)
         self.room.clear()
         return box
 
@@ -236,7 +238,11 @@ class GridCell:
     # ------------------------------------------------------------------------
 
     def route(self, nets, rounds=40):
-        """Route every net at once, negotiating shared nodes round by round."""
+        """Route every net at once, negotiating shared nodes round by round.
+
+        The round in which no node is shared any more is returned, and kept
+        on the builder as rounds.
+        """
         for net in nets:
             if not self.terminals.get(net):
                 raise RoutingError(f"{self.builder.name}: net {net} has no terminal")
@@ -256,6 +262,7 @@ class GridCell:
                 for net in nets:
                     for path in paths[net]:
                         self._commit(net, path)
+                self.builder.rounds = round_ + 1
                 return round_ + 1
             for resource in shared:
                 history[resource] = history.get(resource, 0.0) + 1.0
@@ -430,4 +437,13 @@ class GridCell:
                 self._stub(name, line, row)
         for name, (line, row) in self.pins.items():
             b.pin_box(name, self.x(line), self.y(row), ((half_x, half_y),))
+
+        # gate and contacted lines of each band, for the area account
+        used = set()
+        b.line_use = {}
+        for kind in ("n", "p"):
+            columns = {line for band, line in self.columns if band == kind}
+            b.line_use[kind] = {"gate": len(self.gate_lines[kind]), "column": len(columns)}
+            used |= columns | self.gate_lines[kind]
+        b.line_use["free"] = len(self.lines) - len(used)
         return b

@@ -64,6 +64,34 @@ def faults(arcs, greatest_spread, slowest_fall_slew):
     return found
 
 
+def select_count(when):
+    """S1 S0 of a condition such as "S1&!S0" as the count 0 to 3."""
+    levels = {}
+    for term in when.replace(" ", "").split("&"):
+        name = term.lstrip("!")
+        if name not in ("S0", "S1") or name in levels or term.count("!") > 1:
+            raise LibertyError(f"when {when!r}: {term!r} is not one select level")
+        levels[name] = not term.startswith("!")
+    if set(levels) != {"S0", "S1"}:
+        raise LibertyError(f"when {when!r}: S0 and S1 are not both given")
+    return 2 * levels["S1"] + levels["S0"]
+
+
+def step_faults(arcs):
+    """Select states whose delay is not longer than the state one count below."""
+    ordered = sorted(arcs, key=lambda arc: select_count(arc.when))
+    counts = [select_count(arc.when) for arc in ordered]
+    if counts != [0, 1, 2, 3]:
+        raise LibertyError(f"select counts {counts}, not one arc for each of 0 to 3")
+    found = []
+    for lower, upper in zip(ordered, ordered[1:]):
+        for edge in ("rise", "fall"):
+            if getattr(upper, edge) <= getattr(lower, edge):
+                found.append(f"{upper.cell} {upper.when}: {edge} {getattr(upper, edge) * 1e3:.1f} ps "
+                             f"is not longer than {getattr(lower, edge) * 1e3:.1f} ps of {lower.when}")
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Kit cell figures from study/kitcells/run.sh
 # ----------------------------------------------------------------------------

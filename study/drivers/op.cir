@@ -41,19 +41,19 @@ xrx0    w0_far  w0_y   vdd 0 cms_rx_1
 .subckt weak_four A Z VDD VSS
 XMNI   na       A   VSS      VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XMPI   na       A   VDD      VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
-XMPS   pu       na  VDD      VDD sg13_lv_pmos w=5.32u l=0.13u ng=4
-XMPL   Z        Z   pu       VDD sg13_lv_pmos w=5.32u l=0.13u ng=4
-XMNS   pd       na  VSS      VSS sg13_lv_nmos w=3.20u l=0.13u ng=4
-XMNL   Z        Z   pd       VSS sg13_lv_nmos w=3.20u l=0.13u ng=4
+XMPS   pu       na  VDD      VDD sg13_lv_pmos w=4.52u l=0.13u ng=4
+XMPL   Z        Z   pu       VDD sg13_lv_pmos w=4.52u l=0.13u ng=4
+XMNS   pd       na  VSS      VSS sg13_lv_nmos w=2.88u l=0.13u ng=4
+XMNL   Z        Z   pd       VSS sg13_lv_nmos w=2.88u l=0.13u ng=4
 .ends
 
 .subckt weak_eight A Z VDD VSS
 XMNI   na       A   VSS      VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XMPI   na       A   VDD      VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
-XMPS   pu       na  VDD      VDD sg13_lv_pmos w=10.64u l=0.13u ng=8
-XMPL   Z        Z   pu       VDD sg13_lv_pmos w=10.64u l=0.13u ng=8
-XMNS   pd       na  VSS      VSS sg13_lv_nmos w=6.40u l=0.13u ng=8
-XMNL   Z        Z   pd       VSS sg13_lv_nmos w=6.40u l=0.13u ng=8
+XMPS   pu       na  VDD      VDD sg13_lv_pmos w=9.04u l=0.13u ng=8
+XMPL   Z        Z   pu       VDD sg13_lv_pmos w=9.04u l=0.13u ng=8
+XMNS   pd       na  VSS      VSS sg13_lv_nmos w=5.76u l=0.13u ng=8
+XMNL   Z        Z   pd       VSS sg13_lv_nmos w=5.76u l=0.13u ng=8
 .ends
 
 xfour1   high f1_near vdd 0 weak_four

@@ -28,8 +28,8 @@ list (section 9).
 | fill_1    | VDD, VSS     | filler that carries the rails and wells           | 1     |
 | dly2_1    | A, X         | X = A, cascaded-inverter delay                    | 7     |
 | cms_rx_1  | A, Y         | Y = A, shorted-inverter termination and amplifier | 8     |
-| cms_wtx_1 | A, Z         | Z = A at reduced swing, weak driver               | 45    |
-| cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 39    |
+| cms_wtx_1 | A, Z         | Z = A at reduced swing, weak driver               | 24    |
+| cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 26    |
 | dlyp4_1   | A, S0, S1, X | X = A, four-tap delay selected by S1 S0           | 66    |
 
 Each cell has a generator under `odrac/cells/`, a schematic in `cells/CELL.cdl`
@@ -43,9 +43,12 @@ tracks, 0.48 um apart, and its rows are the Metal1 tracks, 0.42 um apart, so a
 contact pad, a poly pad or a Via1 landing fits on any node. Columns and gates
 stand on lines, and the nets are routed on Metal1 and poly with contacts
 between them by a negotiated-congestion router, which shares no node between
-two nets in its result. Wide stacks, such as those of the drivers, stand in one
-band each, so that the empty band beside them carries the nets that must
-cross them. The LEF files and `lef/odrac_site.lef` are generated
+two nets in its result. The drivers' NMOS and PMOS stacks stand on the same
+lines, with fingers narrow enough to leave two rows between the bands for gate
+contacts and the nets that cross there. `python -m odrac.cells.margin` routes
+each gridded cell in ten net orders and prints the round of each, and
+tests/test_margin.py holds the committed order to half the round limit
+(dlyp4_1 misses it, doc/drivers.rst section 7). The LEF files and `lef/odrac_site.lef` are generated
 and committed, and the sign-off holds them equal to a fresh build. GDS files are
 built under `build/gds/` and never committed.
 
