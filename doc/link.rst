@@ -13,7 +13,7 @@ run`` calls once for each corner on the netlists it extracts from the
 layouts, the kit's sg13g2_buf_8 among them.
 
 Every figure in this document comes from ``signoff run signoff/odrac.toml``
-in the ``make`` of the dense-cells work, commit DENSE, at all three corners,
+in the ``make`` of the dense-cells work, commit fade4d9, at all three corners,
 unless the text names another run.
 
 1 Lane and reference
@@ -416,7 +416,7 @@ The diagrams below are drawn from the 1 Gb/s run of each bench by ``make
 eyes`` after the signoff run, which calls ``python3 -m odrac.bench.eyeplot``
 on each run's waveform table. The plot folds the 127 judged bits on a window
 of two bits. The upper panel is the far end less the termination point, the
-lower one is Y. All six are drawn from the run of commit DENSE.
+lower one is Y. All six are drawn from the run of commit fade4d9.
 
 .. figure:: link/eye_kit_typ.png
 
