@@ -641,7 +641,7 @@ inverter. Each stack begins and ends with a Z column, and the input inverter
 (nA, A and VSS from the left) is separated from it by one line, which Act.b
 needs. The line count therefore sets the width: 13 gates, 9 contacted
 diffusions and the one free line fill the 23 lines of 24 sites. Full-band
-fingers leave no row between the bands for a gate contact (section 2), so the
+fingers leave no row between the bands for a gate contact, so the
 stack fingers are 0.72 um (NMOS) and 1.13 um (PMOS), which frees rows 3 and 4.
 In each span of the stack nA and Z cross between the bands. Z then reaches
 from the NMOS drains to the PMOS drains through two poly contacts and the gate
@@ -650,7 +650,10 @@ poly of its line-gated devices, about 1.5 um of 0.13 um poly. At the kit's
 silicided GatPoly (rsil model) that is about 110 ohm, so even the whole weak
 current (at most 23.5 uA, Table 5) would drop 2.6 mV there. The extraction
 that signoff runs carries capacitance only, so this drop is in no Liberty
-figure or bench.
+figure or bench. The LEF pin Z of cms_wtx_1 likewise lists only the Metal1
+joined to its label in Metal1, about a third of the stack, and the Z metal
+beyond the poly crossings is an obstruction, so the block router reaches Z
+there alone.
 
 In cms_otx_1 the output stage stands at the left end, so no other net has to
 cross it. The feedback PMOS heads the strip of the output PMOS fingers, and Z
