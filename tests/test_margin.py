@@ -93,10 +93,14 @@ DLYP4_MISS = ("dlyp4_1 routes its committed order in round 40 of 60 and 5 of the
               "that routes in round 30 routes 1 of the 10 orders")
 
 
+def test_gridded_cells_are_those_with_a_routing_order():
+    assert margin.gridded() == ("cms_wtx_1", "cms_otx_1", "dlyp4_1")
+
+
 @pytest.mark.parametrize("name", [
-    "cms_wtx_1",
-    "cms_otx_1",
-    pytest.param("dlyp4_1", marks=pytest.mark.xfail(strict=True, reason=DLYP4_MISS)),
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=DLYP4_MISS))
+    if name == "dlyp4_1" else name
+    for name in margin.gridded()
 ])
 def test_committed_order_routes_within_half_the_limit(name):
     module = cells.generator(name)

@@ -16,7 +16,6 @@ import sys
 from odrac import cells
 from odrac.cells.grid import RoutingError
 
-GRIDDED = ("cms_wtx_1", "cms_otx_1", "dlyp4_1")
 ORDERS  = 10
 SEED    = 17
 DRAWS   = 1000     # shuffles tried for distinct orders before giving up
@@ -24,6 +23,11 @@ DRAWS   = 1000     # shuffles tried for distinct orders before giving up
 
 class MarginError(ValueError):
     pass
+
+
+def gridded():
+    """The library cells whose generator routes on the grid, by their NETS."""
+    return tuple(name for name in cells.CELLS if hasattr(cells.generator(name), "NETS"))
 
 
 # ----------------------------------------------------------------------------
@@ -96,7 +100,7 @@ def survey(module, count=ORDERS, seed=SEED):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m odrac.cells.margin")
-    parser.add_argument("--cells", nargs="*", default=list(GRIDDED))
+    parser.add_argument("--cells", nargs="*", default=list(gridded()))
     args = parser.parse_args(argv)
 
     status = 0
