@@ -5,8 +5,8 @@
 .SUBCKT cms_otx_1 A Z VDD VSS
 *.PININFO A:I Z:O VDD:B VSS:B
 * feedback inverter on the line
-MNF fb Z VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-MPF fb Z VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
+MNF fb Z VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MPF fb Z VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=2
 * NAND2 (A, fb) to the pull-up gate
 MNA0 xn A VSS VSS sg13_lv_nmos w=0.40u l=0.35u ng=1 m=1
 MNA1 pg fb xn VSS sg13_lv_nmos w=0.40u l=0.35u ng=1 m=1

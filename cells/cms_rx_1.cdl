@@ -14,7 +14,12 @@ MNA0 amp A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MNA1 amp A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 MPA0 amp A VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 MPA1 amp A VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
+* gain pair, the termination's ratio
+MNG0 s0 amp VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MPG0 s0 amp VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
+MNG1 s1 s0 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MPG1 s1 s0 VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 * output inverter
-MNO Y amp VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MPO Y amp VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MNO Y s1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MPO Y s1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 .ENDS

@@ -636,9 +636,9 @@ library (odrac_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00237543;
-      rise_capacitance : 0.00237572;
-      fall_capacitance : 0.00237514;
+      capacitance : 0.00237572;
+      rise_capacitance : 0.00237598;
+      fall_capacitance : 0.00237546;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0879396, 0.103065, 0.112393, 0.126393, 0.14776, 0.181198, 0.235505", \
-            "0.120749, 0.135615, 0.144995, 0.15896, 0.180388, 0.213858, 0.268234", \
-            "0.153419, 0.167667, 0.176697, 0.190712, 0.212022, 0.245446, 0.299744", \
-            "0.203384, 0.216997, 0.226226, 0.240528, 0.262804, 0.296714, 0.350921", \
-            "0.27435, 0.287762, 0.296582, 0.310751, 0.33351, 0.369234, 0.424305", \
-            "0.374894, 0.388494, 0.397417, 0.411538, 0.433964, 0.470061, 0.527595", \
-            "0.519347, 0.532986, 0.542269, 0.556893, 0.579883, 0.61591, 0.67406" \
+            "0.0879844, 0.103054, 0.11244, 0.126439, 0.147804, 0.181247, 0.235559", \
+            "0.120802, 0.135659, 0.145042, 0.159003, 0.180433, 0.213907, 0.268288", \
+            "0.153469, 0.167713, 0.176744, 0.19076, 0.212067, 0.245495, 0.299797", \
+            "0.203438, 0.21705, 0.226277, 0.240575, 0.262851, 0.296763, 0.350975", \
+            "0.274417, 0.287817, 0.296635, 0.310805, 0.333565, 0.369287, 0.424359", \
+            "0.374984, 0.38856, 0.39747, 0.411596, 0.434023, 0.470115, 0.527652", \
+            "0.519472, 0.533084, 0.54235, 0.556964, 0.579946, 0.615971, 0.674119" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.057459, 0.072096, 0.084354, 0.105916, 0.143512, 0.20803, 0.322182", \
-            "0.057806, 0.072422, 0.084658, 0.106148, 0.143667, 0.208126, 0.322155", \
-            "0.060402, 0.074503, 0.08635, 0.107432, 0.144519, 0.208633, 0.322398", \
-            "0.071487, 0.085092, 0.096171, 0.115723, 0.150881, 0.213167, 0.325062", \
-            "0.083753, 0.099445, 0.111055, 0.130133, 0.163021, 0.22232, 0.331642", \
-            "0.106, 0.11955, 0.13081, 0.15039, 0.18301, 0.23881, 0.34298", \
-            "0.14856, 0.1576, 0.16577, 0.18192, 0.21306, 0.26856, 0.36608" \
+            "0.057937, 0.072505, 0.084807, 0.106425, 0.144242, 0.209183, 0.321865", \
+            "0.058279, 0.07286, 0.085112, 0.10664, 0.144438, 0.209278, 0.321834", \
+            "0.060878, 0.074941, 0.086772, 0.10792, 0.145294, 0.209782, 0.322087", \
+            "0.072083, 0.085596, 0.096664, 0.116238, 0.151656, 0.214313, 0.324741", \
+            "0.084451, 0.100078, 0.111667, 0.130774, 0.163933, 0.223463, 0.331316", \
+            "0.10669, 0.12026, 0.13157, 0.15128, 0.18404, 0.23991, 0.34266", \
+            "0.14932, 0.1584, 0.16667, 0.18302, 0.21432, 0.26943, 0.36571" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0801328, 0.0938868, 0.102296, 0.11484, 0.13429, 0.164547, 0.213252", \
-            "0.111596, 0.125184, 0.133492, 0.146164, 0.165536, 0.195771, 0.244593", \
-            "0.140484, 0.153691, 0.161968, 0.174633, 0.193979, 0.224314, 0.273035", \
-            "0.180464, 0.193487, 0.201828, 0.215009, 0.23525, 0.26616, 0.315183", \
-            "0.231118, 0.244396, 0.252863, 0.265988, 0.286782, 0.319099, 0.369201", \
-            "0.290628, 0.304401, 0.313345, 0.327117, 0.348166, 0.381106, 0.433019", \
-            "0.352527, 0.366537, 0.37609, 0.390782, 0.413244, 0.447159, 0.500025" \
+            "0.080203, 0.0939416, 0.102355, 0.114896, 0.134356, 0.164619, 0.213335", \
+            "0.111658, 0.125239, 0.133549, 0.146223, 0.165602, 0.195845, 0.244678", \
+            "0.140552, 0.15375, 0.16203, 0.174694, 0.194046, 0.224387, 0.273118", \
+            "0.180542, 0.193553, 0.201893, 0.215078, 0.235323, 0.266237, 0.315268", \
+            "0.231224, 0.244477, 0.25294, 0.266066, 0.286857, 0.319176, 0.36929", \
+            "0.290779, 0.304515, 0.313447, 0.32721, 0.34825, 0.381191, 0.433127", \
+            "0.352717, 0.366715, 0.376197, 0.390891, 0.413326, 0.447266, 0.500185" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052064, 0.066444, 0.078066, 0.098011, 0.132022, 0.191684, 0.295331", \
-            "0.052505, 0.066932, 0.078464, 0.098303, 0.132197, 0.191808, 0.295431", \
-            "0.056603, 0.070083, 0.081114, 0.100331, 0.133602, 0.192674, 0.295833", \
-            "0.067, 0.079966, 0.090408, 0.108525, 0.140151, 0.19756, 0.29886", \
-            "0.080381, 0.093674, 0.104093, 0.121617, 0.15178, 0.206884, 0.305159", \
-            "0.10417, 0.11466, 0.12396, 0.14097, 0.17065, 0.22385, 0.31694", \
-            "0.14589, 0.1529, 0.15954, 0.17294, 0.20037, 0.25283, 0.34021" \
+            "0.052576, 0.066952, 0.078566, 0.098616, 0.133, 0.192278, 0.295101", \
+            "0.053043, 0.067443, 0.078968, 0.098909, 0.133177, 0.192397, 0.295144", \
+            "0.057124, 0.070579, 0.081622, 0.100945, 0.134577, 0.19325, 0.29558", \
+            "0.067666, 0.080546, 0.090989, 0.109217, 0.141167, 0.198064, 0.298595", \
+            "0.081144, 0.094408, 0.104855, 0.122526, 0.152912, 0.207204, 0.30491", \
+            "0.10496, 0.11556, 0.12498, 0.14214, 0.17198, 0.22384, 0.31667", \
+            "0.14731, 0.15419, 0.16084, 0.17432, 0.20163, 0.25237, 0.34" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256381, 0.0243673, 0.0235984, 0.0224063, 0.0204826, 0.0173621, 0.0123046", \
-            "0.0255717, 0.024274, 0.023497, 0.0222949, 0.0203692, 0.0172627, 0.0121852", \
-            "0.0259354, 0.0245396, 0.0237177, 0.0224736, 0.0205159, 0.0173874, 0.0123099", \
-            "0.0272867, 0.0256989, 0.024776, 0.0234049, 0.0213272, 0.0180927, 0.0129452", \
-            "0.0301433, 0.0283475, 0.0272926, 0.0257474, 0.0234538, 0.0200093, 0.0146818", \
-            "0.0359724, 0.0339697, 0.0327647, 0.0309956, 0.0284109, 0.0246264, 0.018959", \
-            "0.0479078, 0.0456691, 0.0442871, 0.04224, 0.0392653, 0.0350008, 0.0288333" \
+            "0.0324991, 0.0311943, 0.0304004, 0.0291523, 0.0271366, 0.0238821, 0.0186246", \
+            "0.0324307, 0.031102, 0.030295, 0.0290379, 0.0270242, 0.0237727, 0.0185152", \
+            "0.0327934, 0.0313646, 0.0305147, 0.0292176, 0.0271689, 0.0239074, 0.0186299", \
+            "0.0341217, 0.0325039, 0.031555, 0.0301349, 0.0279672, 0.0246027, 0.0192652", \
+            "0.0369463, 0.0351195, 0.0340376, 0.0324484, 0.0300738, 0.0265093, 0.0210018", \
+            "0.0427544, 0.0407137, 0.0394827, 0.0376656, 0.0350009, 0.0311064, 0.025269", \
+            "0.0546378, 0.0523691, 0.0509671, 0.04887, 0.0458153, 0.0414408, 0.0351133" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0291601, 0.0281476, 0.0275009, 0.02646, 0.0247346, 0.021913, 0.017272", \
-            "0.0288807, 0.0278302, 0.0271756, 0.0261306, 0.0244113, 0.0215937, 0.0169627", \
-            "0.0291004, 0.0279139, 0.0272082, 0.0261153, 0.0243619, 0.0215283, 0.0168873", \
-            "0.0301407, 0.0287451, 0.0279345, 0.0267316, 0.0248642, 0.0219236, 0.0172126", \
-            "0.0326323, 0.0310017, 0.0300521, 0.0286642, 0.0266108, 0.0234802, 0.0185892", \
-            "0.0381025, 0.0362189, 0.0350943, 0.0334603, 0.031088, 0.0276374, 0.0224364", \
-            "0.0496028, 0.0474853, 0.0461667, 0.0442247, 0.0414123, 0.0374517, 0.0317107" \
+            "0.0361961, 0.0351596, 0.0344869, 0.033403, 0.0315976, 0.028653, 0.023842", \
+            "0.0359157, 0.0348402, 0.0341616, 0.0330706, 0.0312743, 0.0283337, 0.0235327", \
+            "0.0361324, 0.0349229, 0.0341912, 0.0330513, 0.0312249, 0.0282683, 0.0234573", \
+            "0.0371547, 0.0357352, 0.0349025, 0.0336576, 0.0317142, 0.0286636, 0.0237826", \
+            "0.0396243, 0.0379687, 0.0369961, 0.0355662, 0.0334408, 0.0302102, 0.0251492", \
+            "0.0450545, 0.0431519, 0.0420023, 0.0403403, 0.037898, 0.0343374, 0.0289864", \
+            "0.0564728, 0.0543453, 0.0530167, 0.0510447, 0.0481823, 0.0441117, 0.0382207" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 41.9328;
+    area : 45.1584;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 1.48213e+08;
+    cell_leakage_power : 1.62677e+08;
     leakage_power () {
-      value : 1.48524e+08;
+      value : 1.61678e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.47902e+08;
+      value : 1.63676e+08;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0146103;
-      rise_capacitance : 0.0145832;
-      fall_capacitance : 0.0146374;
+      capacitance : 0.0146296;
+      rise_capacitance : 0.0146019;
+      fall_capacitance : 0.0146574;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0713759, 0.0781044, 0.0817443, 0.0868669, 0.0941474, 0.104577, 0.119806", \
-            "0.0912592, 0.0975906, 0.101209, 0.106417, 0.113833, 0.124297, 0.139536", \
-            "0.101463, 0.108861, 0.112987, 0.118891, 0.127225, 0.138876, 0.155137", \
-            "0.10792, 0.116182, 0.121095, 0.128131, 0.138226, 0.152024, 0.171259", \
-            "0.1034, 0.112429, 0.117837, 0.12585, 0.137329, 0.153564, 0.176326", \
-            "0.0677324, 0.0776402, 0.0839013, 0.0931016, 0.10644, 0.125177, 0.151118", \
-            "-0.0427038, -0.0320614, -0.0250463, -0.0144345, 0.00142321, 0.0236684, 0.0541742" \
+            "0.0707813, 0.0772593, 0.0808088, 0.0858135, 0.0929609, 0.10324, 0.118313", \
+            "0.0899656, 0.0961009, 0.099601, 0.1047, 0.112019, 0.122393, 0.137514", \
+            "0.0997013, 0.10693, 0.111018, 0.116853, 0.125142, 0.136723, 0.152979", \
+            "0.105852, 0.11396, 0.118742, 0.125698, 0.135728, 0.1495, 0.168689", \
+            "0.100615, 0.109473, 0.114886, 0.122726, 0.134107, 0.150208, 0.172885", \
+            "0.0637435, 0.0735388, 0.0797367, 0.0888237, 0.102052, 0.120644, 0.146437", \
+            "-0.0486147, -0.0380307, -0.0311201, -0.0204952, -0.00482415, 0.017279, 0.0476478" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014523, 0.018156, 0.020553, 0.024405, 0.030528, 0.040201, 0.055588", \
-            "0.015166, 0.018502, 0.021009, 0.024831, 0.030811, 0.040258, 0.055611", \
-            "0.022905, 0.025796, 0.027816, 0.031071, 0.036662, 0.045486, 0.059709", \
-            "0.032713, 0.035797, 0.038124, 0.041878, 0.047926, 0.057364, 0.071805", \
-            "0.047629, 0.049862, 0.051958, 0.055758, 0.062346, 0.073131, 0.09041", \
-            "0.07177, 0.07301, 0.07445, 0.07731, 0.08285, 0.09335, 0.11163", \
-            "0.10835, 0.10864, 0.10922, 0.11156, 0.11586, 0.12459, 0.14133" \
+            "0.014342, 0.017985, 0.020376, 0.024185, 0.030252, 0.039889, 0.05529", \
+            "0.01554, 0.018692, 0.021043, 0.024881, 0.030823, 0.040221, 0.055475", \
+            "0.023158, 0.026157, 0.028204, 0.031467, 0.036924, 0.04576, 0.059942", \
+            "0.032834, 0.035914, 0.038204, 0.042031, 0.048408, 0.057787, 0.072228", \
+            "0.047525, 0.049869, 0.051899, 0.055751, 0.0623, 0.073139, 0.090739", \
+            "0.07117, 0.0726, 0.07412, 0.07704, 0.08269, 0.093, 0.1112", \
+            "0.1064, 0.10717, 0.10816, 0.11018, 0.11474, 0.12377, 0.14018" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0880029, 0.100571, 0.107299, 0.11603, 0.126626, 0.139458, 0.155198", \
-            "0.1185, 0.128874, 0.13427, 0.141502, 0.150799, 0.162394, 0.177281", \
-            "0.142707, 0.151353, 0.156023, 0.162315, 0.170658, 0.181584, 0.19574", \
-            "0.170227, 0.177684, 0.181897, 0.187766, 0.19587, 0.206823, 0.221451", \
-            "0.203395, 0.211319, 0.215868, 0.222243, 0.231063, 0.242873, 0.258639", \
-            "0.249834, 0.258802, 0.264093, 0.271732, 0.282395, 0.296755, 0.315601", \
-            "0.311242, 0.321853, 0.328287, 0.337776, 0.351302, 0.369496, 0.393423" \
+            "0.0893256, 0.10051, 0.106298, 0.113725, 0.122972, 0.134661, 0.149331", \
+            "0.11862, 0.127451, 0.132203, 0.138551, 0.146898, 0.157584, 0.17167", \
+            "0.141283, 0.148957, 0.15315, 0.158932, 0.166696, 0.176989, 0.190599", \
+            "0.16822, 0.175289, 0.179303, 0.184956, 0.192735, 0.203317, 0.217653", \
+            "0.201966, 0.209803, 0.214279, 0.220625, 0.229362, 0.241137, 0.256868", \
+            "0.248927, 0.257836, 0.263063, 0.270717, 0.2814, 0.295762, 0.314655", \
+            "0.310389, 0.320866, 0.327199, 0.33661, 0.349884, 0.368144, 0.392083" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.044257, 0.046836, 0.048564, 0.050735, 0.053228, 0.056422, 0.061736", \
-            "0.03605, 0.038064, 0.039465, 0.041384, 0.044139, 0.048557, 0.055969", \
-            "0.029023, 0.031104, 0.032514, 0.034703, 0.038091, 0.043319, 0.051894", \
-            "0.023989, 0.026367, 0.028114, 0.030993, 0.035471, 0.042176, 0.052137", \
-            "0.030856, 0.031971, 0.033281, 0.035741, 0.039893, 0.046409, 0.056533", \
-            "0.0448, 0.04555, 0.0467, 0.04888, 0.05302, 0.05963, 0.06967", \
-            "0.06667, 0.06889, 0.07046, 0.0733, 0.07774, 0.0846, 0.09485" \
+            "0.040215, 0.041861, 0.043061, 0.044635, 0.046684, 0.049968, 0.056118", \
+            "0.031912, 0.033386, 0.034469, 0.036206, 0.039074, 0.043826, 0.051721", \
+            "0.025379, 0.027463, 0.028902, 0.031153, 0.034667, 0.040254, 0.049055", \
+            "0.02275, 0.024961, 0.026701, 0.02952, 0.033912, 0.040592, 0.050506", \
+            "0.030497, 0.031839, 0.033005, 0.035381, 0.039448, 0.045903, 0.055744", \
+            "0.04412, 0.0451, 0.04622, 0.04835, 0.05246, 0.05898, 0.06897", \
+            "0.0646, 0.06723, 0.06877, 0.07158, 0.07596, 0.08293, 0.0933" \
           );
         }
       }
@@ -820,33 +820,33 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0731398, 0.0755654, 0.0769005, 0.0785278, 0.0799729, 0.080068, 0.0773965", \
-            "0.0761252, 0.0779097, 0.0790179, 0.0804552, 0.0817653, 0.0817704, 0.0789889", \
-            "0.0826877, 0.0833373, 0.0838974, 0.0847158, 0.0854258, 0.0849709, 0.0818395", \
-            "0.0986627, 0.0976123, 0.0971024, 0.0964497, 0.0954488, 0.0933639, 0.0890224", \
-            "0.130297, 0.127699, 0.126019, 0.123517, 0.119837, 0.114512, 0.10686", \
-            "0.180795, 0.179409, 0.177883, 0.174891, 0.16958, 0.161275, 0.149524", \
-            "0.246342, 0.247236, 0.24918, 0.252168, 0.256907, 0.251843, 0.244881" \
+            "0.0680433, 0.0694855, 0.0699687, 0.0701078, 0.069171, 0.0662529, 0.0609294", \
+            "0.0709654, 0.0716916, 0.0719148, 0.0717899, 0.070613, 0.067445, 0.0618215", \
+            "0.0772341, 0.0768573, 0.0765395, 0.0758046, 0.0740578, 0.0703897, 0.0643562", \
+            "0.0923459, 0.0902611, 0.0889273, 0.0868514, 0.0835546, 0.0784965, 0.071393", \
+            "0.120739, 0.117786, 0.115678, 0.112312, 0.107145, 0.0996974, 0.0899039", \
+            "0.1657, 0.1646, 0.164513, 0.163887, 0.15987, 0.150662, 0.136578", \
+            "0.264339, 0.262879, 0.262182, 0.261276, 0.256469, 0.256041, 0.233187" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0846163, 0.0915618, 0.0955885, 0.101066, 0.10779, 0.114426, 0.118874", \
-            "0.0899886, 0.0969622, 0.100921, 0.106267, 0.112692, 0.118909, 0.122757", \
-            "0.0953272, 0.102097, 0.105995, 0.111272, 0.117673, 0.123819, 0.127397", \
-            "0.0998942, 0.106009, 0.109627, 0.114691, 0.120985, 0.127322, 0.13133", \
-            "0.106985, 0.111813, 0.114897, 0.119369, 0.125113, 0.131, 0.134848", \
-            "0.114849, 0.118035, 0.120091, 0.123163, 0.127337, 0.131974, 0.135542", \
-            "0.126006, 0.127442, 0.128378, 0.12981, 0.131914, 0.134591, 0.137169" \
+            "0.0887643, 0.0946446, 0.0978592, 0.101973, 0.106521, 0.11013, 0.111116", \
+            "0.0935154, 0.0993217, 0.10242, 0.106305, 0.110413, 0.113432, 0.113658", \
+            "0.0976781, 0.103237, 0.106244, 0.11002, 0.113997, 0.116737, 0.116513", \
+            "0.100966, 0.105651, 0.108279, 0.111646, 0.115234, 0.117714, 0.11765", \
+            "0.106544, 0.109714, 0.11163, 0.114207, 0.117115, 0.119275, 0.119201", \
+            "0.113778, 0.115249, 0.116134, 0.117362, 0.11883, 0.120029, 0.120115", \
+            "0.127577, 0.127498, 0.127453, 0.127421, 0.127449, 0.127478, 0.127224" \
           );
         }
       }
     }
   }
   cell (cms_rx_1) {
-    area : 12.9024;
+    area : 17.7408;
     cell_footprint : cms_rx;
     dont_use : true;
     cell_leakage_power : 1.01856e+08;
@@ -860,9 +860,9 @@ library (odrac_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0198945;
-      rise_capacitance : 0.0197098;
-      fall_capacitance : 0.0200792;
+      capacitance : 0.0200451;
+      rise_capacitance : 0.0198611;
+      fall_capacitance : 0.0202292;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -877,52 +877,52 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.104958, 0.203408, 0.25183, 0.325779, 0.446117, 0.645962, 0.979041", \
-            "0.120494, 0.218997, 0.267367, 0.341242, 0.461515, 0.661286, 0.994314", \
-            "0.141944, 0.241355, 0.289894, 0.36372, 0.483902, 0.683591, 1.01655", \
-            "0.172682, 0.290183, 0.34096, 0.415517, 0.535389, 0.734653, 1.06727", \
-            "0.211766, 0.366953, 0.434299, 0.522515, 0.645584, 0.843672, 1.17525", \
-            "0.264041, 0.4687, 0.56198, 0.685157, 0.848376, 1.06709, 1.397", \
-            "0.33673, 0.605969, 0.733806, 0.905059, 1.13392, 1.43503, 1.83408" \
+            "0.160387, 0.206779, 0.237373, 0.287769, 0.372094, 0.512587, 0.746763", \
+            "0.176412, 0.222818, 0.253433, 0.303869, 0.388251, 0.528681, 0.762827", \
+            "0.199487, 0.245922, 0.276474, 0.326972, 0.411358, 0.551796, 0.785938", \
+            "0.240404, 0.287213, 0.317817, 0.368336, 0.452611, 0.593095, 0.827241", \
+            "0.294937, 0.342725, 0.373276, 0.423706, 0.508137, 0.648591, 0.882715", \
+            "0.368363, 0.417944, 0.448518, 0.498903, 0.583287, 0.723756, 0.957882", \
+            "0.469572, 0.522353, 0.552914, 0.603267, 0.687539, 0.82798, 1.06206" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045067, 0.132424, 0.187244, 0.281307, 0.445367, 0.725103, 1.19455", \
-            "0.045203, 0.133936, 0.18836, 0.28183, 0.445533, 0.725282, 1.19463", \
-            "0.052381, 0.136297, 0.189805, 0.282475, 0.445889, 0.725246, 1.19462", \
-            "0.076524, 0.155034, 0.202073, 0.28842, 0.447749, 0.725561, 1.19466", \
-            "0.1181, 0.215629, 0.26125, 0.333002, 0.47073, 0.73082, 1.19481", \
-            "0.18708, 0.31686, 0.37847, 0.46258, 0.58454, 0.80216, 1.2189", \
-            "0.30157, 0.47589, 0.56135, 0.67661, 0.83361, 1.05298, 1.40136" \
+            "0.012554, 0.073541, 0.117904, 0.191566, 0.315035, 0.520891, 0.864004", \
+            "0.01257, 0.07403, 0.118702, 0.192204, 0.315446, 0.521075, 0.864178", \
+            "0.012639, 0.074152, 0.118755, 0.192205, 0.315446, 0.521084, 0.864176", \
+            "0.013757, 0.074004, 0.118726, 0.192058, 0.315291, 0.521074, 0.864179", \
+            "0.015913, 0.073877, 0.118463, 0.191842, 0.315397, 0.5211, 0.86417", \
+            "0.01894, 0.07478, 0.11872, 0.1921, 0.31551, 0.52113, 0.86419", \
+            "0.02317, 0.0768, 0.11948, 0.19272, 0.31562, 0.5212, 0.8642" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.105461, 0.202427, 0.251835, 0.329926, 0.459674, 0.676053, 1.03689", \
-            "0.119156, 0.216294, 0.26569, 0.343648, 0.473258, 0.689503, 1.05027", \
-            "0.138273, 0.236649, 0.286073, 0.363887, 0.493344, 0.709365, 1.07007", \
-            "0.163474, 0.280964, 0.332285, 0.410157, 0.539026, 0.754671, 1.11505", \
-            "0.19169, 0.346222, 0.413946, 0.504243, 0.63465, 0.848625, 1.20776", \
-            "0.222947, 0.426765, 0.519627, 0.642886, 0.8089, 1.04021, 1.3969", \
-            "0.253616, 0.522187, 0.649124, 0.819362, 1.04772, 1.35227, 1.76913" \
+            "0.157373, 0.209668, 0.24421, 0.30117, 0.396497, 0.555313, 0.819987", \
+            "0.171504, 0.22381, 0.258456, 0.315441, 0.410676, 0.569507, 0.83413", \
+            "0.192416, 0.24474, 0.279421, 0.336399, 0.431661, 0.590459, 0.85509", \
+            "0.226367, 0.279056, 0.313739, 0.370735, 0.466026, 0.624778, 0.889415", \
+            "0.266947, 0.320483, 0.355026, 0.41212, 0.5074, 0.666125, 0.93075", \
+            "0.313758, 0.368647, 0.403257, 0.460235, 0.555492, 0.714244, 0.978841", \
+            "0.362839, 0.420218, 0.454818, 0.51188, 0.607092, 0.765817, 1.03034" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.043008, 0.129551, 0.187457, 0.288551, 0.464032, 0.760417, 1.25569", \
-            "0.043088, 0.131203, 0.188348, 0.289084, 0.46417, 0.760574, 1.25578", \
-            "0.050979, 0.133117, 0.189886, 0.289579, 0.464309, 0.760585, 1.25578", \
-            "0.075397, 0.152755, 0.201548, 0.294466, 0.465487, 0.760602, 1.25578", \
-            "0.116787, 0.212909, 0.25948, 0.335995, 0.485461, 0.76436, 1.25581", \
-            "0.18523, 0.31205, 0.373, 0.45864, 0.59005, 0.82745, 1.27667", \
-            "0.29895, 0.46972, 0.55271, 0.66584, 0.82435, 1.05764, 1.44031" \
+            "0.012625, 0.079204, 0.127071, 0.206436, 0.339489, 0.561325, 0.931049", \
+            "0.012643, 0.07944, 0.127701, 0.207, 0.339895, 0.561569, 0.931208", \
+            "0.012754, 0.079664, 0.127645, 0.206985, 0.339889, 0.561579, 0.931176", \
+            "0.013801, 0.079788, 0.127841, 0.20696, 0.339753, 0.561526, 0.931204", \
+            "0.015686, 0.079998, 0.128049, 0.206915, 0.339892, 0.56155, 0.93121", \
+            "0.01862, 0.08057, 0.12817, 0.20737, 0.33999, 0.56158, 0.93122", \
+            "0.02247, 0.08236, 0.12893, 0.20776, 0.34035, 0.56169, 0.93128" \
           );
         }
       }
@@ -932,26 +932,26 @@ library (odrac_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00297906, 0.00225453, 0.00225758, 0.00226176, 0.00226831, 0.00227188, 0.00227518", \
-            "0.00320686, 0.00261833, 0.00251139, 0.00248456, 0.00250511, 0.00251169, 0.00250598", \
-            "0.00403389, 0.00299135, 0.00282441, 0.00274259, 0.00272313, 0.00271571, 0.00268801", \
-            "0.00631471, 0.00414718, 0.00381224, 0.00355642, 0.00341896, 0.00331454, 0.00322084", \
-            "0.0111011, 0.00750262, 0.00665367, 0.00608785, 0.00560139, 0.00526497, 0.00500527", \
-            "0.0205552, 0.0152397, 0.0137478, 0.0124029, 0.0111825, 0.0101811, 0.00939536", \
-            "0.0390944, 0.0323029, 0.0297779, 0.0270741, 0.0244187, 0.0219812, 0.0198455" \
+            "0.00972136, 0.0099938, 0.0100658, 0.010105, 0.0101265, 0.010141, 0.0101552", \
+            "0.00992817, 0.0101916, 0.0102197, 0.0102298, 0.0102943, 0.0103228, 0.010336", \
+            "0.0106142, 0.0108586, 0.0108987, 0.0109148, 0.0109803, 0.0110108, 0.011028", \
+            "0.012524, 0.0127295, 0.0127535, 0.0127897, 0.0128712, 0.0129067, 0.0129308", \
+            "0.0167265, 0.0168679, 0.016851, 0.0169451, 0.0170106, 0.0170711, 0.0170953", \
+            "0.0252766, 0.0253481, 0.0253281, 0.0253673, 0.0255088, 0.0255713, 0.0255954", \
+            "0.0421519, 0.0421134, 0.0421534, 0.0421196, 0.0422591, 0.0423316, 0.0423757" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00531958, 0.00474918, 0.00476158, 0.00477478, 0.00478558, 0.00479258, 0.00479458", \
-            "0.00549738, 0.00479698, 0.00478838, 0.00479258, 0.00480438, 0.00481938, 0.00482538", \
-            "0.00630141, 0.00518001, 0.00510141, 0.00505661, 0.00503541, 0.00503141, 0.00502741", \
-            "0.00854123, 0.00637883, 0.00612823, 0.00594343, 0.00581323, 0.00573223, 0.00568023", \
-            "0.0132997, 0.00952527, 0.00888467, 0.00835887, 0.00794267, 0.00763067, 0.00741467", \
-            "0.0227108, 0.0170664, 0.0156288, 0.014357, 0.0132538, 0.0123448, 0.0116248", \
-            "0.0411299, 0.0338025, 0.0311559, 0.0284581, 0.0259069, 0.0236249, 0.0216649" \
+            "0.0121986, 0.0125812, 0.0126336, 0.0126688, 0.0126916, 0.0127046, 0.0127146", \
+            "0.0123574, 0.012749, 0.0127944, 0.0128286, 0.0128494, 0.0128634, 0.0128754", \
+            "0.0130264, 0.013414, 0.0134594, 0.0134936, 0.0135204, 0.0135344, 0.0135474", \
+            "0.0148963, 0.0152539, 0.0153063, 0.0153475, 0.0153783, 0.0153973, 0.0154103", \
+            "0.0190837, 0.0193823, 0.0194497, 0.0194969, 0.0195337, 0.0195597, 0.0195747", \
+            "0.0276319, 0.0278505, 0.0279199, 0.0279811, 0.0280279, 0.0280549, 0.0280749", \
+            "0.0444762, 0.0445948, 0.0446622, 0.0447244, 0.0447772, 0.0448152, 0.0448452" \
           );
         }
       }

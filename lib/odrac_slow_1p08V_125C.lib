@@ -625,20 +625,20 @@ library (odrac_slow_1p08V_125C) {
     area : 38.7072;
     cell_footprint : cms_wtx;
     dont_use : true;
-    cell_leakage_power : 2.04956e+07;
+    cell_leakage_power : 2.0496e+07;
     leakage_power () {
-      value : 2.12545e+07;
+      value : 2.12549e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 1.97368e+07;
+      value : 1.97371e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00222055;
-      rise_capacitance : 0.00222045;
-      fall_capacitance : 0.00222064;
+      capacitance : 0.00222051;
+      rise_capacitance : 0.00222042;
+      fall_capacitance : 0.00222059;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.230069, 0.283671, 0.313562, 0.358409, 0.429131, 0.544104, 0.734346", \
-            "0.266132, 0.31979, 0.349776, 0.394548, 0.465268, 0.580208, 0.770474", \
-            "0.302166, 0.355841, 0.385826, 0.430686, 0.501495, 0.616484, 0.806669", \
-            "0.375257, 0.428657, 0.45872, 0.503564, 0.574419, 0.689508, 0.879839", \
-            "0.508179, 0.563821, 0.59463, 0.63999, 0.710744, 0.825541, 1.01557", \
-            "0.702328, 0.756111, 0.790348, 0.841928, 0.918035, 1.03381, 1.22307", \
-            "0.985146, 1.03548, 1.06855, 1.12075, 1.2035, 1.32881, 1.5201" \
+            "0.230262, 0.28381, 0.313694, 0.35854, 0.429277, 0.544272, 0.73454", \
+            "0.266323, 0.319936, 0.349907, 0.394685, 0.465409, 0.58037, 0.770668", \
+            "0.302374, 0.355979, 0.385961, 0.430822, 0.50164, 0.616649, 0.806864", \
+            "0.375447, 0.428803, 0.458853, 0.503695, 0.574561, 0.689672, 0.880034", \
+            "0.508392, 0.563972, 0.594769, 0.640124, 0.710888, 0.825708, 1.01576", \
+            "0.702503, 0.75628, 0.790525, 0.842089, 0.918195, 1.03398, 1.22327", \
+            "0.985341, 1.03566, 1.06873, 1.12093, 1.20369, 1.329, 1.5203" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.177538, 0.232722, 0.279187, 0.361669, 0.50471, 0.745058, 1.16038", \
-            "0.177357, 0.232488, 0.278884, 0.361198, 0.504338, 0.744737, 1.16004", \
-            "0.177722, 0.232926, 0.27919, 0.361348, 0.504414, 0.744754, 1.16003", \
-            "0.179124, 0.234285, 0.280365, 0.362167, 0.50485, 0.744977, 1.1601", \
-            "0.19956, 0.24879, 0.29262, 0.37143, 0.51066, 0.74771, 1.16114", \
-            "0.24962, 0.29094, 0.32996, 0.40298, 0.53553, 0.76523, 1.16979", \
-            "0.28569, 0.34377, 0.38534, 0.45436, 0.57678, 0.79672, 1.19251" \
+            "0.178741, 0.233996, 0.280568, 0.36325, 0.506831, 0.748598, 1.15956", \
+            "0.178504, 0.23371, 0.280208, 0.362748, 0.50641, 0.748146, 1.15924", \
+            "0.178882, 0.234193, 0.280614, 0.362918, 0.506501, 0.748193, 1.15923", \
+            "0.180262, 0.235494, 0.281706, 0.363701, 0.506957, 0.748387, 1.15931", \
+            "0.20071, 0.2501, 0.29408, 0.37298, 0.51275, 0.7512, 1.16034", \
+            "0.25128, 0.29236, 0.33141, 0.4045, 0.53768, 0.76865, 1.16896", \
+            "0.28856, 0.34574, 0.38707, 0.45604, 0.5791, 0.80014, 1.19162" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.204794, 0.249716, 0.275879, 0.315419, 0.377264, 0.476423, 0.639092", \
-            "0.240032, 0.285029, 0.311345, 0.350851, 0.412665, 0.51181, 0.674373", \
-            "0.275096, 0.320121, 0.346409, 0.385925, 0.44781, 0.546882, 0.709614", \
-            "0.344826, 0.389538, 0.415886, 0.455584, 0.517579, 0.616876, 0.779532", \
-            "0.460011, 0.50681, 0.534108, 0.57525, 0.637901, 0.737175, 0.899794", \
-            "0.616609, 0.663072, 0.692459, 0.73701, 0.804024, 0.905895, 1.06867", \
-            "0.816693, 0.863172, 0.892951, 0.938806, 1.01021, 1.11902, 1.28567" \
+            "0.204986, 0.249893, 0.276051, 0.315603, 0.377475, 0.476679, 0.639406", \
+            "0.24023, 0.285211, 0.311523, 0.351037, 0.412877, 0.512066, 0.67469", \
+            "0.275294, 0.320301, 0.346587, 0.386113, 0.448022, 0.547132, 0.70993", \
+            "0.345033, 0.389704, 0.416069, 0.455775, 0.517794, 0.617133, 0.77985", \
+            "0.460235, 0.50701, 0.534307, 0.575456, 0.638123, 0.737438, 0.900109", \
+            "0.61684, 0.663281, 0.692694, 0.737246, 0.804263, 0.906158, 1.06899", \
+            "0.816972, 0.863418, 0.893208, 0.939065, 1.01049, 1.11931, 1.28599" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.157177, 0.208828, 0.250427, 0.322316, 0.444049, 0.650364, 1.01289", \
-            "0.156591, 0.20815, 0.249746, 0.321813, 0.443599, 0.649902, 1.01247", \
-            "0.15708, 0.208507, 0.25002, 0.322001, 0.443745, 0.649917, 1.01247", \
-            "0.159394, 0.210141, 0.251411, 0.322901, 0.444383, 0.650215, 1.01263", \
-            "0.182185, 0.22706, 0.26554, 0.33379, 0.45173, 0.65464, 1.01466", \
-            "0.2194, 0.26137, 0.29721, 0.36067, 0.47282, 0.67018, 1.02386", \
-            "0.25736, 0.3066, 0.34379, 0.40513, 0.51015, 0.69947, 1.04393" \
+            "0.158727, 0.210328, 0.251997, 0.324162, 0.447032, 0.65387, 1.01189", \
+            "0.158179, 0.209689, 0.251351, 0.323563, 0.446578, 0.653416, 1.0115", \
+            "0.158662, 0.210054, 0.251624, 0.323753, 0.446689, 0.653441, 1.01152", \
+            "0.160812, 0.211546, 0.252969, 0.324694, 0.447226, 0.653739, 1.01167", \
+            "0.18376, 0.22856, 0.26709, 0.33559, 0.45471, 0.65812, 1.01368", \
+            "0.22131, 0.26305, 0.29892, 0.3626, 0.47589, 0.67353, 1.02288", \
+            "0.25999, 0.30881, 0.34597, 0.40757, 0.51356, 0.70236, 1.04295" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0160707, 0.0154671, 0.0150475, 0.0143504, 0.0131901, 0.0112811, 0.00814846", \
-            "0.0160142, 0.0154097, 0.014989, 0.014299, 0.0131396, 0.0112296, 0.00809902", \
-            "0.0160033, 0.0153997, 0.0149811, 0.0142881, 0.0131277, 0.0112217, 0.00809208", \
-            "0.0160299, 0.0154033, 0.0149817, 0.0142947, 0.0131413, 0.0112403, 0.00811571", \
-            "0.0162257, 0.0155281, 0.0150825, 0.0143674, 0.0132061, 0.0113041, 0.00818147", \
-            "0.0169237, 0.0160901, 0.0155935, 0.0148295, 0.0136191, 0.0116811, 0.00853748", \
-            "0.0184747, 0.0175081, 0.0169335, 0.0160705, 0.0147571, 0.0127241, 0.0095055" \
+            "0.0205612, 0.0199353, 0.0194965, 0.018766, 0.017549, 0.0155519, 0.0122935", \
+            "0.0205037, 0.0198768, 0.019438, 0.0187126, 0.0174975, 0.0155005, 0.012244", \
+            "0.0204928, 0.0198668, 0.019429, 0.0187016, 0.0174855, 0.0154925, 0.0122371", \
+            "0.0205183, 0.0198704, 0.0194305, 0.0187091, 0.0175001, 0.015511, 0.0122616", \
+            "0.0207129, 0.019993, 0.0195291, 0.0187827, 0.0175636, 0.0155746, 0.0123272", \
+            "0.0213915, 0.0205446, 0.0200318, 0.0192373, 0.0179733, 0.0159512, 0.0126818", \
+            "0.0229158, 0.0219339, 0.0213471, 0.0204606, 0.0191006, 0.0169915, 0.0136501" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0181411, 0.017612, 0.0172265, 0.0165712, 0.0154605, 0.0136133, 0.0105683", \
-            "0.0179866, 0.0174546, 0.0170671, 0.0164108, 0.0153001, 0.0134559, 0.0104129", \
-            "0.0178667, 0.0173357, 0.0169471, 0.0162978, 0.0151891, 0.0133449, 0.0103019", \
-            "0.0176483, 0.0170993, 0.0167138, 0.0160645, 0.0149667, 0.0131275, 0.0100925", \
-            "0.0174831, 0.016855, 0.0164475, 0.0157842, 0.0146755, 0.0128393, 0.00980631", \
-            "0.0175931, 0.0168451, 0.0163885, 0.0156712, 0.0145235, 0.0126563, 0.00960732", \
-            "0.0183491, 0.0174541, 0.0169216, 0.0161183, 0.0148785, 0.0129323, 0.00981834" \
+            "0.0227468, 0.0222033, 0.0218045, 0.0211257, 0.0199751, 0.0180635, 0.0149221", \
+            "0.0225933, 0.0220489, 0.021646, 0.0209662, 0.0198136, 0.017905, 0.0147656", \
+            "0.0224724, 0.0219309, 0.021525, 0.0208532, 0.0197036, 0.017795, 0.0146536", \
+            "0.0222539, 0.0216904, 0.0212926, 0.0206188, 0.0194792, 0.0175755, 0.0144441", \
+            "0.0220855, 0.021444, 0.0210242, 0.0203373, 0.0191878, 0.0172881, 0.0141587", \
+            "0.0221811, 0.0214226, 0.0209548, 0.020218, 0.0190304, 0.0171038, 0.0139584", \
+            "0.0229254, 0.0220179, 0.0214731, 0.0206503, 0.0193737, 0.0173701, 0.0141647" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 41.9328;
+    area : 45.1584;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 2.2563e+07;
+    cell_leakage_power : 2.51416e+07;
     leakage_power () {
-      value : 2.31508e+07;
+      value : 2.60571e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 2.19752e+07;
+      value : 2.42262e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0130246;
-      rise_capacitance : 0.0130063;
-      fall_capacitance : 0.0130429;
+      capacitance : 0.0130453;
+      rise_capacitance : 0.0130268;
+      fall_capacitance : 0.0130637;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.182692, 0.200852, 0.210426, 0.223704, 0.242208, 0.268125, 0.30509", \
-            "0.21147, 0.229268, 0.238851, 0.252125, 0.270605, 0.296551, 0.333659", \
-            "0.235885, 0.252583, 0.261937, 0.275195, 0.29372, 0.319652, 0.356815", \
-            "0.279703, 0.295831, 0.304696, 0.317155, 0.335402, 0.361782, 0.39944", \
-            "0.324012, 0.344401, 0.355683, 0.371532, 0.393367, 0.422888, 0.463532", \
-            "0.360046, 0.383329, 0.396752, 0.415761, 0.442038, 0.478155, 0.527391", \
-            "0.360261, 0.387342, 0.403221, 0.425963, 0.457637, 0.50024, 0.557581" \
+            "0.181168, 0.198507, 0.207791, 0.220697, 0.238834, 0.264322, 0.300821", \
+            "0.209075, 0.225939, 0.235199, 0.248125, 0.266214, 0.29168, 0.328308", \
+            "0.232945, 0.248775, 0.257719, 0.270559, 0.288703, 0.314214, 0.350913", \
+            "0.275299, 0.291236, 0.299839, 0.312053, 0.329752, 0.355678, 0.392975", \
+            "0.318071, 0.337811, 0.348847, 0.36467, 0.386347, 0.415777, 0.456146", \
+            "0.352183, 0.375017, 0.388069, 0.406724, 0.432701, 0.468451, 0.517459", \
+            "0.349009, 0.375764, 0.391265, 0.413748, 0.444872, 0.487117, 0.543988" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.033844, 0.044438, 0.050762, 0.060211, 0.074547, 0.096485, 0.131133", \
-            "0.031934, 0.043203, 0.049712, 0.059431, 0.074047, 0.09627, 0.131164", \
-            "0.029702, 0.040998, 0.047925, 0.058015, 0.073063, 0.095619, 0.130781", \
-            "0.03558, 0.042886, 0.047964, 0.057414, 0.072508, 0.095568, 0.131345", \
-            "0.057659, 0.065494, 0.070579, 0.078928, 0.091136, 0.110331, 0.144695", \
-            "0.08424, 0.09167, 0.09684, 0.10568, 0.12025, 0.14246, 0.17688", \
-            "0.12867, 0.13279, 0.13729, 0.14496, 0.15821, 0.18038, 0.21726" \
+            "0.033018, 0.043465, 0.049722, 0.059131, 0.073361, 0.095195, 0.129743", \
+            "0.030914, 0.042044, 0.04855, 0.058188, 0.072722, 0.094875, 0.129669", \
+            "0.029173, 0.039913, 0.046752, 0.056791, 0.071742, 0.094278, 0.129387", \
+            "0.036795, 0.043458, 0.048424, 0.057002, 0.071814, 0.094613, 0.130244", \
+            "0.057778, 0.065786, 0.071246, 0.079395, 0.091658, 0.110744, 0.144438", \
+            "0.084, 0.09115, 0.09686, 0.10534, 0.11956, 0.14229, 0.17676", \
+            "0.12708, 0.13192, 0.13612, 0.14393, 0.15687, 0.17918, 0.21579" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22963, 0.256513, 0.269721, 0.286612, 0.308048, 0.334784, 0.368713", \
-            "0.261333, 0.286583, 0.299317, 0.315672, 0.336403, 0.362917, 0.396716", \
-            "0.292218, 0.316118, 0.328151, 0.344008, 0.364282, 0.389987, 0.423295", \
-            "0.348704, 0.369727, 0.380508, 0.394785, 0.413766, 0.43838, 0.470574", \
-            "0.428049, 0.44775, 0.458034, 0.472048, 0.490913, 0.515569, 0.548307", \
-            "0.518247, 0.539525, 0.550966, 0.566437, 0.586714, 0.613138, 0.648008", \
-            "0.627746, 0.652778, 0.666788, 0.686196, 0.712114, 0.74591, 0.787999" \
+            "0.22679, 0.249334, 0.260546, 0.275474, 0.294693, 0.319254, 0.351171", \
+            "0.257269, 0.278947, 0.289794, 0.304194, 0.322998, 0.347397, 0.379157", \
+            "0.287393, 0.307779, 0.31806, 0.332033, 0.350376, 0.37427, 0.405632", \
+            "0.341536, 0.359851, 0.369483, 0.382338, 0.399756, 0.422622, 0.453039", \
+            "0.418797, 0.436831, 0.446425, 0.459487, 0.47714, 0.500569, 0.532061", \
+            "0.510911, 0.531268, 0.542288, 0.557521, 0.577613, 0.603807, 0.638199", \
+            "0.623593, 0.648614, 0.662404, 0.68192, 0.708179, 0.742228, 0.784914" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.092103, 0.093949, 0.095225, 0.097299, 0.101002, 0.108797, 0.124215", \
-            "0.084983, 0.086761, 0.088209, 0.091208, 0.096555, 0.105812, 0.122653", \
-            "0.0776, 0.07927, 0.081526, 0.085076, 0.091378, 0.10186, 0.119754", \
-            "0.060107, 0.063998, 0.067185, 0.072255, 0.080718, 0.093632, 0.113363", \
-            "0.045811, 0.05275, 0.05745, 0.06454, 0.07498, 0.09024, 0.11159", \
-            "0.05275, 0.05951, 0.06402, 0.07051, 0.08038, 0.09497, 0.11791", \
-            "0.07917, 0.08562, 0.08996, 0.09668, 0.10734, 0.12247, 0.14372" \
+            "0.078128, 0.078733, 0.079769, 0.082216, 0.087079, 0.09659, 0.113838", \
+            "0.070952, 0.072175, 0.073989, 0.077509, 0.083869, 0.094529, 0.112485", \
+            "0.063909, 0.065793, 0.067962, 0.072354, 0.079657, 0.091486, 0.110272", \
+            "0.048982, 0.053592, 0.056894, 0.062573, 0.071257, 0.084783, 0.105483", \
+            "0.041321, 0.047918, 0.05233, 0.05931, 0.06966, 0.08485, 0.10651", \
+            "0.05198, 0.05885, 0.06325, 0.07004, 0.07955, 0.09388, 0.11615", \
+            "0.07986, 0.08627, 0.0902, 0.09763, 0.10831, 0.12291, 0.14417" \
           );
         }
       }
@@ -820,49 +820,49 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0542146, 0.0577891, 0.0599775, 0.0631389, 0.0673076, 0.0718244, 0.0752764", \
-            "0.0539825, 0.0575529, 0.0597493, 0.0629277, 0.0671354, 0.0717142, 0.0752562", \
-            "0.0541698, 0.0577072, 0.0598957, 0.0630781, 0.0673018, 0.0719126, 0.0755055", \
-            "0.055189, 0.0584794, 0.0605929, 0.0637053, 0.067912, 0.0725367, 0.0761707", \
-            "0.0595738, 0.0618192, 0.0635037, 0.0661791, 0.0699758, 0.0743505, 0.0778905", \
-            "0.072823, 0.0732444, 0.0738238, 0.0750283, 0.0771789, 0.0800377, 0.0824897", \
-            "0.0997193, 0.0988867, 0.0984022, 0.0978096, 0.0972493, 0.0967771, 0.095899" \
+            "0.0495028, 0.0523751, 0.0538748, 0.0557014, 0.0574389, 0.0581671, 0.0567741", \
+            "0.0493004, 0.0521697, 0.0536734, 0.055513, 0.0572775, 0.0580317, 0.0566717", \
+            "0.0495051, 0.0523345, 0.0538331, 0.0556737, 0.0574392, 0.0582044, 0.0568444", \
+            "0.0505035, 0.0530588, 0.0544704, 0.056235, 0.0579536, 0.0587137, 0.0573437", \
+            "0.0545339, 0.0560082, 0.0569679, 0.0582875, 0.059644, 0.0601842, 0.0587432", \
+            "0.0669321, 0.0666024, 0.066491, 0.0663976, 0.0661942, 0.0653473, 0.0629353", \
+            "0.0866513, 0.0863156, 0.0857912, 0.0847929, 0.0830754, 0.0802466, 0.0756425" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0664228, 0.072773, 0.0766503, 0.0822858, 0.0899241, 0.0988512, 0.107037", \
-            "0.0663347, 0.0726538, 0.0765131, 0.0821306, 0.0897519, 0.098655, 0.106794", \
-            "0.066827, 0.0731321, 0.0769985, 0.082614, 0.0902482, 0.0991934, 0.107336", \
-            "0.0683962, 0.0746453, 0.0784837, 0.0841152, 0.0918304, 0.100881, 0.109101", \
-            "0.069877, 0.0761771, 0.0800735, 0.085833, 0.0937842, 0.103208, 0.11182", \
-            "0.0713442, 0.0771643, 0.0808887, 0.0864791, 0.0942614, 0.103569, 0.112381", \
-            "0.0756785, 0.0802956, 0.083436, 0.0883335, 0.0954807, 0.104465, 0.113545" \
+            "0.0675336, 0.0731507, 0.0764442, 0.0810245, 0.0867902, 0.0926876, 0.096723", \
+            "0.0675342, 0.0731313, 0.0764057, 0.0809551, 0.0866777, 0.0925492, 0.0965676", \
+            "0.068079, 0.073685, 0.0769635, 0.0815358, 0.0872855, 0.0931549, 0.0971333", \
+            "0.0695293, 0.0751153, 0.0784158, 0.0830361, 0.0888928, 0.0948342, 0.0987456", \
+            "0.0701578, 0.0758078, 0.0791923, 0.0839706, 0.0900753, 0.0963507, 0.100552", \
+            "0.0708109, 0.0758139, 0.0789324, 0.0834187, 0.0891954, 0.0952418, 0.0994612", \
+            "0.0737241, 0.0773431, 0.0796866, 0.0832119, 0.0880416, 0.09348, 0.0978554" \
           );
         }
       }
     }
   }
   cell (cms_rx_1) {
-    area : 12.9024;
+    area : 17.7408;
     cell_footprint : cms_rx;
     dont_use : true;
-    cell_leakage_power : 1.45302e+07;
+    cell_leakage_power : 1.45304e+07;
     leakage_power () {
-      value : 1.43964e+07;
+      value : 1.43966e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 1.4664e+07;
+      value : 1.46643e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0176656;
-      rise_capacitance : 0.0177377;
-      fall_capacitance : 0.0175935;
+      capacitance : 0.0178087;
+      rise_capacitance : 0.0178852;
+      fall_capacitance : 0.0177323;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -877,52 +877,52 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.354297, 0.627371, 0.747411, 0.921233, 1.19429, 1.64362, 2.39289", \
-            "0.363985, 0.636764, 0.756806, 0.930617, 1.20358, 1.65287, 2.40216", \
-            "0.37884, 0.651553, 0.771594, 0.945423, 1.21842, 1.66775, 2.41704", \
-            "0.41849, 0.6908, 0.810873, 0.984755, 1.25778, 1.70713, 2.45645", \
-            "0.510944, 0.790962, 0.911893, 1.08624, 1.35933, 1.80859, 2.55786", \
-            "0.642523, 1.00463, 1.14024, 1.32159, 1.59605, 2.0444, 2.79284", \
-            "0.816234, 1.32164, 1.52131, 1.77051, 2.09014, 2.54277, 3.28757" \
+            "0.514489, 0.6276, 0.702935, 0.827297, 1.03539, 1.38211, 1.95993", \
+            "0.524101, 0.637331, 0.712694, 0.837004, 1.04509, 1.39175, 1.96956", \
+            "0.539364, 0.652521, 0.727871, 0.852256, 1.06032, 1.40702, 1.9848", \
+            "0.57985, 0.693005, 0.768354, 0.892731, 1.10081, 1.44747, 2.02529", \
+            "0.679813, 0.793088, 0.868478, 0.992809, 1.20086, 1.54753, 2.12534", \
+            "0.85144, 0.966132, 1.04142, 1.16577, 1.37384, 1.72052, 2.29833", \
+            "1.08209, 1.20046, 1.27562, 1.3998, 1.6078, 1.95448, 2.5323" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.135113, 0.344679, 0.463117, 0.663256, 1.01804, 1.63539, 2.68222", \
-            "0.135944, 0.345324, 0.463665, 0.663611, 1.01813, 1.63539, 2.68218", \
-            "0.136024, 0.345433, 0.463692, 0.663646, 1.01817, 1.6354, 2.68218", \
-            "0.136087, 0.345794, 0.464028, 0.663738, 1.01828, 1.63541, 2.68218", \
-            "0.15984, 0.35288, 0.46869, 0.66639, 1.01936, 1.63566, 2.68219", \
-            "0.24115, 0.432, 0.5267, 0.69949, 1.03212, 1.63855, 2.68241", \
-            "0.37766, 0.64977, 0.75941, 0.90935, 1.17159, 1.69779, 2.69018" \
+            "0.030683, 0.177207, 0.284429, 0.462178, 0.759918, 1.25629, 2.08358", \
+            "0.030821, 0.177504, 0.284898, 0.462334, 0.760115, 1.25638, 2.08354", \
+            "0.030819, 0.177768, 0.284713, 0.462343, 0.760127, 1.25634, 2.08354", \
+            "0.030833, 0.177787, 0.284723, 0.46232, 0.7601, 1.25639, 2.08353", \
+            "0.03117, 0.17752, 0.28485, 0.46247, 0.76011, 1.25635, 2.08354", \
+            "0.03519, 0.17784, 0.28476, 0.46246, 0.76009, 1.25639, 2.08353", \
+            "0.04282, 0.17925, 0.28562, 0.46256, 0.76017, 1.25639, 2.08354" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.338645, 0.59249, 0.708786, 0.888449, 1.18624, 1.68384, 2.51448", \
-            "0.345994, 0.599357, 0.715698, 0.895386, 1.19315, 1.69075, 2.52139", \
-            "0.357644, 0.610934, 0.727284, 0.906991, 1.20478, 1.7024, 2.53307", \
-            "0.390754, 0.643835, 0.760194, 0.939903, 1.2377, 1.73535, 2.56604", \
-            "0.462696, 0.730524, 0.847651, 1.02724, 1.32462, 1.822, 2.65254", \
-            "0.541034, 0.899981, 1.03607, 1.22088, 1.51589, 2.01086, 2.83988", \
-            "0.610984, 1.11252, 1.30935, 1.55789, 1.89174, 2.38841, 3.2116" \
+            "0.486666, 0.61839, 0.706266, 0.851356, 1.09405, 1.49845, 2.17237", \
+            "0.49397, 0.625808, 0.713703, 0.858724, 1.10133, 1.50571, 2.17962", \
+            "0.506002, 0.637812, 0.725707, 0.870757, 1.11336, 1.51775, 2.19165", \
+            "0.540167, 0.672006, 0.759902, 0.904918, 1.14755, 1.55192, 2.22583", \
+            "0.624271, 0.756257, 0.844142, 0.989145, 1.23176, 1.63618, 2.3101", \
+            "0.741612, 0.874962, 0.962844, 1.10786, 1.3504, 1.75478, 2.4287", \
+            "0.864684, 1.00099, 1.08878, 1.23365, 1.47613, 1.88051, 2.55434" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.123591, 0.31686, 0.440298, 0.661774, 1.05441, 1.72338, 2.84308", \
-            "0.124401, 0.317677, 0.440811, 0.662001, 1.0545, 1.72338, 2.84306", \
-            "0.124415, 0.317741, 0.440887, 0.662012, 1.0545, 1.72339, 2.84307", \
-            "0.125103, 0.318389, 0.441241, 0.662167, 1.05453, 1.72339, 2.84307", \
-            "0.157811, 0.32878, 0.44708, 0.66468, 1.05511, 1.72345, 2.84307", \
-            "0.23982, 0.42455, 0.51693, 0.70157, 1.06555, 1.72431, 2.84307", \
-            "0.37699, 0.64233, 0.74796, 0.90658, 1.19834, 1.77956, 2.85152" \
+            "0.031359, 0.195279, 0.313379, 0.509089, 0.836841, 1.38318, 2.29378", \
+            "0.03134, 0.195739, 0.313711, 0.509343, 0.836961, 1.38326, 2.29379", \
+            "0.031342, 0.195753, 0.313764, 0.509313, 0.836998, 1.38323, 2.29379", \
+            "0.031349, 0.195878, 0.31372, 0.509268, 0.83695, 1.38326, 2.29379", \
+            "0.03198, 0.19579, 0.31369, 0.50929, 0.83701, 1.38325, 2.29379", \
+            "0.03612, 0.19643, 0.31394, 0.5093, 0.83703, 1.38327, 2.29379", \
+            "0.04314, 0.19782, 0.31469, 0.50961, 0.83705, 1.38328, 2.29378" \
           );
         }
       }
@@ -932,26 +932,26 @@ library (odrac_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0019122, 0.001779, 0.00181223, 0.00184306, 0.00186699, 0.00188388, 0.00189269", \
-            "0.00187866, 0.00174326, 0.00177549, 0.00180732, 0.00183325, 0.00184914, 0.00185995", \
-            "0.00186667, 0.00172097, 0.0017522, 0.00178403, 0.00181196, 0.00183185, 0.00184466", \
-            "0.00191654, 0.00172794, 0.00175217, 0.001783, 0.00181193, 0.00183482, 0.00185063", \
-            "0.00227803, 0.00188743, 0.00188366, 0.00189549, 0.00191442, 0.00193431, 0.00195112", \
-            "0.00337257, 0.00248186, 0.00240909, 0.00236592, 0.00234585, 0.00234074, 0.00234355", \
-            "0.00581843, 0.00409073, 0.00385995, 0.00368079, 0.00355472, 0.0034706, 0.00341841" \
+            "0.00641538, 0.00661652, 0.00664558, 0.00666812, 0.00667958, 0.00668666, 0.00669014", \
+            "0.00637671, 0.00654976, 0.00659381, 0.00662036, 0.00663581, 0.0066439, 0.00664837", \
+            "0.00636519, 0.00653844, 0.0065825, 0.00660904, 0.00662349, 0.00663258, 0.00663706", \
+            "0.00640901, 0.00658236, 0.00662541, 0.00665296, 0.00666741, 0.0066755, 0.00668098", \
+            "0.0066942, 0.00686275, 0.0069108, 0.00693735, 0.0069528, 0.00696189, 0.00696736", \
+            "0.00756092, 0.00770197, 0.00775902, 0.00779857, 0.00782002, 0.00783311, 0.00784059", \
+            "0.00964037, 0.00975542, 0.00981847, 0.00986102, 0.00988747, 0.00990556, 0.00991903" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00341335, 0.00337907, 0.00341516, 0.00344469, 0.00346687, 0.00348082, 0.00348874", \
-            "0.00335261, 0.00330933, 0.00334442, 0.00337495, 0.00339813, 0.00341308, 0.003423", \
-            "0.00331732, 0.00326004, 0.00329513, 0.00332667, 0.00335284, 0.00337079, 0.00338171", \
-            "0.0033403, 0.00322301, 0.0032511, 0.00328164, 0.00331081, 0.00333276, 0.00334768", \
-            "0.00368179, 0.0033415, 0.00333659, 0.00334713, 0.0033663, 0.00338525, 0.00340117", \
-            "0.00472822, 0.00390594, 0.00382902, 0.00378156, 0.00375873, 0.00375268, 0.0037546", \
-            "0.00717808, 0.0055378, 0.00530089, 0.00511442, 0.00497459, 0.00487854, 0.00481946" \
+            "0.00801613, 0.00825267, 0.00828463, 0.00830696, 0.00832279, 0.00833116, 0.00833512", \
+            "0.00795736, 0.0081949, 0.00822487, 0.00824819, 0.00826302, 0.00827139, 0.00827535", \
+            "0.00792305, 0.00816059, 0.00819055, 0.00821288, 0.0082277, 0.00823608, 0.00824004", \
+            "0.00793497, 0.00817151, 0.00820247, 0.0082248, 0.00823962, 0.008248, 0.00825196", \
+            "0.00817735, 0.00840989, 0.00844286, 0.00846818, 0.00848501, 0.00849339, 0.00849835", \
+            "0.00899358, 0.00921212, 0.00925108, 0.00928041, 0.00930123, 0.00931461, 0.00932157", \
+            "0.01106, 0.0112526, 0.0112975, 0.0113339, 0.0113617, 0.0113801, 0.01139" \
           );
         }
       }

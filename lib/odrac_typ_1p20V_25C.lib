@@ -625,20 +625,20 @@ library (odrac_typ_1p20V_25C) {
     area : 38.7072;
     cell_footprint : cms_wtx;
     dont_use : true;
-    cell_leakage_power : 5.05123e+07;
+    cell_leakage_power : 5.05124e+07;
     leakage_power () {
       value : 5.16874e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 4.93372e+07;
+      value : 4.93373e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00229621;
-      rise_capacitance : 0.00229635;
-      fall_capacitance : 0.00229607;
+      capacitance : 0.00229623;
+      rise_capacitance : 0.00229634;
+      fall_capacitance : 0.00229613;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -653,52 +653,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134742, 0.164501, 0.181089, 0.205677, 0.243461, 0.303985, 0.403778", \
-            "0.169524, 0.199348, 0.216036, 0.240545, 0.278367, 0.338932, 0.43866", \
-            "0.204541, 0.234063, 0.250864, 0.275404, 0.313243, 0.373862, 0.473735", \
-            "0.271521, 0.300747, 0.317347, 0.342111, 0.379941, 0.440482, 0.540253", \
-            "0.370206, 0.397802, 0.415675, 0.442939, 0.483516, 0.544741, 0.644191", \
-            "0.51207, 0.537769, 0.554929, 0.582172, 0.625412, 0.691501, 0.792166", \
-            "0.710139, 0.736084, 0.75314, 0.77974, 0.822616, 0.891286, 0.998101" \
+            "0.13486, 0.164586, 0.18117, 0.205753, 0.243543, 0.304075, 0.403883", \
+            "0.16964, 0.199357, 0.216109, 0.240623, 0.278446, 0.339025, 0.438763", \
+            "0.20464, 0.234144, 0.250946, 0.275481, 0.313321, 0.373955, 0.473839", \
+            "0.271638, 0.300836, 0.317425, 0.34219, 0.380021, 0.440573, 0.540359", \
+            "0.370304, 0.397903, 0.415768, 0.443034, 0.483603, 0.544835, 0.644298", \
+            "0.512178, 0.53787, 0.55503, 0.582269, 0.62551, 0.691604, 0.792274", \
+            "0.710286, 0.736204, 0.753251, 0.779843, 0.822728, 0.891399, 0.998214" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.099477, 0.125923, 0.148889, 0.189957, 0.262118, 0.384516, 0.597533", \
-            "0.099507, 0.126136, 0.148953, 0.18996, 0.262055, 0.384313, 0.59724", \
-            "0.100145, 0.126821, 0.149555, 0.190347, 0.262274, 0.384431, 0.597272", \
-            "0.108734, 0.132827, 0.154618, 0.194165, 0.264734, 0.385707, 0.597784", \
-            "0.133451, 0.153949, 0.173678, 0.210541, 0.277679, 0.394911, 0.60258", \
-            "0.15165, 0.18038, 0.20167, 0.23704, 0.29944, 0.41163, 0.61474", \
-            "0.17678, 0.20715, 0.2314, 0.27168, 0.33452, 0.4402, 0.63559" \
+            "0.100172, 0.126659, 0.14963, 0.190797, 0.26326, 0.386494, 0.597285", \
+            "0.100202, 0.126872, 0.149766, 0.190794, 0.263193, 0.386241, 0.596989", \
+            "0.100868, 0.127541, 0.150329, 0.1912, 0.263412, 0.386361, 0.597031", \
+            "0.10942, 0.133508, 0.155394, 0.195026, 0.265866, 0.387625, 0.597523", \
+            "0.134401, 0.154756, 0.17445, 0.211395, 0.278834, 0.396828, 0.60231", \
+            "0.15327, 0.18145, 0.20265, 0.238, 0.30065, 0.41354, 0.61445", \
+            "0.17804, 0.20843, 0.23269, 0.27305, 0.33624, 0.44219, 0.63518" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12593, 0.151448, 0.166264, 0.188421, 0.22249, 0.276167, 0.363432", \
-            "0.159465, 0.184943, 0.199701, 0.221993, 0.256075, 0.309758, 0.397111", \
-            "0.192736, 0.217997, 0.232875, 0.255032, 0.289127, 0.342893, 0.430296", \
-            "0.251619, 0.276752, 0.292069, 0.31458, 0.348871, 0.402674, 0.490086", \
-            "0.3326, 0.35718, 0.372919, 0.396926, 0.433368, 0.488897, 0.576644", \
-            "0.436093, 0.460656, 0.476308, 0.500856, 0.539193, 0.597822, 0.687825", \
-            "0.557249, 0.583101, 0.599431, 0.624556, 0.663573, 0.724353, 0.818886" \
+            "0.126069, 0.151552, 0.166369, 0.188532, 0.22261, 0.276309, 0.363601", \
+            "0.159575, 0.185004, 0.199812, 0.222101, 0.256194, 0.309901, 0.397282", \
+            "0.192853, 0.218105, 0.232982, 0.255141, 0.289244, 0.343032, 0.430463", \
+            "0.251762, 0.276867, 0.292187, 0.314696, 0.348972, 0.402814, 0.490255", \
+            "0.332731, 0.357303, 0.373043, 0.397063, 0.433496, 0.489044, 0.576815", \
+            "0.436262, 0.460808, 0.476456, 0.500997, 0.539343, 0.59798, 0.688002", \
+            "0.5575, 0.583295, 0.599614, 0.624725, 0.66374, 0.724528, 0.819074" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091392, 0.117523, 0.138909, 0.175955, 0.239122, 0.34761, 0.539574", \
-            "0.091331, 0.117395, 0.13881, 0.175876, 0.239117, 0.347479, 0.539389", \
-            "0.092124, 0.118144, 0.139329, 0.176288, 0.239309, 0.347632, 0.539461", \
-            "0.10203, 0.125352, 0.145488, 0.180958, 0.242508, 0.349575, 0.540396", \
-            "0.120944, 0.143385, 0.162392, 0.195609, 0.254363, 0.358542, 0.545933", \
-            "0.14043, 0.16648, 0.18628, 0.21903, 0.27473, 0.37487, 0.55711", \
-            "0.17312, 0.1968, 0.21648, 0.25034, 0.30682, 0.40446, 0.57814" \
+            "0.092339, 0.118391, 0.139809, 0.176972, 0.240812, 0.34954, 0.539059", \
+            "0.09232, 0.118289, 0.139702, 0.176887, 0.240811, 0.349411, 0.538814", \
+            "0.093108, 0.11899, 0.140269, 0.177287, 0.24103, 0.349538, 0.538899", \
+            "0.102945, 0.126251, 0.146374, 0.181987, 0.244192, 0.351473, 0.539832", \
+            "0.122136, 0.144372, 0.163391, 0.19674, 0.256156, 0.360316, 0.545368", \
+            "0.14187, 0.16779, 0.18755, 0.22053, 0.27661, 0.3763, 0.55664", \
+            "0.17455, 0.19834, 0.21821, 0.2524, 0.30908, 0.40507, 0.57764" \
           );
         }
       }
@@ -708,49 +708,49 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0200507, 0.0192438, 0.0187173, 0.0178513, 0.0164268, 0.0140944, 0.0102817", \
-            "0.0199641, 0.0191572, 0.0186297, 0.0177667, 0.0163432, 0.0140038, 0.0101921", \
-            "0.019962, 0.0191371, 0.0186037, 0.0177426, 0.0163231, 0.0139907, 0.010185", \
-            "0.0201693, 0.0192454, 0.018682, 0.0177929, 0.0163574, 0.014019, 0.0102123", \
-            "0.0209774, 0.0198905, 0.0192501, 0.018288, 0.0167856, 0.0144001, 0.0105584", \
-            "0.0227661, 0.0215163, 0.0207858, 0.0197048, 0.0180623, 0.0155559, 0.0116182", \
-            "0.0264476, 0.0250468, 0.0242083, 0.0229702, 0.0211398, 0.0184124, 0.0142606" \
+            "0.0256477, 0.0248138, 0.0242623, 0.0233563, 0.0218618, 0.0194204, 0.0154507", \
+            "0.0255621, 0.0247302, 0.0241767, 0.0232737, 0.0217802, 0.0193318, 0.0153651", \
+            "0.025561, 0.0247081, 0.0241527, 0.0232496, 0.0217601, 0.0193187, 0.015356", \
+            "0.0257643, 0.0248154, 0.024229, 0.0232999, 0.0217944, 0.019346, 0.0153823", \
+            "0.0265524, 0.0254425, 0.0247841, 0.023784, 0.0222166, 0.0197271, 0.0157284", \
+            "0.0283041, 0.0270393, 0.0262928, 0.0251778, 0.0234793, 0.0208739, 0.0167872", \
+            "0.0319716, 0.0305458, 0.0296873, 0.0284142, 0.0265288, 0.0237124, 0.0194216" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0228305, 0.0221715, 0.0217184, 0.0209531, 0.0196557, 0.0174974, 0.0139372", \
-            "0.0225899, 0.0219239, 0.0214688, 0.0207045, 0.0194081, 0.0172528, 0.0136956", \
-            "0.0224198, 0.0217308, 0.0212698, 0.0205074, 0.019217, 0.0170697, 0.0135185", \
-            "0.0223611, 0.0215652, 0.0210711, 0.0202787, 0.0189723, 0.01682, 0.0132718", \
-            "0.0227322, 0.0217913, 0.0212302, 0.0203628, 0.0189884, 0.0167871, 0.0132039", \
-            "0.023964, 0.022836, 0.0221769, 0.0212016, 0.0197142, 0.0173998, 0.0137086", \
-            "0.0269775, 0.0256655, 0.0248864, 0.0237371, 0.0220497, 0.0195373, 0.0156731" \
+            "0.0285665, 0.0278935, 0.0274224, 0.0266251, 0.0252737, 0.0230294, 0.0193402", \
+            "0.0283289, 0.0276479, 0.0271758, 0.0263795, 0.0250301, 0.0227858, 0.0190986", \
+            "0.0281598, 0.0274528, 0.0269788, 0.0261824, 0.024837, 0.0226027, 0.0189235", \
+            "0.0280971, 0.0272842, 0.0267731, 0.0259507, 0.0245933, 0.022352, 0.0186748", \
+            "0.0284512, 0.0275003, 0.0269202, 0.0260258, 0.0246004, 0.0223171, 0.0186059", \
+            "0.029668, 0.028525, 0.0278509, 0.0268486, 0.0253112, 0.0229198, 0.0191086", \
+            "0.0326635, 0.0313365, 0.0305404, 0.0293651, 0.0276277, 0.0250373, 0.0210551" \
           );
         }
       }
     }
   }
   cell (cms_otx_1) {
-    area : 41.9328;
+    area : 45.1584;
     cell_footprint : cms_otx;
     dont_use : true;
-    cell_leakage_power : 5.57865e+07;
+    cell_leakage_power : 6.1729e+07;
     leakage_power () {
-      value : 5.64082e+07;
+      value : 6.24361e+07;
       when : "!A";
     }
     leakage_power () {
-      value : 5.51648e+07;
+      value : 6.10218e+07;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0137176;
-      rise_capacitance : 0.0136847;
-      fall_capacitance : 0.0137505;
+      capacitance : 0.0137378;
+      rise_capacitance : 0.0137058;
+      fall_capacitance : 0.0137699;
       max_transition : 2.5074;
     }
     pin (Z) {
@@ -765,52 +765,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106886, 0.117277, 0.122887, 0.13071, 0.14171, 0.157269, 0.179732", \
-            "0.131956, 0.141642, 0.147068, 0.154852, 0.165882, 0.181479, 0.204051", \
-            "0.152706, 0.162175, 0.167352, 0.174779, 0.185653, 0.201466, 0.224309", \
-            "0.173891, 0.185598, 0.19216, 0.20134, 0.214051, 0.231371, 0.255849", \
-            "0.19038, 0.203574, 0.211153, 0.221983, 0.237287, 0.258608, 0.288002", \
-            "0.187332, 0.202309, 0.211177, 0.22399, 0.241888, 0.266489, 0.300538", \
-            "0.128099, 0.145068, 0.155482, 0.170842, 0.19252, 0.222103, 0.261758" \
+            "0.105991, 0.115915, 0.121349, 0.128986, 0.139767, 0.155112, 0.177344", \
+            "0.130328, 0.139521, 0.144743, 0.15227, 0.163085, 0.17846, 0.200817", \
+            "0.15037, 0.159607, 0.164691, 0.171975, 0.182554, 0.19812, 0.220793", \
+            "0.170702, 0.182113, 0.188534, 0.197651, 0.210348, 0.227697, 0.251963", \
+            "0.186546, 0.199401, 0.206819, 0.217504, 0.232609, 0.253842, 0.283164", \
+            "0.181867, 0.196551, 0.205291, 0.217887, 0.235584, 0.259983, 0.293797", \
+            "0.119979, 0.136808, 0.147011, 0.162228, 0.183757, 0.213049, 0.252533" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018859, 0.025365, 0.029281, 0.035194, 0.044233, 0.058139, 0.080153", \
-            "0.017542, 0.023853, 0.027998, 0.034224, 0.043533, 0.05776, 0.080086", \
-            "0.021034, 0.025199, 0.028482, 0.034282, 0.043562, 0.057996, 0.080544", \
-            "0.033147, 0.037905, 0.041026, 0.046035, 0.053541, 0.066189, 0.087904", \
-            "0.047331, 0.051918, 0.055479, 0.061454, 0.070935, 0.084953, 0.106203", \
-            "0.07128, 0.07459, 0.07758, 0.08239, 0.0916, 0.10626, 0.13103", \
-            "0.11011, 0.11138, 0.11299, 0.11729, 0.12475, 0.13812, 0.1609" \
+            "0.018529, 0.02498, 0.028831, 0.034696, 0.043705, 0.057591, 0.079624", \
+            "0.017491, 0.023459, 0.027519, 0.033701, 0.043002, 0.057227, 0.079534", \
+            "0.021622, 0.025754, 0.028746, 0.034144, 0.043293, 0.057664, 0.080186", \
+            "0.033321, 0.038249, 0.041584, 0.046472, 0.054033, 0.066396, 0.088031", \
+            "0.047383, 0.052075, 0.055549, 0.061426, 0.070796, 0.085279, 0.106563", \
+            "0.07129, 0.07429, 0.07709, 0.08234, 0.09113, 0.106, 0.13069", \
+            "0.1084, 0.10993, 0.11221, 0.11587, 0.12364, 0.13674, 0.16023" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.141879, 0.160973, 0.170243, 0.182052, 0.196562, 0.214125, 0.235948", \
-            "0.173529, 0.190336, 0.198754, 0.209639, 0.223168, 0.240215, 0.261548", \
-            "0.203067, 0.217783, 0.22525, 0.235125, 0.247961, 0.264087, 0.284701", \
-            "0.248291, 0.26109, 0.267825, 0.277131, 0.289153, 0.30462, 0.324675", \
-            "0.301677, 0.31364, 0.320082, 0.328977, 0.340923, 0.356784, 0.377859", \
-            "0.366502, 0.380776, 0.388653, 0.399225, 0.41315, 0.431246, 0.454886", \
-            "0.460517, 0.477598, 0.487247, 0.500283, 0.517798, 0.540557, 0.569899" \
+            "0.142531, 0.158087, 0.165854, 0.175933, 0.188681, 0.20468, 0.225099", \
+            "0.172641, 0.186716, 0.193808, 0.203156, 0.215248, 0.230718, 0.250746", \
+            "0.200675, 0.213021, 0.219544, 0.22824, 0.239732, 0.254561, 0.274066", \
+            "0.243864, 0.255247, 0.261334, 0.269679, 0.280994, 0.295611, 0.3148", \
+            "0.297158, 0.308686, 0.314936, 0.323495, 0.335122, 0.350507, 0.371083", \
+            "0.363671, 0.377819, 0.385557, 0.396231, 0.410258, 0.428473, 0.452153", \
+            "0.458352, 0.475341, 0.485075, 0.498199, 0.515929, 0.539027, 0.56868" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064255, 0.06617, 0.067556, 0.069129, 0.071131, 0.074617, 0.082129", \
-            "0.056995, 0.058531, 0.059645, 0.061416, 0.06434, 0.069324, 0.078799", \
-            "0.048305, 0.04988, 0.051159, 0.05333, 0.057378, 0.063997, 0.074726", \
-            "0.035725, 0.039448, 0.041802, 0.045312, 0.050642, 0.058515, 0.070336", \
-            "0.033068, 0.035999, 0.038249, 0.042129, 0.048497, 0.058095, 0.072272", \
-            "0.04528, 0.04875, 0.05069, 0.05418, 0.05935, 0.0678, 0.0815", \
-            "0.07121, 0.07329, 0.07469, 0.07763, 0.08214, 0.0903, 0.10397" \
+            "0.05583, 0.056603, 0.057339, 0.058467, 0.060686, 0.065192, 0.074441", \
+            "0.048603, 0.049178, 0.050089, 0.051875, 0.055109, 0.061223, 0.071893", \
+            "0.040099, 0.041391, 0.042741, 0.04529, 0.0497, 0.057148, 0.068714", \
+            "0.030336, 0.034073, 0.036619, 0.040348, 0.045997, 0.054358, 0.066485", \
+            "0.031803, 0.034959, 0.037091, 0.040837, 0.046907, 0.056348, 0.070347", \
+            "0.04481, 0.04865, 0.05084, 0.05441, 0.05953, 0.06784, 0.08118", \
+            "0.07024, 0.07279, 0.07459, 0.07742, 0.08229, 0.09037, 0.10367" \
           );
         }
       }
@@ -820,33 +820,33 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0647408, 0.0681106, 0.0700895, 0.0728037, 0.0760487, 0.0788509, 0.079588", \
-            "0.0649936, 0.0682654, 0.0702303, 0.0729535, 0.0762385, 0.0791107, 0.0799518", \
-            "0.0663692, 0.0692899, 0.0711338, 0.0737411, 0.076987, 0.0798733, 0.0807414", \
-            "0.0716395, 0.0734363, 0.0747831, 0.0768704, 0.0795963, 0.0821316, 0.0828447", \
-            "0.0857193, 0.0857161, 0.085965, 0.0865832, 0.0875622, 0.0885114, 0.0881005", \
-            "0.114477, 0.112948, 0.111984, 0.110679, 0.10891, 0.106533, 0.102832", \
-            "0.154366, 0.154918, 0.154562, 0.153223, 0.150192, 0.14506, 0.137565" \
+            "0.0596058, 0.0621207, 0.0632973, 0.0645208, 0.0651822, 0.0642408, 0.0607309", \
+            "0.059896, 0.0622879, 0.0634366, 0.064642, 0.0653054, 0.0643611, 0.0608152", \
+            "0.061268, 0.0632609, 0.0642725, 0.06536, 0.0659404, 0.0649441, 0.0613591", \
+            "0.0661482, 0.0670471, 0.0675788, 0.0681202, 0.0682406, 0.0669373, 0.0631844", \
+            "0.079408, 0.0784538, 0.0779095, 0.077084, 0.0755834, 0.072873, 0.0681381", \
+            "0.102718, 0.101298, 0.100109, 0.0980682, 0.0948175, 0.0898562, 0.0826623", \
+            "0.145736, 0.138025, 0.136026, 0.13586, 0.135309, 0.129769, 0.119525" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0767094, 0.0839298, 0.0882536, 0.0944073, 0.10246, 0.111413, 0.119009", \
-            "0.0776742, 0.0849096, 0.0892154, 0.0953331, 0.103357, 0.112274, 0.119769", \
-            "0.0796847, 0.0869171, 0.0912349, 0.0973796, 0.105462, 0.11441, 0.121914", \
-            "0.082813, 0.0899964, 0.0943312, 0.100585, 0.10889, 0.118178, 0.125899", \
-            "0.0849129, 0.0916263, 0.0958061, 0.101894, 0.11013, 0.119485, 0.127551", \
-            "0.0893564, 0.0949238, 0.0986266, 0.104235, 0.112075, 0.121314, 0.129746", \
-            "0.0941524, 0.0983998, 0.101216, 0.105535, 0.111754, 0.119515, 0.127256" \
+            "0.07906, 0.0853408, 0.0889227, 0.0937724, 0.0996205, 0.105232, 0.108531", \
+            "0.0800883, 0.0864451, 0.090026, 0.0948517, 0.100618, 0.106112, 0.109212", \
+            "0.0819113, 0.088258, 0.09186, 0.0967327, 0.102546, 0.108021, 0.110937", \
+            "0.0840315, 0.0903823, 0.0940412, 0.0990329, 0.105068, 0.110711, 0.11364", \
+            "0.0850622, 0.090753, 0.0941539, 0.0988506, 0.104553, 0.109991, 0.112959", \
+            "0.0880044, 0.0922332, 0.0949141, 0.0987928, 0.103775, 0.108845, 0.112098", \
+            "0.0916878, 0.0944095, 0.0961025, 0.0985702, 0.101896, 0.105569, 0.108389" \
           );
         }
       }
     }
   }
   cell (cms_rx_1) {
-    area : 12.9024;
+    area : 17.7408;
     cell_footprint : cms_rx;
     dont_use : true;
     cell_leakage_power : 3.69482e+07;
@@ -860,9 +860,9 @@ library (odrac_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0191985;
-      rise_capacitance : 0.0190257;
-      fall_capacitance : 0.0193713;
+      capacitance : 0.0193441;
+      rise_capacitance : 0.0191782;
+      fall_capacitance : 0.01951;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -877,52 +877,52 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.185659, 0.341303, 0.412622, 0.518916, 0.690405, 0.975288, 1.45067", \
-            "0.196873, 0.352596, 0.42393, 0.530244, 0.701699, 0.986512, 1.46191", \
-            "0.214759, 0.370205, 0.441549, 0.547878, 0.719332, 1.00417, 1.47958", \
-            "0.255299, 0.415102, 0.486954, 0.593453, 0.76482, 1.04958, 1.52493", \
-            "0.306909, 0.509641, 0.58909, 0.698629, 0.869972, 1.154, 1.6288", \
-            "0.364761, 0.640703, 0.754223, 0.898632, 1.08882, 1.37233, 1.84504", \
-            "0.430193, 0.802388, 0.965637, 1.17602, 1.44686, 1.79786, 2.28601" \
+            "0.276036, 0.348271, 0.396411, 0.475844, 0.608768, 0.830259, 1.19939", \
+            "0.287592, 0.359844, 0.408121, 0.487533, 0.62043, 0.841869, 1.21094", \
+            "0.30593, 0.378181, 0.426425, 0.505861, 0.638753, 0.860205, 1.22927", \
+            "0.350773, 0.423069, 0.471258, 0.550773, 0.683668, 0.905135, 1.27419", \
+            "0.42296, 0.495917, 0.544044, 0.623592, 0.756506, 0.97798, 1.34707", \
+            "0.510108, 0.584872, 0.632924, 0.712414, 0.845324, 1.06675, 1.43586", \
+            "0.614601, 0.692708, 0.740798, 0.820088, 0.952969, 1.17439, 1.54344" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.073234, 0.200415, 0.276295, 0.407301, 0.639246, 1.03843, 1.71032", \
-            "0.073554, 0.201097, 0.276855, 0.407717, 0.639398, 1.03847, 1.71035", \
-            "0.073794, 0.20188, 0.27728, 0.407852, 0.63944, 1.03852, 1.71035", \
-            "0.088323, 0.206491, 0.280232, 0.409305, 0.639991, 1.03861, 1.71035", \
-            "0.131504, 0.248874, 0.31088, 0.42562, 0.64539, 1.03946, 1.71037", \
-            "0.20387, 0.36408, 0.43306, 0.53091, 0.71068, 1.063, 1.71207", \
-            "0.32442, 0.54628, 0.64541, 0.77502, 0.95465, 1.24299, 1.80111" \
+            "0.018937, 0.114342, 0.183751, 0.298771, 0.491535, 0.812788, 1.34834", \
+            "0.018877, 0.114974, 0.184297, 0.299152, 0.491818, 0.812917, 1.3484", \
+            "0.018887, 0.115125, 0.184408, 0.299149, 0.491816, 0.81293, 1.34841", \
+            "0.019144, 0.114879, 0.184228, 0.299147, 0.491806, 0.813002, 1.34839", \
+            "0.02126, 0.11506, 0.18433, 0.29912, 0.49173, 0.81299, 1.34837", \
+            "0.02521, 0.11541, 0.18441, 0.29919, 0.49177, 0.81299, 1.34841", \
+            "0.031, 0.11666, 0.18498, 0.29967, 0.49194, 0.81295, 1.34841" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.196999, 0.354167, 0.427862, 0.540942, 0.72703, 1.03739, 1.55532", \
-            "0.207297, 0.364406, 0.438061, 0.551047, 0.737016, 1.04736, 1.5653", \
-            "0.224352, 0.38125, 0.454934, 0.567944, 0.754022, 1.0644, 1.58235", \
-            "0.26596, 0.42587, 0.499798, 0.612858, 0.798793, 1.10907, 1.62697", \
-            "0.323962, 0.523882, 0.603315, 0.717579, 0.90266, 1.21209, 1.72944", \
-            "0.395603, 0.668508, 0.779757, 0.922475, 1.11802, 1.42474, 1.93974", \
-            "0.490134, 0.85958, 1.01982, 1.22522, 1.49107, 1.84709, 2.36781" \
+            "0.284462, 0.363353, 0.415522, 0.501581, 0.645507, 0.885402, 1.28518", \
+            "0.295051, 0.37398, 0.426191, 0.512242, 0.656168, 0.896022, 1.29578", \
+            "0.312613, 0.391514, 0.44377, 0.52979, 0.673738, 0.913595, 1.31336", \
+            "0.357651, 0.436604, 0.488874, 0.574899, 0.718834, 0.958706, 1.35846", \
+            "0.433863, 0.513534, 0.565754, 0.651774, 0.795705, 1.03556, 1.43532", \
+            "0.531036, 0.612296, 0.664441, 0.75046, 0.894347, 1.13422, 1.53396", \
+            "0.658275, 0.742164, 0.794475, 0.880379, 1.02426, 1.26407, 1.66371" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.073841, 0.199477, 0.278136, 0.416805, 0.661632, 1.07937, 1.77942", \
-            "0.073994, 0.200535, 0.27879, 0.417155, 0.661803, 1.07946, 1.77945", \
-            "0.074012, 0.200789, 0.278891, 0.417176, 0.661752, 1.07941, 1.77943", \
-            "0.086459, 0.204201, 0.281125, 0.418285, 0.662085, 1.07949, 1.77946", \
-            "0.129318, 0.242334, 0.30638, 0.42998, 0.6652, 1.07979, 1.77946", \
-            "0.20209, 0.35466, 0.41982, 0.51949, 0.71468, 1.09424, 1.77999", \
-            "0.32222, 0.53507, 0.62749, 0.74932, 0.92897, 1.23908, 1.84374" \
+            "0.019129, 0.116846, 0.187384, 0.304331, 0.500236, 0.82681, 1.37118", \
+            "0.019165, 0.117798, 0.187749, 0.304762, 0.50052, 0.827, 1.37125", \
+            "0.019179, 0.1178, 0.18795, 0.304764, 0.500525, 0.826999, 1.37124", \
+            "0.019358, 0.117772, 0.18804, 0.304741, 0.500496, 0.826948, 1.37124", \
+            "0.02133, 0.11729, 0.18807, 0.30472, 0.50048, 0.82697, 1.37127", \
+            "0.02486, 0.11838, 0.18848, 0.30483, 0.5005, 0.82699, 1.37124", \
+            "0.03003, 0.11965, 0.18925, 0.30542, 0.5006, 0.82699, 1.37126" \
           );
         }
       }
@@ -932,26 +932,26 @@ library (odrac_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00226218, 0.00204678, 0.00208619, 0.00211963, 0.0021456, 0.00216356, 0.00217015", \
-            "0.00222361, 0.0020797, 0.00210311, 0.00214255, 0.00217553, 0.00219748, 0.00220708", \
-            "0.00231281, 0.00210091, 0.00211631, 0.00215376, 0.00218673, 0.00221269, 0.00222628", \
-            "0.00282894, 0.00229203, 0.00227044, 0.00228188, 0.00229986, 0.00232181, 0.00233341", \
-            "0.00429991, 0.00303701, 0.00291942, 0.00285186, 0.00281184, 0.00279679, 0.00278739", \
-            "0.00750815, 0.00515124, 0.00481865, 0.00454509, 0.00435807, 0.00422602, 0.00413962", \
-            "0.0140256, 0.0102807, 0.00945112, 0.00874556, 0.00816853, 0.00770949, 0.00736708" \
+            "0.00785768, 0.00811275, 0.00815714, 0.00818155, 0.00819647, 0.00820434, 0.00820979", \
+            "0.0078256, 0.00805568, 0.00807406, 0.00812748, 0.0081524, 0.00816727, 0.00817572", \
+            "0.00790281, 0.00812888, 0.00815027, 0.00820268, 0.0082286, 0.00824247, 0.00825092", \
+            "0.00830693, 0.00853301, 0.00855139, 0.00860781, 0.00863573, 0.0086516, 0.00865805", \
+            "0.00947791, 0.00962698, 0.00969237, 0.00976478, 0.00980271, 0.00982158, 0.00983303", \
+            "0.0122321, 0.0123762, 0.0124086, 0.012504, 0.0125379, 0.0125648, 0.0125803", \
+            "0.0180566, 0.0181747, 0.0181701, 0.0182685, 0.0183244, 0.0183603, 0.0183807" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00417927, 0.00401356, 0.00405501, 0.00409022, 0.00411578, 0.00413272, 0.00414328", \
-            "0.00412719, 0.00394348, 0.00397993, 0.00401614, 0.00404671, 0.00406764, 0.0040812", \
-            "0.00419039, 0.00394768, 0.00397914, 0.00401535, 0.00404791, 0.00407385, 0.00409041", \
-            "0.00466752, 0.00415381, 0.00414526, 0.00415747, 0.00417904, 0.00420097, 0.00421853", \
-            "0.0061115, 0.00492179, 0.00481424, 0.00474945, 0.00471701, 0.00470695, 0.00470651", \
-            "0.00933073, 0.00700802, 0.00668847, 0.00643868, 0.00625225, 0.00612718, 0.00604974", \
-            "0.0158702, 0.0120845, 0.0112929, 0.0106151, 0.0100477, 0.00959665, 0.00925921" \
+            "0.00986427, 0.0101726, 0.010214, 0.0102422, 0.0102618, 0.0102717, 0.0102783", \
+            "0.00981419, 0.0101305, 0.0101659, 0.0101941, 0.0102127, 0.0102236, 0.0102302", \
+            "0.00987139, 0.0101857, 0.0102211, 0.0102493, 0.0102679, 0.0102788, 0.0102854", \
+            "0.0102495, 0.0105608, 0.0105973, 0.0106275, 0.010646, 0.010657, 0.0106645", \
+            "0.0113995, 0.0116928, 0.0117372, 0.0117735, 0.011798, 0.011814, 0.0118235", \
+            "0.0141507, 0.014409, 0.0144635, 0.0145067, 0.0145392, 0.0145592, 0.0145707", \
+            "0.0199902, 0.0202005, 0.0202589, 0.0203091, 0.0203477, 0.0203736, 0.0203912" \
           );
         }
       }

@@ -21,7 +21,7 @@ FILLER    = "fill_1"
 
 # dlyp4_1 right after the left tap puts its PMOS and NMOS Activ at x 19.53 to
 # 21.75, across the middle of the span at the derived pitch and one site more.
-FILLING   = ("dlyp4_1", "dly2_1", "cms_rx_1")
+FILLING   = ("dlyp4_1", "cms_rx_1")
 
 # One deck process of one thread for each row, the two rows side by side.
 # --mp 2 starts one KLayout run per table and took 104 s for one row.

@@ -2,6 +2,7 @@
 # test_bench_link.py  Pattern, eye, rate search and figures of the link bench
 # ============================================================================
 
+import dataclasses
 import pathlib
 
 import pytest
@@ -167,7 +168,7 @@ def test_delays_only_inside_the_window():
 ])
 def test_output_that_misses_an_edge_fails(outputs, message):
     inputs = [(1e-9, 1), (2e-9, -1), (4e-9, 1), (5e-9, -1)]
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(waves.UnpairedEdges, match=message):
         waves.delays(inputs, outputs, 0, 6e-9)
 
 
@@ -414,6 +415,23 @@ def test_same_segment_count_at_both_corners(tmp_path):
     assert buffers(lines) == chain.SEGMENTS
 
 
+def test_cool_slow_corners_take_the_kit_slow_source(tmp_path):
+    slow = setting(tmp_path, "wcs", 125.0, "slow_1p08V_125C")
+    for corner, temp in (("slow_1p08V_25C", 25.0), ("slow_1p08V_m40C", -40.0)):
+        cool = setting(tmp_path, "wcs", temp, corner)
+        assert link.kit_corner(cool) == "slow_1p08V_125C"
+        assert link.ramp(cool) == link.ramp(slow)
+        # the line itself is taken to the corner's own temperature
+        assert link.line_for(cool).r_ohm_per_mm < link.line_for(slow).r_ohm_per_mm
+    assert link.kit_corner(slow) == "slow_1p08V_125C"
+    assert link.kit_corner(setting(tmp_path, "typ", 25.0, "typ_1p20V_25C")) == "typ_1p20V_25C"
+
+
+def test_source_of_a_corner_without_kit_liberty_fails(tmp_path):
+    with pytest.raises(OSError):
+        link.ramp(setting(tmp_path, "wcs", 25.0, "nokit_1p08V_25C"))
+
+
 def test_hand_estimate_within_one_segment():
     length, count = chain.hand_segments()
     assert 0 < length <= chain.LONGEST_MM
@@ -567,7 +585,7 @@ def faked(monkeypatch, tmp_path, chain_power_share=1.05, static_share=1.0, chain
     monkeypatch.setattr(link, "lane_figures", lambda setting_, wire_: {
         "run": link.RateRun(1.0, opened, 0.1), "delay_rise": 900e-12, "delay_fall": 800e-12,
         "peak": 0.8e-3, "slope": 7.5e6, "power": 135e-6, "static": 50e-6 * static_share,
-        "termination": 0.62})
+        "termination": 0.62, "unpaired": None})
     monkeypatch.setattr(link, "chain_figures", lambda setting_, wire_: {
         "delay_rise": 700e-12, "delay_fall": 1000e-12 * chain_delay_share, "peak": 2.0e-3, "slope": 30e6,
         "power": hand * chain_power_share})
@@ -595,6 +613,54 @@ def test_bench_figures_from_their_parts(monkeypatch, tmp_path):
     assert figures["static_op_uw"] == pytest.approx(50.0)
     assert figures["vm_segment_mm"] == pytest.approx(3.7)
     assert (tmp_path / "rates.txt").read_text().count("Gb/s") == 9
+
+
+def test_lane_that_loses_bits_has_a_rate_but_no_delay(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path)
+    closed = eye.Eye(-0.03, -0.03, -0.02, 1e-9)
+    opened = eye.Eye(0.05, 0.05, 0.06, 1e-9)
+    monkeypatch.setattr(link, "rate_run", lambda setting_, wire_, rate: link.RateRun(
+        rate, opened if rate <= 0.5 else closed, 0.1 if rate <= 0.5 else -0.9))
+    monkeypatch.setattr(link, "lane_figures", lambda setting_, wire_: {
+        "run": link.RateRun(1.0, closed, -0.9), "delay_rise": None, "delay_fall": None,
+        "peak": 0.8e-3, "slope": 7.5e6, "power": 135e-6, "static": 50e-6, "termination": 0.62,
+        "unpaired": "the output crosses 109 times for 129 input crossings"})
+    figures = link.measure_on(corner, wire, solve=True)
+    assert figures["max_rate_gbps"] == pytest.approx(0.5)
+    assert figures["peak_idd_ratio"] == pytest.approx(0.4)
+    assert not {"delay_ps", "delay_rise_ps", "delay_fall_ps", "delay_ratio"} & set(figures)
+    assert "lane delay not measured at 1 Gb/s: the output crosses 109" in (tmp_path / "rates.txt").read_text()
+
+
+def test_lane_that_keeps_its_bits_has_a_delay(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path)
+    figures = link.measure_on(corner, wire, solve=True)
+    assert figures["delay_rise_ps"] == pytest.approx(900.0)
+    assert figures["delay_fall_ps"] == pytest.approx(800.0)
+    assert "not measured" not in (tmp_path / "rates.txt").read_text()
+
+
+def test_cold_line_beyond_one_buffer_skips_the_printed_solve(monkeypatch, tmp_path):
+    corner, wire = faked(monkeypatch, tmp_path)
+
+    def beyond(setting_, wire_, ramp):
+        raise chain.BeyondLine("the wire of 6 mm is still faster than the buffer")
+
+    monkeypatch.setattr(chain, "solve", beyond)
+    cold = dataclasses.replace(corner, corner="slow_1p08V_m40C", process="ss")
+    figures = link.measure_on(cold, wire, solve=True)
+    assert "vm_segment_mm" not in figures and figures["max_rate_gbps"] == pytest.approx(1.5)
+    assert "segment length not solved: the wire of 6 mm" in (tmp_path / "rates.txt").read_text()
+    with pytest.raises(chain.BeyondLine):
+        link.measure_on(corner, wire, solve=True)
+
+
+def test_solve_without_an_upper_bracket_is_beyond_the_line():
+    with pytest.raises(chain.BeyondLine, match="no upper bracket"):
+        chain.equal_delay_length(lambda length: -1.0)
+    with pytest.raises(BenchError, match="no lower bracket") as raised:
+        chain.equal_delay_length(lambda length: 1.0)
+    assert not isinstance(raised.value, chain.BeyondLine)
 
 
 def test_bench_stops_when_a_second_computation_disagrees(monkeypatch, tmp_path):

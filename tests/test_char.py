@@ -361,6 +361,33 @@ def test_garbled_liberty_fails(name, message):
         liberty.read(CASES / name)
 
 
+def test_corners_are_those_with_a_liberty(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                      '[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 1.08\ntemp = -40\n')
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = "{limits}"\n'
+                   '[[corner]]\nname = "typ"\nlib = ["lib/typ.lib"]\n'
+                   '[[corner]]\nname = "warm"\nprocess = "ss"\nvdd = 1.08\ntemp = 25\n'
+                   '[[corner]]\nname = "hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nlib = ["lib/hot.lib"]\n')
+    assert [corner.name for corner in config.corners(top)] == ["typ", "hot"]
+    assert config.corner("hot", top) == Corner("hot", "ss", 1.08, 125.0)
+    with pytest.raises(ConfigError, match="no corner cold"):
+        config.corner("cold", top)
+
+
+def test_bench_corner_with_unknown_process_fails(tmp_path):
+    top = tmp_path / "top.toml"
+    top.write_text('[[corner]]\nname = "cold"\nprocess = "xx"\nvdd = 1.08\ntemp = -40\n')
+    with pytest.raises(ConfigError, match="unknown process"):
+        config.corners(top)
+
+
+def test_signoff_corners_without_liberty_are_not_characterised():
+    assert [corner.name for corner in config.corners()] == [
+        "typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+
+
 def test_kit_index():
     slews, loads = library.kit_index("typ_1p20V_25C")
     assert len(slews) == 7 and slews[0] == 0.0186

@@ -14,7 +14,7 @@ module cms_otx_1 (A, Z);
 	// cell_rise and cell_fall in ns at the middle of the tables,
 	// 0.3294 ns input slew and 0.0648 pF load
 	specify
-		(A => Z) = (0.201, 0.277);
+		(A => Z) = (0.198, 0.270);
 	endspecify
 
 endmodule

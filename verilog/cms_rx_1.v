@@ -14,7 +14,7 @@ module cms_rx_1 (A, Y);
 	// cell_rise and cell_fall in ns at the middle of the tables,
 	// 0.3294 ns input slew and 0.0648 pF load
 	specify
-		(A => Y) = (0.593, 0.613);
+		(A => Y) = (0.551, 0.575);
 	endspecify
 
 endmodule

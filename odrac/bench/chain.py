@@ -98,13 +98,17 @@ def stage_delays(setting, wire, length_mm, ramp_ns):
     return buffer, wire_delay
 
 
+class BeyondLine(BenchError):
+    """The wire of the whole line is still faster than one buffer."""
+
+
 def equal_delay_length(difference, shortest=SHORTEST_MM, longest=LONGEST_MM, resolution=RESOLUTION_MM):
     """Length where wire delay less buffer delay changes sign, by bisection."""
     if difference(shortest) >= 0:
         raise BenchError(f"the wire of {shortest:g} mm is already as slow as the buffer, "
                          "so the search has no lower bracket")
     if difference(longest) <= 0:
-        raise BenchError(f"the wire of {longest:g} mm is still faster than the buffer, "
+        raise BeyondLine(f"the wire of {longest:g} mm is still faster than the buffer, "
                          "so the search has no upper bracket")
     low, high = shortest, longest
     while high - low > resolution:

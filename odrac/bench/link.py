@@ -9,7 +9,8 @@ import os
 
 from odrac import line
 from odrac.bench import chain, eye, pattern, rx, waves
-from odrac.bench.setting import LINE, LOAD_FF, BenchError, echo, head, line_for, line_lines, simulate
+from odrac.bench.setting import (LINE, LOAD_FF, BenchError, echo, head, kit_corner, line_for, line_lines,
+                                 simulate)
 from odrac.char import library
 from odrac.char.decks import RAMP_PER_SLEW
 
@@ -24,9 +25,11 @@ HIGHEST_RATE = 4.5
 DEPTHS = (2, 2)
 
 # The figure run starts with A low, then holds A high and low for the
-# static current, which is read over the last bits of each hold.
+# static current, which is read over the last bits of each hold. With slow
+# transistors at -40 C the line settles with a time constant near 20 ns after
+# the overdrive, so a hold is three of those.
 LOW_BITS = 2
-HOLD_BITS = 20
+HOLD_BITS = 60
 STATIC_BITS = 2
 
 LANE = ["v(data)", "v(far)", "v(vm)", "v(y)"]
@@ -40,7 +43,7 @@ CHAIN = ["v(data)", "v(chain_y)", "i(vchain_vdd)", "i(vchain_vss)"]
 
 def ramp(setting):
     """0-100% ramp of the kit's middle input slew, in s."""
-    slews, _ = library.kit_index(setting.corner)
+    slews, _ = library.kit_index(kit_corner(setting))
     return slews[len(slews) // 2] * RAMP_PER_SLEW * 1e-9
 
 
@@ -195,11 +198,17 @@ def lane_figures(setting, wire):
     values, table = _simulate(setting, "lane", lane_deck(setting, wire, FIGURE_RATE, holds=True))
     start, end = window(first, period)
     line_eye, y_margin = rate_figures(table, all_levels, first, period, setting.vdd)
-    rise, fall = edge_delays(table, "v(y)", start, end, setting.vdd)
+    # a lane that loses bits has no delay, and its rate shows the loss
+    try:
+        rise, fall = edge_delays(table, "v(y)", start, end, setting.vdd)
+        unpaired = None
+    except waves.UnpairedEdges as error:
+        rise = fall = None
+        unpaired = str(error)
     peak, slope, power = supply(table, "i(vlane_vdd)", "i(vlane_vss)", start, end, setting.vdd)
     return {
         "run": RateRun(FIGURE_RATE, line_eye, y_margin),
-        "delay_rise": rise, "delay_fall": fall,
+        "delay_rise": rise, "delay_fall": fall, "unpaired": unpaired,
         "peak": peak, "slope": slope, "power": power,
         "static": static_power(table, setting.vdd, period),
         "termination": values["termination"],
@@ -382,7 +391,16 @@ def measure_on(setting, wire, solve):
         passed, failed = search(judge)
         lane, reference, threshold = lane_run.result(), chain_run.result(), step.result()
         parts = parts.result()
-        solved = solved.result() if solved else None
+        # away from the corner that fixes the segment count the solve is only
+        # printed, and a cold line can be faster than a buffer over its length
+        try:
+            solved = solved.result() if solved else None
+        except chain.BeyondLine as error:
+            if setting.corner == chain.SOLVED_AT:
+                raise
+            solved = None
+            with open(log_path, "a") as log:
+                log.write(f"segment length not solved: {error}\n")
     finally:
         pool.shutdown(cancel_futures=True)
 
@@ -390,12 +408,11 @@ def measure_on(setting, wire, solve):
     agree(lane["static"], static_op, STATIC_AGREEMENT, "the lane's static power")
     period, all_levels, first, _ = source(setting, FIGURE_RATE, True)
     power_hand = hand_power(wire, all_levels, first, period, setting.vdd,
-                            chain.input_capacitance(setting.corner))
+                            chain.input_capacitance(kit_corner(setting)))
     agree(reference["power"], power_hand, POWER_AGREEMENT, "the chain's power")
-    slews, _ = library.kit_index(setting.corner)
-    delay_hand = chain.hand_delay(wire, chain.kit_buffer(setting.corner), slews[len(slews) // 2])
+    slews, _ = library.kit_index(kit_corner(setting))
+    delay_hand = chain.hand_delay(wire, chain.kit_buffer(kit_corner(setting)), slews[len(slews) // 2])
 
-    delay, _ = waves.worse_edge(lane["delay_rise"], lane["delay_fall"])
     vm_delay, _ = waves.worse_edge(reference["delay_rise"], reference["delay_fall"])
     agree(vm_delay, delay_hand, DELAY_AGREEMENT, "the chain's delay")
     figures = {
@@ -404,9 +421,6 @@ def measure_on(setting, wire, solve):
         "step_mv": 1e3 * threshold,
         "eye_mv": 1e3 * lane["run"].eye.margin,
         "termination_v": lane["termination"],
-        "delay_ps": 1e12 * delay,
-        "delay_rise_ps": 1e12 * lane["delay_rise"],
-        "delay_fall_ps": 1e12 * lane["delay_fall"],
         "peak_idd_ma": 1e3 * lane["peak"],
         "didt_ma_per_ns": 1e3 * 1e-9 * lane["slope"],
         "power_uw": 1e6 * lane["power"],
@@ -423,9 +437,16 @@ def measure_on(setting, wire, solve):
         "vm_power_hand_uw": 1e6 * power_hand,
         "peak_idd_ratio": ratio(lane["peak"], reference["peak"], "peak current"),
         "didt_ratio": ratio(lane["slope"], reference["slope"], "steepest slope"),
-        "delay_ratio": ratio(delay, vm_delay, "delay"),
         "power_ratio": ratio(lane["power"], reference["power"], "power"),
     }
+    if lane["unpaired"] is None:
+        delay, _ = waves.worse_edge(lane["delay_rise"], lane["delay_fall"])
+        figures.update({"delay_ps": 1e12 * delay, "delay_rise_ps": 1e12 * lane["delay_rise"],
+                        "delay_fall_ps": 1e12 * lane["delay_fall"],
+                        "delay_ratio": ratio(delay, vm_delay, "delay")})
+    else:
+        with open(log_path, "a") as log:
+            log.write(f"lane delay not measured at {FIGURE_RATE:g} Gb/s: {lane['unpaired']}\n")
     if solved:
         length, (buffer, wire_delay) = solved
         figures.update({"vm_segment_mm": length, "vm_buffer_ps": 1e12 * buffer,

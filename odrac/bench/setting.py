@@ -66,6 +66,17 @@ def from_environment(environment=None):
     return setting
 
 
+# The kit has Liberty at 1.08 V only at 125 C. At the project's cooler slow
+# corners the source keeps the ramp of that Liberty, and the chain's hand
+# figures read its buffer, so the source is the same at every slow corner.
+KIT_STAND_IN = {"slow_1p08V_25C": "slow_1p08V_125C", "slow_1p08V_m40C": "slow_1p08V_125C"}
+
+
+def kit_corner(setting):
+    """The corner of the kit Liberty that the source and the hand figures read."""
+    return KIT_STAND_IN.get(setting.corner, setting.corner)
+
+
 def line_for(setting):
     """The kit line of the corner's resistance, capacitance and temperature."""
     try:

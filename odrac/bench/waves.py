@@ -94,6 +94,10 @@ def crossings(waves, name, level):
     return found
 
 
+class UnpairedEdges(BenchError):
+    """The output does not cross once for every input crossing."""
+
+
 def delays(inputs, outputs, start, stop):
     """Rise and fall delays of each input crossing from start to stop.
 
@@ -101,11 +105,11 @@ def delays(inputs, outputs, start, stop):
     and in the same order, so the k-th crossings are paired.
     """
     if len(inputs) != len(outputs):
-        raise BenchError(f"the output crosses {len(outputs)} times for {len(inputs)} input crossings")
+        raise UnpairedEdges(f"the output crosses {len(outputs)} times for {len(inputs)} input crossings")
     found = {1: [], -1: []}
     for (entry, sense), (exit, exit_sense) in zip(inputs, outputs):
         if sense != exit_sense or exit <= entry:
-            raise BenchError(f"the output does not follow the input crossing at {entry:.4g} s")
+            raise UnpairedEdges(f"the output does not follow the input crossing at {entry:.4g} s")
         if start <= entry <= stop:
             found[sense].append(exit - entry)
     if not found[1] or not found[-1]:

@@ -4,19 +4,42 @@
 
 from odrac.cells.common import Cmos
 
-SITES = 8
+SITES = 11
 
 # ----------------------------------------------------------------------------
 # Devices          wn      wp      l
 # ----------------------------------------------------------------------------
 
+# The gain pair has the N:P ratio of the termination, so both its thresholds
+# sit at the termination point.
 TERMINATION  = ("0.40u", "0.80u", "0.13u")
+GAIN_PAIR    = ("0.40u", "0.80u", "0.13u")
 OUTPUT_STAGE = ("0.50u", "1.00u", "0.13u")
+
+Y_TRACK = 10
+
+
+def _snap(value, grid):
+    return round(round(value / grid) * grid, 4)
+
+
+def _between(name, low, high, grid):
+    if low > high + 1e-9:
+        raise ValueError(f"cms_rx_1: no room for the {name} contact ({low:.3f} to {high:.3f} um)")
+    return _snap((low + high) / 2, grid)
 
 
 def build():
     cell = Cmos("cms_rx_1", SITES)
     r, row = cell.rules, cell.row
+    cut = r["Cnt.a"] / 2
+    pad = cut + r["Cnt.d"]
+    # a cut whose Metal1 meets a column's strap at M1.b
+    beside = 2 * cut + r["M1.b"]
+
+    # ------------------------------------------------------------------------
+    # Termination and amplifier: A to amp
+    # ------------------------------------------------------------------------
 
     # termination and amplifier share one strip so their thresholds track
     pair = cell.strip(row.side_inset, *TERMINATION, fingers=4)
@@ -28,12 +51,41 @@ def build():
     cell.gate_contact(columns[1], gates[0] - pair["l"] / 2, gates[3] + pair["l"] / 2)
     cell.pin("A", row.track_x(2), row.gate_center)
 
-    # output inverter on the amplifier output
-    out = cell.strip(pair["right"] + r["Act.b"], *OUTPUT_STAGE)
+    # ------------------------------------------------------------------------
+    # Gain pair: amp to s0 to s1
+    # ------------------------------------------------------------------------
+
+    gain = cell.strip(pair["right"] + r["Act.b"], *GAIN_PAIR, fingers=2)
+    s0, _, s1 = gain["columns"]
+    gate_amp, gate_s0 = gain["gates"]
+    half = gain["l"] / 2
+    cell.to_rails(gain, 1)
+    cell.output(gain, 0)
+    cell.output(gain, 2)
+
+    # amp reaches its gate on a poly strap under the s0 column, from a contact
+    # between the pair strip and the s0 column
+    x_amp = _between("amp", gates[3] + pair["l"] / 2 + r["Gat.b"] + pad, s0 - beside, r["grid"])
+    cell.poly_contact(x_amp, row.gate_center, x_amp, gate_amp)
+    cell.link(columns[3], x_amp + cut)
+
+    # s0 to the second gate
+    x_s0 = _between("s0", gate_amp + half + r["Gat.b"] + pad, s1 - beside, r["grid"])
+    cell.poly_contact(x_s0, row.gate_center, x_s0, gate_s0 + half)
+    cell.link(s0, x_s0 + cut)
+
+    # ------------------------------------------------------------------------
+    # Output inverter on s1
+    # ------------------------------------------------------------------------
+
+    out = cell.strip(gain["right"] + r["Act.b"], *OUTPUT_STAGE)
     cell.to_rails(out, 0)
     source = out["columns"][0]
-    cell.gate_contact(source, source, out["gates"][0])
-    cell.link(columns[3], source)
-    cell.output(out, 1, track=7)
-    cell.pin("Y", row.track_x(7), row.gate_center)
+
+    # The gate contact on the source column has Metal1 on its s1 side only,
+    # so that it keeps M1.b from the Y landing on its track.
+    cell.poly_contact(source, row.gate_center, source, out["gates"][0])
+    cell.link(s1, source + cut)
+    cell.output(out, 1, track=Y_TRACK)
+    cell.pin("Y", row.track_x(Y_TRACK), row.gate_center)
     return cell.finish()

@@ -42,11 +42,30 @@ def _load(path):
 
 
 def corners(path=SIGNOFF):
-    """Corners of the configuration and the files it includes."""
+    """Corners that have a Liberty, from the configuration and the files it includes.
+
+    A corner without one is run by the benches only, so it is not characterised.
+    """
+    named = _liberty_corners(path)
+    return [corner for corner in _all_corners(path) if corner.name in named]
+
+
+def _liberty_corners(path):
+    config = _load(path)
+    named = set()
+    for included in _listed(config.get("include")):
+        named |= _liberty_corners(ROOT / included)
+    for entry in config.get("corner", []):
+        if entry.get("lib"):
+            named.add(entry.get("name"))
+    return named
+
+
+def _all_corners(path):
     config = _load(path)
     found = []
     for included in _listed(config.get("include")):
-        found.extend(corners(ROOT / included))
+        found.extend(_all_corners(ROOT / included))
     for entry in config.get("corner", []):
         if "process" not in entry:
             continue
