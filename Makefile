@@ -68,6 +68,7 @@ primitives: setup
 # eye diagrams of doc/link.rst from the 1 Gb/s runs of the last signoff run
 SPEC  := build/signoff/odrac/spec
 EYES  := link/typ_1p20V_25C:kit_typ:1.2 link/slow_1p08V_125C:kit_slow:1.08 \
+         link/slow_1p08V_25C:kit_slow25:1.08 link/slow_1p08V_m40C:kit_slowm40:1.08 \
          link/fast_1p32V_m40C:kit_fast:1.32 \
          link_doc/typ_1p20V_25C:doc_typ:1.2 link_doc/slow_1p08V_125C:doc_slow:1.08 \
          link_doc/fast_1p32V_m40C:doc_fast:1.32

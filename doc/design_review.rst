@@ -396,7 +396,29 @@ every state), its select mapping, its glitch-free select changes and its
 device counts sound. cms_wtx_1 and cms_otx_1 were redrawn in the same work
 without a change of the plan, with narrower fingers as finding T1 proposed.
 
-5 Status keys
+5 Fifth review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 32 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - W1
+     - high
+     - The wider feedback inverter trades eye at the hot slow corner for
+       cold, and the receiver's mismatch offset (9 mV sigma, reviewer's run)
+       then nears that eye.
+     - Kept; mismatch stays outside the rows.
+     - link at five corners
+     - exists
+
+6 Status keys
 -------------
 
 The status column takes one of the values in the next table.

@@ -24,15 +24,17 @@ or fall below about Vtn.
 
 cms_otx_1 has a feedback inverter from Z to fb, a NAND2 (A, fb) that drives
 the gate pg of a wide PMOS from VDD to Z, and a NOR2 (A, fb) that drives the
-gate ng of a wide NMOS from Z to VSS. The feedback inverter has the P/N ratio,
-finger width and gate length of the termination inverter of cms_rx_1, so its
-threshold is the termination point. With only the termination on Z, the strong
+gate ng of a wide NMOS from Z to VSS. The feedback inverter has the P/N ratio
+and gate length of the termination inverter of cms_rx_1 and the termination's
+whole width (0.80 um NMOS, 1.60 um PMOS), so its threshold lies a few mV under
+the termination point (Table 5). With only the termination on Z, the strong
 driver leaves the line at the termination point for either value of A, so
 cms_otx_1 is always used, simulated and characterised with cms_wtx_1 on the
 same A and Z.
 
-cms_rx_1 is used as it stands in cells/cms_rx_1.cdl. The study found no reason
-to change it (section 4).
+cms_rx_1 holds the shorted-inverter termination on A, the amplifier inverter
+of the same sizes beside it, two gain inverters of the termination's ratio
+(0.40 um NMOS, 0.80 um PMOS) and the output inverter that drives Y (section 4).
 
 The pins of both drivers are listed below.
 
@@ -119,14 +121,14 @@ The schematics are study/drivers/cms_wtx_1.inc and study/drivers/cms_otx_1.inc.
    * - cms_otx_1
      - MNF
      - feedback inverter NMOS, Z to fb
-     - 0.40
+     - 0.80
      - 1
      - 0.13
    * - cms_otx_1
      - MPF
      - feedback inverter PMOS, Z to fb
      - 0.80
-     - 1
+     - 2
      - 0.13
    * - cms_otx_1
      - MNA0
@@ -234,9 +236,21 @@ the lengths tried, L = 0.35 um keeps the slow-corner rate well above 1 Gb/s
 and still opens the eye. The NOR2 NMOS devices, which end the pull-down pulse,
 are 0.50 um long to lengthen that pulse. With 0.35 um (even_gates in Table 3)
 the eye at the typical corner falls to 42.5 mV for the same peak current. After
-a settled hold the gate of the output NMOS stays past half the rail for 315 ps
-(typical) and 593 ps (slow), and the gate of the output PMOS for 577 ps and
-1048 ps (swing deck).
+a settled hold the gate of the output NMOS stays past half the rail for 259 ps
+(typical) and 484 ps (slow), and the gate of the output PMOS for 460 ps and
+800 ps (swing deck).
+
+The release delay has a second part that moves the other way with temperature.
+While the strong driver charges the line, Z stands only about 0.1 V past the
+termination point, so the devices of the feedback inverter work near their
+thresholds, and with slow transistors at 1.08 V they are slowest cold. A
+feedback inverter of the termination's finger sizes then does not switch fb
+within a bit at 25 C and below, the pulse runs into the next bit and the next
+edge is not driven. The feedback inverter is therefore as wide as the whole
+termination, with the same ratio so that its threshold stays at the
+termination point. The wider inverter also ends the pulse sooner when hot,
+which costs eye at the slow corner. doc/link.rst gives the extracted lane with
+slow transistors at 1.08 V and -40, 25 and 125 C.
 
 The trade-off is shown by five variants of cms_otx_1 in study/drivers/variants,
 run by ``study/drivers/run.sh`` on the same link deck. Each changes one choice
@@ -256,127 +270,133 @@ current and its steepest di/dt.
    * - study sizes
      - (Table 2)
      - typ, 1 Gb/s
-     - 47.2
-     - 0.75
-     - 8.7
+     - 29.8
+     - 0.83
+     - 13.0
    * -
      -
      - slow, 1 Gb/s
-     - 57.2
-     - 0.44
-     - 4.6
+     - 36.2
+     - 0.47
+     - 4.7
    * -
      -
      - slow, 1.25 Gb/s
-     - 44.9
-     - 0.43
-     - 6.3
+     - 32.3
+     - 0.51
+     - 6.0
    * - small_output
      - MND 2 fingers
      - typ, 1 Gb/s
-     - 37.8
-     - 0.57
-     - 8.6
+     - 29.8
+     - 0.63
+     - 8.9
    * -
      -
      - slow, 1 Gb/s
-     - 44.6
-     - 0.33
-     - 4.6
-   * -
-     -
-     - slow, 1.25 Gb/s
-     - 34.2
-     - 0.32
-     - 6.3
-   * - large_output
-     - MPD 3 of 1.33 um, MND 4 fingers
-     - typ, 1 Gb/s
-     - 53.9
-     - 0.92
-     - 11.0
-   * -
-     -
-     - slow, 1 Gb/s
-     - 65.0
-     - 0.56
+     - 36.8
+     - 0.36
      - 4.5
    * -
      -
      - slow, 1.25 Gb/s
-     - 62.3
-     - 0.57
-     - 6.8
+     - 32.9
+     - 0.38
+     - 6.0
+   * - large_output
+     - MPD 3 of 1.33 um, MND 4 fingers
+     - typ, 1 Gb/s
+     - 42.8
+     - 0.98
+     - 14.9
+   * -
+     -
+     - slow, 1 Gb/s
+     - 52.8
+     - 0.58
+     - 5.2
+   * -
+     -
+     - slow, 1.25 Gb/s
+     - 49.8
+     - 0.63
+     - 5.4
    * - even_gates
      - NOR2 NMOS at 0.35 um
      - typ, 1 Gb/s
-     - 42.5
-     - 0.74
-     - 9.0
+     - 28.3
+     - 0.82
+     - 14.0
    * -
      -
      - slow, 1 Gb/s
-     - 52.7
-     - 0.44
-     - 4.4
+     - 34.0
+     - 0.47
+     - 4.5
    * -
      -
      - slow, 1.25 Gb/s
-     - 46.3
-     - 0.42
-     - 6.4
+     - 31.4
+     - 0.50
+     - 6.1
    * - fast_gates
      - NAND2 and NOR2 at L = 0.13 um
      - typ, 1 Gb/s
-     - 18.0
-     - 0.90
-     - 13.3
+     - 8.2
+     - 0.94
+     - 18.5
    * -
      -
      - slow, 1 Gb/s
-     - 25.8
-     - 0.47
-     - 6.1
+     - 9.3
+     - 0.50
+     - 6.4
    * -
      -
      - slow, 1.25 Gb/s
-     - 23.0
-     - 0.47
-     - 6.1
+     - 6.6
+     - 0.49
+     - 6.4
    * - slow_gates
      - NAND2 0.50 um, NOR2 0.50 and 0.75 um
      - typ, 1 Gb/s
-     - 58.8
-     - 0.74
-     - 9.9
+     - 43.9
+     - 0.81
+     - 10.6
    * -
      -
      - slow, 1 Gb/s
-     - 57.1
-     - 0.46
-     - 7.3
+     - 51.2
+     - 0.49
+     - 7.1
    * -
      -
      - slow, 1.25 Gb/s
-     - −18.2
-     - 0.52
-     - 7.4
+     - 34.3
+     - 0.56
+     - 7.9
 
-The smaller pull-down saves 24% of the peak current at the typical corner but
-leaves only 8 mV of eye above the 30 mV step there. The larger output devices
-add 7 to 17 mV of eye for 23 to 31% more peak current. Fast gates lose more than
-half of the eye and give the steepest di/dt of all, so edge rate on the output
-gates buys nothing here. Slower gates open a wider eye at 1 Gb/s, but at the
-slow corner the pulse outlasts a bit at 1.25 Gb/s and the eye closes.
+The smaller pull-down saves 25% of the peak current at the typical corner for
+the same eye. The larger output devices add 13 to 17 mV of eye for 18 to 24%
+more peak current. Fast gates lose about three quarters of the eye and give
+the steepest di/dt of all, so edge rate on the output gates buys nothing here.
+Slower gates open a wider eye at 1 Gb/s, and at the slow corner and 1.25 Gb/s
+the pulse runs into the next bit and most of that gain is lost.
 
-The study sizes were the smallest of these that met the margin of section 3
-when the output PMOS was two fingers of 1.33 um and the weak-driver fingers
-filled their bands (eyes of 48.1, 59.3 and 49.6 mV in the three runs of the
-table). At the sizes of the dense cells (section 7) the eye at the slow corner
-and 1.25 Gb/s is 44.9 mV, 0.1 mV under the aim of 45 mV, because the output
-PMOS is 10% narrower and the weak swing 6% smaller. The sizes are kept,
-because a wider output PMOS does not fit the 26 sites and the extracted lane
-meets every row of the specification at the three corners (doc/link.rst).
+The study sizes were chosen to meet the margin of section 3 with a feedback
+inverter of the termination's finger sizes and an output PMOS of two 1.33 um
+fingers (eyes of 48.1, 59.3 and 49.6 mV in the three runs of the table). The
+feedback inverter as wide as the whole termination ends the pulse sooner, and
+the three runs now give 29.8, 36.2 and 32.3 mV. That is under the margin, and
+at the typical corner just under the 30 mV that the study takes for a pass.
+Of the variants only large_output and slow_gates regain the margin at 1 Gb/s.
+The larger output PMOS does not fit the 28 sites of the drawn cell, and the
+longer gates of slow_gates lengthen the release, which is what fails with slow
+transistors cold (section 3.2); slow_gates was not run cold. The sizes are
+kept, because the extracted lane meets every row of the specification at the
+five corners with the receiver's own step (doc/link.rst), which is 0.4 mV at
+the typical corner and, with slow transistors at 1.08 V, 1.9 mV at 125 C,
+7.6 mV at 25 C and 24.0 mV at -40 C (doc/proof.rst).
 
 Note that the eye at 1 Gb/s is smaller at the typical corner than at the slow
 one. At the typical corner R_L is about half, so the line relaxes toward the
@@ -386,11 +406,14 @@ overdrive pulse.
 4 Receiver
 ----------
 
-cms_rx_1 resolves the specification's 30 mV step with room to spare at both
-corners, so the study recommends no change to it. Its input is forced to the
-termination point plus a step, and the time to bring Y within 10% of the rail
-is given below for the worse direction, from ``study/drivers/run.sh`` (rx_step
-deck).
+Two gain inverters stand between the amplifier and the output inverter of
+cms_rx_1. With slow transistors at 1.08 V and -40 C the amplifier's devices
+work near their thresholds at the termination point, and the amplifier alone
+does not carry a 30 mV step to the output inverter fast enough to bring Y to
+the rail inside 500 ps. The gain inverters have the termination's ratio, so
+they switch at the termination point. The input is forced to the termination
+point plus a step, and the time to bring Y within 10% of the rail is given
+below for the worse direction, from ``study/drivers/run.sh`` (rx_step deck).
 
 .. list-table:: Table 4. Time from a step at the cms_rx_1 input to Y within 10% of the rail
    :header-rows: 1
@@ -400,20 +423,21 @@ deck).
      - typ_1p20V_25C, ps
      - slow_1p08V_125C, ps
    * - 30
-     - 166
-     - 293
+     - 120
+     - 212
    * - 20
-     - 216
-     - 381
+     - 133
+     - 238
    * - 15
-     - 265
-     - 465
+     - 143
+     - 258
    * - 10
-     - 364
-     - 632 (over 500)
+     - 160
+     - 290
 
-The least step of this grid that resolves inside 500 ps is 10 mV at the typical
-corner and 15 mV at the slow corner.
+Every step of this grid resolves inside 500 ps at both corners, so the least
+step lies under 10 mV. The rx bench finds it on the extracted cell
+(doc/proof.rst).
 
 5 Operating points
 ------------------
@@ -452,8 +476,8 @@ NMOS and two PMOS devices of the termination.
      - 7.0
      - uA
    * - feedback inverter threshold
-     - 0.621
-     - 0.561
+     - 0.617
+     - 0.554
      - V
    * - weak driver, Z at the driver end, A high and low
      - 0.709, 0.518
@@ -480,15 +504,21 @@ NMOS and two PMOS devices of the termination.
      - 4.2, 3.1
      - mV
    * - cms_otx_1 supply current, settled, A high and low
-     - 4.0, 3.2
-     - 1.9, 1.6
+     - 8.0, 7.3
+     - 3.7, 4.0
      - uA
 
 As a hand check, the weak current with A high times R_L with gds gives 58.8 mV
 (typical) and 58.1 mV (slow) for the receiver end above Vm, against 58.1 mV and
 57.2 mV from the operating point. R_L without gds gives about 6% more. The
-feedback inverter threshold equals Vm to within 0.1 mV, as it must in a
-schematic with the same devices.
+feedback inverter threshold lies 4.3 mV (typical) and 7.1 mV (slow) under Vm,
+because its NMOS is one 0.80 um finger where the termination has two of
+0.40 um. The lower threshold holds fb further from the threshold of the NOR2,
+whose PMOS are in series, while Z rests high. In the drawn lane with slow
+transistors at 1.08 V and -40 C the feedback NMOS drawn as two 0.40 um fingers
+left the low edge of the eye at 38 mV and lost 3 bits of 127 at 1 Gb/s, where
+the single finger holds 64 mV (link deck of the extracted cells with the
+device edited).
 
 6 Figures
 ---------
@@ -517,49 +547,49 @@ taken from the change of that current over 5 ps. The power is the lane's VDD pow
      - 1.000
      - 1.000
      - at most 1.25
-   * - least resolved receiver step (grid of 5 mV), mV
-     - 10
-     - 15
+   * - least resolved receiver step (grid of 10 to 30 mV), mV
+     - under 10
+     - under 10
      - at most 30
    * - eye at 1 Gb/s, mV
-     - 47.2
-     - 57.2
+     - 29.8
+     - 36.2
      - at least 30
    * - eye at 1.25 Gb/s, mV
-     - 43.8
-     - 44.9
+     - 26.9
+     - 32.3
      -
    * - highest rate passed, lowest failed, Gb/s
-     - 1.94, 2.0
-     - 1.31, 1.38
+     - none, 1.0
+     - 1.38, 1.44
      - at least 1.0
    * - lane peak supply current at 1 Gb/s, mA
-     - 0.747
-     - 0.444
+     - 0.831
+     - 0.471
      -
    * - buffer chain peak supply current, mA
      - 2.247
      - 1.301
      -
    * - peak current ratio
-     - 0.33
-     - 0.34
+     - 0.37
+     - 0.36
      - at most 1.0
    * - lane steepest di/dt, mA/ns
-     - 8.7
-     - 4.6
+     - 13.0
+     - 4.7
      -
    * - buffer chain steepest di/dt, mA/ns
      - 39.1
      - 20.1
      -
    * - di/dt ratio
-     - 0.22
+     - 0.33
      - 0.23
      - at most 1.0 (stretch)
    * - lane power at 1 Gb/s, uW
-     - 117
-     - 84
+     - 119
+     - 77
      -
    * - buffer chain power at 1 Gb/s, uW
      - 514
@@ -567,21 +597,24 @@ taken from the change of that current over 5 ps. The power is the lane's VDD pow
      -
    * - power ratio
      - 0.23
-     - 0.20
+     - 0.19
      - at most 1.0 (stretch)
    * - delay A to Y after a settled hold, ps
-     - 990
-     - 1374
+     - 1150
+     - 1543
      -
    * - delay ratio against the chain
-     - 0.96
-     - 0.91
+     - 1.12
+     - 1.02
      - at most 1.0 (stretch)
 
 A rate passes when the eye is at least 30 mV and Y is within 10% of the rail
-for every bit at one sampling phase. The receiver's own step is 15 mV or less,
-so the 30 mV of the specification's limit makes the rates conservative. The
-specification's stretch rate of 2.65 Gb/s is not reached at either corner.
+for every bit at one sampling phase. The receiver's own step is under 10 mV,
+so the 30 mV of the specification's limit makes the rates conservative. At the
+typical corner the eye at 1 Gb/s is 0.2 mV under it, so no rate of the grid
+passes there by this rule, while the extracted lane, judged against the
+receiver's own step, passes up to 1.75 Gb/s (doc/link.rst). The specification's
+stretch rate of 2.65 Gb/s is not reached at either corner.
 
 7 Drawn cells
 -------------
@@ -603,7 +636,7 @@ generators of the compact cells.
      - gates, NMOS and PMOS
      - contacted diffusions, NMOS and PMOS
      - lines with neither
-     - previous width, sites
+     - width before the dense drawing, sites
    * - cms_wtx_1
      - 24 (11.52)
      - 13, 13
@@ -611,9 +644,9 @@ generators of the compact cells.
      - 1
      - 45
    * - cms_otx_1
-     - 26 (12.48)
-     - 8, 10
-     - 11, 13
+     - 28 (13.44)
+     - 8, 11
+     - 11, 14
      - 1
      - 39
    * - dlyp4_1
@@ -623,9 +656,9 @@ generators of the compact cells.
      - 15
      - 66
    * - cms_rx_1
-     - 8 (3.84)
-     - 5, 5
+     - 11 (5.28)
      - 7, 7
+     - 10, 10
      - compact
      - 8
    * - dly2_1
@@ -656,14 +689,21 @@ beyond the poly crossings is an obstruction, so the block router reaches Z
 there alone.
 
 In cms_otx_1 the output stage stands at the left end, so no other net has to
-cross it. The feedback PMOS heads the strip of the output PMOS fingers, and Z
-reaches its gate inside the strip. A shared strip has one width, and the
-feedback PMOS must keep the termination's sizes (section 1), so the output PMOS
-is three fingers of 0.80 um (2.40 um) instead of two of 1.33 um (2.66 um). The
-NAND2 and the NOR2 follow in the PMOS band. The feedback NMOS stands beside the
-output NMOS, and the NAND2 and NOR2 NMOS share a VSS column. Both Z columns of
-the output stage join their NMOS and PMOS drains in Metal1, so the strong
-driver's current takes no poly.
+cross it. The two feedback PMOS fingers head the strip of the output PMOS
+fingers and share its first VDD column, and Z reaches their gates inside the
+strip. The first of these gates runs on through both bands into the feedback
+NMOS, one finger of 0.80 um. A shared strip has one width, and the feedback
+PMOS keeps the termination's finger width (section 1), so the output PMOS is
+three fingers of 0.80 um (2.40 um) instead of two of 1.33 um (2.66 um). The
+NAND2 and the NOR2 follow in the PMOS band, and their NMOS share a VSS column.
+Both Z columns of the output stage join their NMOS and PMOS drains in Metal1,
+so the strong driver's current takes no poly.
+
+cms_rx_1 holds the termination and the amplifier in one four-finger strip, so
+that their thresholds track, then the two gain inverters in a two-finger strip
+around a shared rail column, then the output inverter. The amplifier output
+reaches the first gain gate on a poly strap under the s0 column, as n2 does in
+dly2_1. Y is taken on track 10 at the right end.
 
 dlyp4_1 keeps its 66 sites. A strip can share a contacted column only with a
 strip of the same width and net, so its PMOS band splits into the 0.70 um
@@ -678,9 +718,10 @@ delay segments (design review, section 4) would need 39 lines before routing,
 but its best placements left 4 to 16 nodes shared after 60 rounds at 41, 44
 and 47 sites. The target of 44 sites is a row of signoff/pending.
 
-The lane (cms_wtx_1, cms_otx_1 and cms_rx_1) is 58 sites, or 93.5 um2, against
-47.2 um2 for the two sg13g2_buf_8 (6.24 um by 3.78 um) of the voltage-mode chain
-over 6 mm, 1.98 times their area. The previous cells took 148 um2, 3.1 times.
+The lane (cms_wtx_1, cms_otx_1 and cms_rx_1) is 63 sites, or 101.6 um2,
+against 47.2 um2 for the two sg13g2_buf_8 (6.24 um by 3.78 um) of the
+voltage-mode chain over 6 mm, 2.15 times their area. The cells before the dense
+drawing took 148 um2, 3.1 times.
 
 7.1 Generator margin
 ~~~~~~~~~~~~~~~~~~~~
@@ -708,9 +749,9 @@ next table gives the result.
      - 25, 25, 25, 27, 27, 27
    * - cms_otx_1
      - 40
-     - 11
+     - 12
      - 10 of 10
-     - 11, 15, 9, 22, 11, 12, 22, 21, 22, 14
+     - 12, 15, 11, 15, 15, 18, 11, 10, 12, 10
    * - dlyp4_1
      - 60
      - 40
@@ -730,42 +771,58 @@ Z and no line. The next table gives the DC levels from
 
 .. list-table:: Table 9. DC levels of Z, extracted cells on the termination
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 30 12 12 12 12 12 10
 
    * - quantity
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - slow_1p08V_25C
+     - slow_1p08V_m40C
      - fast_1p32V_m40C
      - unit
    * - termination point Vm
      - 0.621
      - 0.561
+     - 0.555
+     - 0.550
      - 0.685
      - V
    * - Vm as a share of the supply
      - 0.518
      - 0.520
+     - 0.513
+     - 0.510
      - 0.519
      -
    * - Z with cms_wtx_1 alone, A low and high
      - 0.535, 0.693
      - 0.484, 0.626
+     - 0.502, 0.597
+     - 0.512, 0.582
      - 0.579, 0.776
      - V
    * - Z with both drivers, A low and high
      - 0.535, 0.693
      - 0.484, 0.626
+     - 0.502, 0.597
+     - 0.512, 0.582
      - 0.579, 0.776
      - V
 
 The sign-off configuration therefore states the levels of Z as 0.518 of the
 supply less and more 40 mV. The extracted levels clear them by 32 to 47 mV at
 the typical corner, by 26 to 36 mV at the slow corner and by 52 to 65 mV at the
-fast corner. Without the line the swing at Z is 158 mV (typical), 142 mV (slow)
-and 197 mV (fast), more than the 127 mV at the far end of the document line,
-because the line drops part of the driver's headroom. The narrower fingers of
-the dense cells took 5 to 6 mV from each level at every corner (the full-band
-cells cleared the levels by 38 to 52 mV at typical and 32 to 40 mV at slow).
+fast corner. With slow transistors at 1.08 V and 25 C or -40 C they do not
+(0.479 and 0.599 V). The diode-connected devices of the weak driver stop Z
+near Vtn and VDD - Vtp, and both thresholds rise when cold, so the swing at Z
+falls to 96 mV at 25 C and 70 mV at -40 C while the termination point drops
+to 0.51 of the supply. The four logic items that this fails are rows of
+signoff/pending. The line-swing rows hold at both corners (doc/proof.rst).
+Without the line the swing at Z is 158 mV (typical), 142 mV (slow) and 197 mV
+(fast), more than the 127 mV at the far end of the document line, because the
+line drops part of the driver's headroom. The narrower fingers of the dense
+cells took 5 to 6 mV from each level at every corner (the full-band cells
+cleared the levels by 38 to 52 mV at typical and 32 to 40 mV at slow).
 
 8 Conditions and limits of the study
 ------------------------------------
@@ -793,8 +850,9 @@ which are not kept. Table 3 repeats the comparisons that decided them with
 ``study/drivers/run.sh``.
 
 The following was not run: the kit line, extracted netlists, the fast corner
-(but for the DC levels of Table 9), mismatch or Monte Carlo of the termination and the feedback inverter, buf_2 in
-front of the drivers, and a bisection of the receiver step finer than 5 mV. A
+and slow transistors below 125 C (but for the DC levels of Table 9), mismatch
+or Monte Carlo of the termination and the feedback inverter, buf_2 in front of
+the drivers, and a bisection of the receiver step. A
 mismatch between the feedback inverter and the termination slows CMS-Fb
 (Current Mode Interconnect, section 2.5.1), and extracted gate capacitance
 lengthens the overdrive pulse at the slow corner, which moves the rate toward
@@ -980,58 +1038,52 @@ tables (0.3294 ns input slew and 64.8 fF load). Energy is rise plus fall.
    * - cms_wtx_1
      - typical
      - 342, 315
-     - 194, 181
+     - 195, 182
      - 2.3
      - 50.5
-     - 38.1
+     - 49.3
    * - cms_wtx_1
      - slow
      - 504, 456
-     - 362, 323
+     - 364, 325
      - 2.2
      - 20.5
-     - 30.4
+     - 39.3
    * - cms_otx_1
      - typical
-     - 201, 277
-     - 46, 45
+     - 198, 270
+     - 46, 40
      - 13.7
-     - 55.8
-     - 178
+     - 61.7
+     - 167
    * - cms_otx_1
      - slow
-     - 317, 395
-     - 57, 72
-     - 13.0
-     - 22.6
-     - 148
+     - 312, 382
+     - 57, 63
+     - 13.1
+     - 25.1
+     - 139
    * - cms_rx_1
      - typical
-     - 593, 613
-     - 409, 418
-     - 19.2
+     - 551, 575
+     - 299, 305
+     - 19.3
      - 36.9
-     - 6.4
+     - 19.2
    * - cms_rx_1
      - slow
-     - 985, 940
-     - 664, 662
-     - 17.7
+     - 893, 905
+     - 462, 509
+     - 17.8
      - 14.5
-     - 5.1
+     - 14.9
 
-The dense cells of section 7 moved these figures from those of the first
-drawing. Three moved by more than 5%, all at both corners. The input
-capacitance of cms_otx_1 fell from 17.2 to 13.7 fF (typical), mostly because A
-no longer crosses the cell: ``signoff extract`` gives A 1.6 fF of wiring
-against 4.5 fF before. The energy of cms_wtx_1 fell by 11 to 12% and that of
-cms_otx_1 by 12 to 13%, with narrower weak-driver fingers and output PMOS and
-less wiring on every net (fb 3.3 against 5.0 fF, the rails 3.4 to 3.5 against
-4.6 to 5.2 fF). The fall slew of cms_otx_1 grew from 42 to 45 ps (typical) and
-65 to 72 ps (slow). The feedback inverter now drives 1.7 fF less of wiring,
-so it ends the overdrive pulse sooner and leaves more of the fall to the weak
-driver. That is the likely cause, and no run was made to separate it from the
-narrower devices. The delays moved by at most 2.5%.
+The energy of each driver includes the receiver of its fixture, whose two
+gain inverters and output inverter switch from rail to rail on every edge.
+The static power of cms_otx_1 exceeds that of cms_wtx_1 by 11.2 uW at the
+typical corner and 4.6 uW at the slow corner. That is the current of its
+feedback inverter, whose input rests only the weak swing away from its
+threshold, and of the NAND2 and NOR2 at those levels of fb.
 
 The termination of cms_rx_1 holds A at 0.6211 V with 2.93 kohm at the typical
 corner and at 0.5614 V with 5.77 kohm at the slow corner, from operating
@@ -1041,14 +1093,14 @@ gives 2.93 kohm (tests/test_char_second.py).
 
 signoff's arcs check passes every item of the three cells at the typical and
 slow corners but one. For the input capacitance of cms_rx_1 at the slow corner
-it finds 4.2 fF in ngspice against 17.7 fF in the table, less than the 10.5 fF
-of oxide under the gates on A alone, while it finds 23 fF against 19.2 fF at
-the typical corner. Its charge over swing depends on how the DC current of the
+it finds 4.5 fF in ngspice against 17.8 fF in the table, less than the 10.5 fF
+of oxide under the gates on A alone, while it finds 22.9 fF against 19.3 fF at
+the typical corner (signoff run of commit 111ca41). Its charge over swing depends on how the DC current of the
 termination is taken out. The item is a 'tool:' row of signoff/pending, and in
 its place tests/test_char_second.py integrates the ac capacitance of A over
 the levels (19.8 fF slow, 21.7 fF typical, schematic without wiring) and holds
 the table to it within a factor of 1.35. With the fast Liberty the same item
-fails at the fast corner the other way, 60.7 fF in ngspice against 19.9 fF in
+fails at the fast corner the other way, 60.6 fF in ngspice against 20.1 fF in
 the table. It has its own 'tool:' row of signoff/pending, and the same test
 holds the fast table to the ac capacitance over the levels there (22.9 fF).
 

@@ -13,6 +13,8 @@ corner_lines() {
         typ_1p20V_25C)   printf '.lib %s mos_tt\n.temp 25\n.param vsupply = 1.2\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
         slow_1p08V_125C) printf '.lib %s mos_ss\n.temp 125\n.param vsupply = 1.08\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
         fast_1p32V_m40C) printf '.lib %s mos_ff\n.temp -40\n.param vsupply = 1.32\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
+        slow_1p08V_25C)  printf '.lib %s mos_ss\n.temp 25\n.param vsupply = 1.08\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
+        slow_1p08V_m40C) printf '.lib %s mos_ss\n.temp -40\n.param vsupply = 1.08\n' "$kit/libs.tech/ngspice/models/cornerMOSlv.lib" ;;
         *) echo "unknown corner $1" >&2; return 1 ;;
     esac
 }

@@ -55,13 +55,10 @@ def build():
     # Gain pair: amp to s0 to s1
     # ------------------------------------------------------------------------
 
-    gain = cell.strip(pair["right"] + r["Act.b"], *GAIN_PAIR, fingers=2)
+    gain = cell.inverter_pair(pair["right"] + r["Act.b"], *GAIN_PAIR)
     s0, _, s1 = gain["columns"]
     gate_amp, gate_s0 = gain["gates"]
     half = gain["l"] / 2
-    cell.to_rails(gain, 1)
-    cell.output(gain, 0)
-    cell.output(gain, 2)
 
     # amp reaches its gate on a poly strap under the s0 column, from a contact
     # between the pair strip and the s0 column

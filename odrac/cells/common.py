@@ -66,6 +66,14 @@ class Cmos:
     # Wiring
     # ------------------------------------------------------------------------
 
+    def inverter_pair(self, x0, wn, wp, length):
+        """Two inverters on a two-finger strip around a shared rail column."""
+        pair = self.strip(x0, wn, wp, length, fingers=2)
+        self.to_rails(pair, 1)
+        self.output(pair, 0)
+        self.output(pair, 2)
+        return pair
+
     def to_rails(self, strip, index):
         """Source column to VSS below and VDD above."""
         b, row = self.builder, self.row

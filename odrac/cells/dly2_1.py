@@ -36,13 +36,10 @@ def build():
     # Narrow pair: A to n1 to n2
     # ------------------------------------------------------------------------
 
-    narrow = cell.strip(row.side_inset, *NARROW_PAIR, fingers=2)
+    narrow = cell.inverter_pair(row.side_inset, *NARROW_PAIR)
     n1, _, n2 = narrow["columns"]
     gate_a, gate_n1 = narrow["gates"]
     half = narrow["l"] / 2
-    cell.to_rails(narrow, 1)
-    cell.output(narrow, 0)
-    cell.output(narrow, 2)
 
     # A is contacted below n1, clear of the rail strap. Its Via1 landing on
     # track 2 stands on end, which keeps it M1.b from the n2 column.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# levels.sh  DC levels of Z on the extracted drivers, three corners
+# levels.sh  DC levels of Z on the extracted drivers, five corners
 # ============================================================================
 set -euo pipefail
 
@@ -13,7 +13,7 @@ cd "$root"
 signoff extract signoff/odrac.toml cms_wtx_1 cms_otx_1 cms_rx_1
 
 status=0
-for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do
+for corner in typ_1p20V_25C slow_1p08V_125C slow_1p08V_25C slow_1p08V_m40C fast_1p32V_m40C; do
     folder=$build/$corner
     spice_folder "$folder" "$corner"
     cp build/extracted/cms_wtx_1.spice build/extracted/cms_otx_1.spice build/extracted/cms_rx_1.spice "$folder/"

@@ -27,9 +27,9 @@ list (section 9).
 | tap_1     | VDD, VSS     | N+ tie in the NWell to VDD, P+ tie to VSS         | 2     |
 | fill_1    | VDD, VSS     | filler that carries the rails and wells           | 1     |
 | dly2_1    | A, X         | X = A, cascaded-inverter delay                    | 7     |
-| cms_rx_1  | A, Y         | Y = A, shorted-inverter termination and amplifier | 8     |
+| cms_rx_1  | A, Y         | Y = A, shorted-inverter termination and amplifier | 11    |
 | cms_wtx_1 | A, Z         | Z = A at reduced swing, weak driver               | 24    |
-| cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 26    |
+| cms_otx_1 | A, Z         | Z = A, dynamic-overdrive strong driver            | 28    |
 | dlyp4_1   | A, S0, S1, X | X = A, four-tap delay selected by S1 S0           | 66    |
 
 Each cell has a generator under `odrac/cells/`, a schematic in `cells/CELL.cdl`
@@ -173,6 +173,16 @@ user's hold analysis of paths into these lanes, and every specification row is
 run there as well, so the peak supply current is checked where the currents
 are highest.
 
+The rx, swing, link and link_doc benches also run at slow_1p08V_25C and
+slow_1p08V_m40C, slow transistors at 1.08 V and 25 C and -40 C, which have no
+Liberty. At 1.08 V the lane's devices work near their thresholds, so their
+currents fall as the thresholds rise when cold, and 125 C is not the lane's
+worst temperature. Every row of the specification is therefore held at five
+corners: typical transistors at 1.2 V and 25 C, slow transistors at 1.08 V and
+-40, 25 and 125 C, and fast transistors at 1.32 V and -40 C. Other crossings
+of the supply range (1.08 to 1.32 V) and the temperature range (-40 to 125 C),
+and the sf and fs transistor corners, are not run.
+
 Each ngspice run is one process with one thread in its own folder under
 `build/char/CORNER/CELL/`, which holds the deck, a `.spiceinit` with absolute
 paths to the kit's OSDI models, and the log. A run fails on a non-zero exit, on
@@ -206,7 +216,9 @@ temperature coefficient of the kit's metal resistor model, does the same for
 the fast corner with the minimum rules and -40 C, and prints the four lines
 (kit typical, kit slow, kit fast and the document line) side by side.
 `--out DIR` writes each as a 60-section ngspice subcircuit. The arithmetic is
-in doc/line.rst.
+in doc/line.rst. The benches take the slow line's R to the temperature of each
+slow corner, and the source of the cooler slow corners keeps the ramp of the
+kit's slow Liberty, the only one at 1.08 V.
 
 `python3 -m odrac.bench rx` and `python3 -m odrac.bench swing` are the
 receiver-step and line-swing benches. `signoff run` calls them at each corner
