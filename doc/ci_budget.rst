@@ -117,6 +117,15 @@ build/ci_times.txt takes from the run's report.json.
      - 2361 s
      -
 
+The two cooler slow corners (slow_1p08V_25C and slow_1p08V_m40C) add the four
+benches and the logic check at two more corners. The clean-clone run of
+``.ci/run`` on commit b7ee58d took 1390 s on 8 cores by its stage times, of
+which the signoff run took 1122 s, with spec at 1030 s, arcs at 763 s and
+logic at 743 s side by side. The run pinned to 2 cores was not made. Scaled by
+the ratio of the two runs of commit 0c629fe (2361 s against 724 s) it would
+take about 75 minutes, which is over the specification's 60 minutes and
+inside the machine's 120.
+
 The budget of the signoff run is the sum of the plan's budgets for the drawn
 checks, for logic, liberty and arcs, for the spec benches and for the faults
 (7, 8, 15 and 3 minutes on 8 cores, 18, 20, 35 and 8 on 2 cores), because

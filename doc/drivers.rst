@@ -513,12 +513,9 @@ As a hand check, the weak current with A high times R_L with gds gives 58.8 mV
 57.2 mV from the operating point. R_L without gds gives about 6% more. The
 feedback inverter threshold lies 4.3 mV (typical) and 7.1 mV (slow) under Vm,
 because its NMOS is one 0.80 um finger where the termination has two of
-0.40 um. The lower threshold holds fb further from the threshold of the NOR2,
-whose PMOS are in series, while Z rests high. In the drawn lane with slow
-transistors at 1.08 V and -40 C the feedback NMOS drawn as two 0.40 um fingers
-left the low edge of the eye at 38 mV and lost 3 bits of 127 at 1 Gb/s, where
-the single finger holds 64 mV (link deck of the extracted cells with the
-device edited).
+0.40 um. While Z rests high, the lower threshold holds fb further below the
+threshold of the NOR2, whose PMOS are in series, and so strengthens the
+pull-down with slow transistors cold.
 
 6 Figures
 ---------

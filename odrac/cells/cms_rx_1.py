@@ -2,7 +2,7 @@
 # cms_rx_1.py  Shorted-inverter termination and amplifier receiver
 # ============================================================================
 
-from odrac.cells.common import Cmos
+from odrac.cells.common import Cmos, between
 
 SITES = 11
 
@@ -17,16 +17,6 @@ GAIN_PAIR    = ("0.40u", "0.80u", "0.13u")
 OUTPUT_STAGE = ("0.50u", "1.00u", "0.13u")
 
 Y_TRACK = 10
-
-
-def _snap(value, grid):
-    return round(round(value / grid) * grid, 4)
-
-
-def _between(name, low, high, grid):
-    if low > high + 1e-9:
-        raise ValueError(f"cms_rx_1: no room for the {name} contact ({low:.3f} to {high:.3f} um)")
-    return _snap((low + high) / 2, grid)
 
 
 def build():
@@ -62,12 +52,13 @@ def build():
 
     # amp reaches its gate on a poly strap under the s0 column, from a contact
     # between the pair strip and the s0 column
-    x_amp = _between("amp", gates[3] + pair["l"] / 2 + r["Gat.b"] + pad, s0 - beside, r["grid"])
+    low = gates[3] + pair["l"] / 2 + r["Gat.b"] + pad
+    x_amp = between("cms_rx_1", "amp", low, s0 - beside, r["grid"])
     cell.poly_contact(x_amp, row.gate_center, x_amp, gate_amp)
     cell.link(columns[3], x_amp + cut)
 
     # s0 to the second gate
-    x_s0 = _between("s0", gate_amp + half + r["Gat.b"] + pad, s1 - beside, r["grid"])
+    x_s0 = between("cms_rx_1", "s0", gate_amp + half + r["Gat.b"] + pad, s1 - beside, r["grid"])
     cell.poly_contact(x_s0, row.gate_center, x_s0, gate_s0 + half)
     cell.link(s0, x_s0 + cut)
 

@@ -6,6 +6,17 @@ from odrac import primitives
 from odrac.layout import Builder
 
 
+def snap(value, grid):
+    return round(round(value / grid) * grid, 4)
+
+
+def between(cell, net, low, high, grid):
+    """A contact centre on the grid halfway between two edges."""
+    if low > high + 1e-9:
+        raise ValueError(f"{cell}: no room for the {net} contact ({low:.3f} to {high:.3f} um)")
+    return snap((low + high) / 2, grid)
+
+
 class Cmos:
     """A row cell of complementary strips whose gates run through the band."""
 

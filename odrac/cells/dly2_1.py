@@ -2,7 +2,7 @@
 # dly2_1.py  Four-inverter delay, narrow first pair
 # ============================================================================
 
-from odrac.cells.common import Cmos
+from odrac.cells.common import Cmos, between, snap
 
 SITES = 7
 
@@ -17,10 +17,6 @@ WIDE_PAIR      = ("0.80u", "1.25u", ("0.275u", "0.13u"))
 
 A_TRACK = 2
 X_TRACK = 6
-
-
-def _snap(value, grid):
-    return round(round(value / grid) * grid, 4)
 
 
 def build():
@@ -46,14 +42,14 @@ def build():
     landing_x = r["V1.a"] / 2 + r["V1.c"]
     landing_y = r["V1.a"] / 2 + r["V1.c1"]
     x_a = n1 + beside
-    y_a = _snap(max(narrow["n"]["activ"][3] + r["Cnt.e"] + cut,
+    y_a = snap(max(narrow["n"]["activ"][3] + r["Cnt.e"] + cut,
                     narrow["n"]["straps"][1][3] + r["M1.b"] + landing_y), r["grid"])
     cell.poly_contact(x_a, y_a, gate_a - half, gate_a)
     b.box("Metal1", x_a - cut, y_a - landing_y, row.track_x(A_TRACK) + landing_x, y_a + landing_y)
 
     # n1 is contacted above A's pad, Gat.b clear of it
     x_n1 = n2 - beside
-    y_n1 = _snap(y_a + 2 * pad + r["Gat.b"], r["grid"])
+    y_n1 = snap(y_a + 2 * pad + r["Gat.b"], r["grid"])
     if x_n1 - pad < gate_a + half + r["Gat.b"] - 1e-9:
         raise ValueError("dly2_1: the n1 contact comes under Gat.b of gate A")
     cell.poly_contact(x_n1, y_n1, gate_n1, gate_n1 + half)
@@ -74,22 +70,15 @@ def build():
 
     # n2 reaches its gate on a poly strap under the n3 column, from a contact
     # beside the n2 column
-    low = gate_n1 + half + r["Gat.b"] + pad
-    high = n3 - beside
-    if low > high + 1e-9:
-        raise ValueError(f"dly2_1: no room for the n2 contact ({low:.3f} to {high:.3f} um)")
-    x_n2 = _snap((low + high) / 2, r["grid"])
+    x_n2 = between("dly2_1", "n2", gate_n1 + half + r["Gat.b"] + pad, n3 - beside, r["grid"])
     # the long gate's centre lies on half the grid, so the strap stops on the
     # grid inside that gate
-    cell.poly_contact(x_n2, row.gate_center, x_n2, _snap(gate_n2, r["grid"]))
+    cell.poly_contact(x_n2, row.gate_center, x_n2, snap(gate_n2, r["grid"]))
     cell.link(n2, x_n2 + cut)
 
     # n3 to the short gate
     low = gate_n2 + long_half + r["Gat.b"] + pad
-    high = output - beside
-    if low > high + 1e-9:
-        raise ValueError(f"dly2_1: no room for the n3 contact ({low:.3f} to {high:.3f} um)")
-    x_n3 = _snap((low + high) / 2, r["grid"])
+    x_n3 = between("dly2_1", "n3", low, output - beside, r["grid"])
     cell.poly_contact(x_n3, row.gate_center, x_n3, gate_n3 + short_half)
     cell.link(n3, x_n3 + cut)
 

@@ -46,36 +46,28 @@ def corners(path=SIGNOFF):
 
     A corner without one is run by the benches only, so it is not characterised.
     """
-    named = _liberty_corners(path)
-    return [corner for corner in _all_corners(path) if corner.name in named]
-
-
-def _liberty_corners(path):
-    config = _load(path)
-    named = set()
-    for included in _listed(config.get("include")):
-        named |= _liberty_corners(ROOT / included)
-    for entry in config.get("corner", []):
-        if entry.get("lib"):
-            named.add(entry.get("name"))
-    return named
-
-
-def _all_corners(path):
-    config = _load(path)
+    entries = list(_corner_entries(path))
+    named = {entry.get("name") for entry in entries if entry.get("lib")}
     found = []
-    for included in _listed(config.get("include")):
-        found.extend(_all_corners(ROOT / included))
-    for entry in config.get("corner", []):
+    for entry in entries:
         if "process" not in entry:
             continue
         if entry["process"] not in PROCESS:
             raise ConfigError(f"corner {entry.get('name')}: unknown process {entry['process']!r}")
+        if entry.get("name") not in named:
+            continue
         try:
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
         except (KeyError, TypeError, ValueError) as error:
             raise ConfigError(f"corner {entry.get('name')}: {error}") from None
     return found
+
+
+def _corner_entries(path):
+    config = _load(path)
+    for included in _listed(config.get("include")):
+        yield from _corner_entries(ROOT / included)
+    yield from config.get("corner", [])
 
 
 def corner(name, path=SIGNOFF):
