@@ -1006,6 +1006,11 @@ The modelling of each CMS cell is given below.
        currents of either level, over the step. The termination point and its
        small-signal resistance are in lib/odrac_termination.txt.
 
+The receiver step and the rates hold with 5 fF on Y, the load of every bench.
+Y drives a larger load, such as a block output, through a buffer, because a
+load inside the Liberty's index range raises the step over its limit and loses
+bits at the slow corner.
+
 Switching energy is the energy drawn from VDD during a run, less the static
 power of the start state up to the middle of the input edge and of the end
 state after it, and less C times VDD times the pin's own swing for the load on

@@ -45,6 +45,11 @@ near end, and both end in 5 fF.
 
 The source's own current and the replica's current are counted for neither.
 
+The receiver step and the rates hold with 5 fF on Y, the load of every bench.
+Y drives a larger load, such as a block output, through a buffer, because a
+load inside the Liberty's index range raises the step over its limit and loses
+bits at the slow corner.
+
 2 Conditions
 ------------
 
@@ -799,13 +804,13 @@ worse one in both orders, and the slope on the 5 ps grid ignores two points
 --------
 
 The lane meets the specification's 1 Gb/s and its peak-current ratio at every
-corner on the kit line, so no case misses the reference's peak supply current
-or the rate. At slow_1p08V_m40C the rate on the kit line is 1.0 Gb/s, exactly
-the specification's limit. The lane passes 1.0 Gb/s there and fails at 1.125
-Gb/s, the next rate that the search runs. Both the line eye and Y fail at
-1.125 Gb/s (section 3), so this run does not show which of the two sets the
-rate. Two stretch rows miss and are listed in signoff/pending. Their figures
-in this run are:
+corner on the kit line, with nominal devices. Under the kit's mismatch models
+some lanes make bit errors at 1 Gb/s at the slow corner. At slow_1p08V_m40C
+the rate on the kit line is 1.0 Gb/s, exactly the specification's limit. The
+lane passes 1.0 Gb/s there and fails at 1.125 Gb/s, the next rate that the
+search runs. Both the line eye and Y fail at 1.125 Gb/s (section 3), so this
+run does not show which of the two sets the rate. Two stretch rows miss and
+are listed in signoff/pending. Their figures in this run are:
 
 * data_rate_stretch, 1.75 Gb/s (typ_1p20V_25C), 1.125 Gb/s
   (slow_1p08V_125C), 1.25 Gb/s (slow_1p08V_25C), 1.0 Gb/s (slow_1p08V_m40C)
@@ -842,8 +847,7 @@ commit 111ca41 took 1147 s, a time that doc/ci_budget.rst does not cover.
 10 Not run
 ----------
 
-The following was not run: mismatch or Monte Carlo of the termination and
-the feedback inverter, a rate search of the chain, any run on a line with the
-capacitance of the kit's OpenRCX rule (doc/line.rst), and wire resistance
-inside the cells, because the extraction that signoff gives carries
+The following was not run: a rate search of the chain, any run on a line
+with the capacitance of the kit's OpenRCX rule (doc/line.rst), and wire
+resistance inside the cells, because the extraction that signoff gives carries
 capacitance only.
