@@ -91,8 +91,9 @@ farthest Activ lies halfway between two ties, at
 
 from the nearer tie. The greatest pitch is the largest whole number of sites
 for which this stays within the smaller of LU.a and LU.b, and the tie
-distance is half of it. The deck holds LU.a only, and the rule table gives
-both at 20 um.
+distance is half of it. The rule table gives both at 20 um. The deck's extra
+rules hold LU.a in this form. Its main rules hold LU.b in a weaker one, which
+flags an N+ Activ only when no part of it lies within reach of a P+ tie.
 
 The block places tap_1 with OpenROAD's tapcell, whose -distance puts the taps
 of one row twice that distance apart, rounded down to whole tap widths, and
@@ -105,7 +106,12 @@ The flow reads the tie distance from a file written by ``python -m odrac.row
 --tcl``, never from a retyped value. Two hand-placed rows test the derivation
 in the kit's deck with its extra rules. The row at the greatest pitch, with
 PMOS and NMOS Activ across the midpoint between its taps, shows no LU.a
-marker, and the same row one site wider shows one.
+marker, and the same row one site wider shows one. For LU.b,
+tests/test_tie_rows.py measures the reach of each part of N+ Activ in the same
+two rows with ``odrac.instances.out_of_reach``. No part is out of reach at the
+greatest pitch. One site wider, the part from 20.78 to 20.98 um is, more than
+20 um from the P+ tie of the left tap, which ends at 0.78 um, and from that of
+the right tap, which begins at 40.98 um.
 
 8 Derived values
 ----------------

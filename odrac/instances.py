@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -49,6 +50,9 @@ FLIPPED_ABOVE = ("contact_column", "rail_pair", "tap_strip")
 
 TIE_SITES = "2"
 
+# corners of the polygon that stands in for the circle of LU.b's reach
+REACH_CORNERS = 256
+
 
 def names():
     """Every layout of the set, in a fixed order."""
@@ -86,6 +90,34 @@ def needs_tie(pcell, values):
     # LU.a and LU.b want a tie within reach of every Activ, as in a row
     return pcell == "finger_stack" or (pcell == "contact_column"
                                        and values["layers"].startswith("Activ"))
+
+
+# ----------------------------------------------------------------------------
+# Latch-up reach
+# ----------------------------------------------------------------------------
+
+
+# The kit's deck flags an N+ Activ under LU.b only when no part of it lies
+# within reach of a tie, so the reach of each part is measured here.
+def out_of_reach(builder):
+    """Parts of N+ Activ outside NWell beyond LU.b from every P+ tie, in um."""
+    reach = builder.rules["LU.b"]
+    if isinstance(reach, bool) or not isinstance(reach, (int, float)) or not reach > 0:
+        raise ValueError(f"{builder.name}: LU.b is {reach!r}, not a positive length in um")
+    dbu = builder.layout.dbu
+    outside = builder.region("Activ") - builder.region("NWell")
+    implant = builder.region("pSD")
+    ties = (outside & implant).not_interacting(builder.region("GatPoly"))
+    nplus = outside - implant
+
+    # a polygon inside the circle, its corners one grid step in and cut
+    # toward the centre, so a part less than 4 nm inside the reach may
+    # still be reported
+    radius = reach / dbu - 1
+    disc = db.Polygon([db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle)))
+                       for angle in (2 * math.pi * index / REACH_CORNERS for index in range(REACH_CORNERS))])
+    covered = ties.minkowski_sum(disc) if not ties.is_empty() else db.Region()
+    return [polygon.bbox().to_dtype(dbu) for polygon in (nplus - covered).each()]
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +177,14 @@ def build(name):
             cover = implant.bbox().moved(shift).to_dtype(dbu)
             top.box("pSD", cover.left, row.tap_psd_top, cover.right, row.height)
     copy_shapes(top, unit, db.Trans(shift))
+
+    # N+ Activ past LU.b from the strip gets a tap strip across the whole
+    # instance, flipped above it and sharing its VDD rail as a flipped row does
+    if needs_tie(pcell, values) and out_of_reach(top):
+        dbu = top.layout.dbu
+        right = top.region("prBoundary").bbox().to_dtype(dbu).right
+        strip = pcells.instance("tap_strip", width=str(math.ceil(right / row.site_width - 1e-9)))
+        copy_shapes(top, strip, db.Trans(db.Trans.M0, db.DVector(0, 2 * row.height).to_itype(dbu)))
 
     # ports on Metal1
     metal = unit.region("Metal1").moved(shift)

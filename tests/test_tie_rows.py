@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from odrac import row, rules, tierow
+from odrac import instances, row, rules, tierow
+from odrac.layout import Builder
 from odrac.tierow import TieRowError
 
 CASES     = Path(__file__).parent / "cases" / "tierow"
@@ -85,6 +86,18 @@ def test_wider_row_window_holds_pmos(pitch):
     assert right > left
     pmos = [polygon.bbox() for polygon in tierow.pmos_activ(layout, top)]
     assert any(box.left <= left and box.right >= right for box in pmos)
+
+
+# The kit's deck flags an N+ Activ under LU.b only when no part of it lies
+# within reach, so it shows nothing of LU.b in the wider row. The P+ ties end
+# at 0.18 + 0.60 = 0.78 um and, 85 sites on, begin at 40.80 + 0.18 = 40.98 um,
+# so 20.78 to 20.98 um is beyond 20 um from both.
+def test_n_activ_reach_in_rows(pitch):
+    for sites, parts in ((pitch, []), (pitch + 1, [(20.78, 20.98)])):
+        layout, top = tierow.build(sites)
+        out = instances.out_of_reach(Builder(top.name, layout=layout, cell=top))
+        found = [(round(box.left, 2), round(box.right, 2)) for box in out]
+        assert found == parts, f"{sites} sites"
 
 
 # ============================================================================

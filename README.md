@@ -123,7 +123,15 @@ mirrored left to right is placed beside the first one and a copy mirrored top
 to bottom above it, except for a finger stack, whose copy is placed beside it
 in both flips. A finger stack or an Activ contact column has a two-site tap
 strip on its left, whose VSS or VDD is its bulk and whose N+ tie meets LU.a
-for P+ Activ in NWell. The parameter sets are given in the next table.
+for P+ Activ in NWell. Where some N+ Activ outside NWell lies more than LU.b's
+20 um from that strip's P+ tie, as in the three n_long instances, a tap strip
+as wide as the instance lies above it, flipped top to bottom so that the two
+share the VDD rail as flipped rows do, and its P+ tie runs along the whole
+stack. Its VSS rail is a second Metal1 piece of VSS, which both P+ ties join
+through the substrate. The kit's deck flags an N+ Activ under LU.b only when
+no part of it lies within reach of a tie, so `odrac.instances.out_of_reach`
+measures the reach of each part, and tests/test_instances.py holds every
+instance to it. The parameter sets are given in the next table.
 
 | PCell          | set       | parameters                               |
 |----------------|-----------|------------------------------------------|
